@@ -1,0 +1,40 @@
+CELLS := hrd_gm hrd_quad hrd_core hrd_bias hrd_tia hrd_decap
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists seq test signoff clean
+all: netlists seq
+
+netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+# a fresh HOME has no .xschem, and xschem then exits without a netlist
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@
+
+seq: build/seq/hrd_seq.spice
+
+build/seq/hrd_seq.json: rtl/hrd_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+
+build/seq/hrd_seq.spice: build/seq/hrd_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
+
+SIGNOFF_JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# only a last line of SIGNOFF PASS is signed off; OPEN leaves the pending rows open
+test: all
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config -j $(SIGNOFF_JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+clean:
+	rm -rf build

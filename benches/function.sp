@@ -1,0 +1,27 @@
+function: demodulated gain and settling after an envelope reversal
+
+.include stimulus.spice
+
+xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
+vsup vdd_s 0 {vdd}
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
+vten ten_s 0 0
+vsel0 sel0_s 0 0
+vsel1 sel1_s 0 0
+
+* resolver with 3rd at -26 dBc and 5th at -32 dBc, envelope +1 then -1 from tlo1 + 1 ms
+.param amp=0.2 tstep={tlo1+1m}
+bsrc srcd 0 v = time < tlo1 ? 0 : amp * (time < tstep ? 1 : -1)
++ * (sin(2*pi*fcar*(time-tlo1)) + 0.0501*sin(6*pi*fcar*(time-tlo1)) + 0.0251*sin(10*pi*fcar*(time-tlo1)))
+binp inp_s 0 v = 0.4 + 0.5*v(srcd)
+binn inn_s 0 v = 0.4 - 0.5*v(srcd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 0.2u 3.06875m 0 0.5u
+wrdata function.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,27 @@
+gain: conversion gain, output common mode and supply power
+
+.include stimulus.spice
+
+xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
+vsup vdd_s 0 {vdd}
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
+vten ten_s 0 0
+vsel0 sel0_s 0 0
+vsel1 sel1_s 0 0
+
+* zero input, then a clean 200 mV carrier from tlo1 + 0.3 ms
+.param amp=0.2 ton={tlo1+0.3m}
+bsrc srcd 0 v = time < ton ? 0 : amp * sin(2*pi*fcar*(time-tlo1))
+binp inp_s 0 v = 0.4 + 0.5*v(srcd)
+binn inn_s 0 v = 0.4 - 0.5*v(srcd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn vdd_s vsup#branch
+tran 0.2u 1.06875m 0 0.5u
+let psup = -v(vdd_s)*i(vsup)
+wrdata gain.dat v(outp) v(outn) psup
+.endc
+.end

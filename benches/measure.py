@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches, computed from the vectors that each deck writes.
+
+Usage: measure.py BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.  Each bench
+prints its figures as "name = number".  Any missing, short or garbled input
+raises, so the run prints no figure and the row fails.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+# bench timing, equal to the .param lines of the decks (tests/test_measure.py checks)
+TCLK = 12.5e-6
+TLO1 = 68.75e-6
+PERIOD = 1e-4
+AMP = 0.2
+
+FUNCTION_LIMITS = (1.679, 2.371)
+VOCM_WINDOW = (0.88, 0.92)
+VSUM_WINDOW = (0.15, 0.45)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError("missing vector file " + path)
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("too few rows in " + path)
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError("%s line %d has %d columns, not %d" % (path, number, len(words), len(names)))
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError("%s line %d is not numeric" % (path, number))
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("non-finite value in " + path)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(vectors, *names):
+    for name in names:
+        if name in vectors:
+            return vectors[name]
+    raise MeasureError("no vector named " + " or ".join(names))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal."""
+    if stop <= start:
+        raise MeasureError("empty window")
+    if time[0] > start + 1e-12 or time[-1] < stop - 1e-12:
+        raise MeasureError("window %.6g to %.6g s lies outside the run" % (start, stop))
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    if len(grid) < 20:
+        raise MeasureError("too few points in the window")
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def period_mean(time, value, end):
+    return window_mean(time, value, end - PERIOD, end)
+
+
+def differential(vectors):
+    return column(vectors, "time"), column(vectors, "v(outp)", "outp") - column(vectors, "v(outn)", "outn")
+
+
+def function_figures(time, diff):
+    """Gain from the settled means before and after the reversal, and the settling error."""
+    step = TLO1 + 1e-3
+    plus = period_mean(time, diff, step)
+    one_ms = period_mean(time, diff, step + 1e-3)
+    final = period_mean(time, diff, step + 2e-3)
+    gain = (plus - final) / (2 * AMP)
+    settled = (plus - final) / 2
+    if abs(settled) < 1e-6:
+        raise MeasureError("no demodulated output")
+    error = 100 * (one_ms - final) / settled
+    return {"demod_gain": gain, "settle_err_pct": abs(error), "settle_err_signed_pct": error}
+
+
+def gain_figures(time, diff, common, power):
+    """Gain against the zero-input mean of the same run, output common mode and supply power."""
+    on = TLO1 + 3e-4
+    zero = period_mean(time, diff, on)
+    carrier = period_mean(time, diff, on + 7e-4)
+    ratio = (carrier - zero) / AMP
+    figures = {"gain_vv": ratio, "vocm": period_mean(time, common, on + 7e-4),
+               "power_mw": 1e3 * window_mean(time, power, on + 5e-4, on + 7e-4)}
+    if ratio > 0:
+        figures["gain_db"] = 20 * math.log10(ratio)
+    return figures
+
+
+HR_SEGMENT = 2e-4
+HR_START = TLO1 + 2e-4
+HR_ORDER = ["zero", "h3_0", "h3_90", "h5_0", "h5_90", "h1_0", "h1_90"]
+
+
+def hr_figures(time, diff, outp, outn, vsum):
+    means = {}
+    for index, name in enumerate(HR_ORDER):
+        end = HR_START + (index + 1) * HR_SEGMENT
+        means[name] = period_mean(time, diff, end)
+    zero = means["zero"]
+
+    def magnitude(order):
+        return math.hypot(means["h%d_0" % order] - zero, means["h%d_90" % order] - zero)
+
+    first = magnitude(1)
+    if first <= 0:
+        raise MeasureError("no fundamental response")
+    figures = {"g1_vv": first / AMP}
+    for order in (3, 5):
+        residual = max(magnitude(order), 1e-12)
+        figures["hr%d_db" % order] = 20 * math.log10(first / residual)
+
+    fundamental = (time >= HR_START + 5 * HR_SEGMENT) & (time <= HR_START + 7 * HR_SEGMENT)
+    if not np.any(fundamental):
+        raise MeasureError("no samples in the fundamental segments")
+    figures["out_max"] = float(max(outp[fundamental].max(), outn[fundamental].max()))
+    figures["out_min"] = float(min(outp[fundamental].min(), outn[fundamental].min()))
+    figures["vsum"] = period_mean(time, vsum, HR_START + HR_SEGMENT)
+    return figures
+
+
+PSRR_WINDOW = (TLO1 + 3e-4, TLO1 + 5e-4)
+PSRR_RIPPLE = 0.05
+
+
+def psrr_figures(quiet, rippled):
+    """Rejection from the rms of the output difference of two runs of one sample."""
+    start, stop = PSRR_WINDOW
+    for time, _ in (quiet, rippled):
+        if time[0] > start or time[-1] < stop:
+            raise MeasureError("psrr window lies outside a run")
+    grid = np.linspace(start, stop, 4001)
+    difference = np.interp(grid, *rippled) - np.interp(grid, *quiet)
+    rms = math.sqrt(np.trapezoid(difference ** 2, grid) / (stop - start))
+    rms = max(rms, 1e-12)
+    return {"psrr_db": 20 * math.log10(PSRR_RIPPLE / math.sqrt(2) / rms), "psrr_rms_uv": 1e6 * rms}
+
+
+def phase_margin(freq, loop):
+    """Phase margin and crossover of a loop gain T(f), with T > 1 at the lowest frequency."""
+    if len(freq) < 10 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency vector is short or not increasing")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    if abs(np.angle(loop[0], deg=True)) > 60:
+        raise MeasureError("loop gain is not positive at the lowest frequency, so the feedback is not negative")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below one")
+    index = below[0]
+    low, high = index - 1, index
+    weight = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    crossing = math.exp(math.log(freq[low]) + weight * (math.log(freq[high]) - math.log(freq[low])))
+    phase = np.unwrap(np.angle(loop[:high + 1]))
+    angle = math.degrees(phase[low] + weight * (phase[high] - phase[low]))
+    return 180 + angle, crossing
+
+
+def loop_figures(vectors):
+    freq = column(vectors, "frequency")
+    figures = []
+    for name, label in (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm")):
+        loop = -(column(vectors, "%s_ret_re" % name) + 1j * column(vectors, "%s_ret_im" % name)) / (
+            column(vectors, "%s_inj_re" % name) + 1j * column(vectors, "%s_inj_im" % name))
+        margin, crossing = phase_margin(freq, loop)
+        figures.append((label, margin))
+        figures.append(("%s_fc_hz" % name, crossing))
+    return figures
+
+
+def testmode_figures(values):
+    """Middle-to-outer ratio from two opposite DC inputs on each path."""
+    gains = {}
+    for path in ("a", "b", "c"):
+        plus = values["tm_%s_plus" % path]
+        minus = values["tm_%s_minus" % path]
+        gains[path] = (plus - minus) / (2 * AMP)
+        if gains[path] == 0:
+            raise MeasureError("path %s gives no output" % path)
+    figures = [("gain_%s" % path, gains[path]) for path in ("a", "b", "c")]
+    figures.append(("ratio", gains["b"] / gains["a"]))
+    figures.append(("ratio", gains["b"] / gains["c"]))
+    for path in ("a", "b", "c"):
+        figures.append(("swing_%s" % path, values["tm_%s_plus" % path] - values["tm_%s_minus" % path]))
+    return figures
+
+
+def startup_figures(ramp, reference, log_text):
+    """Error of the ramped run's period mean at 1 ms against the reference run."""
+    if re.search(r"transient op", log_text, re.IGNORECASE):
+        raise MeasureError("the operating point fell back to a transient")
+    end = 1e-3
+    time, diff = differential(reference)
+    ref_mean = period_mean(time, diff, end)
+    ref_gain = ref_mean / AMP
+    if not FUNCTION_LIMITS[0] <= ref_gain <= FUNCTION_LIMITS[1]:
+        raise MeasureError("reference gain %.4g is outside the function limits" % ref_gain)
+    time, diff = differential(ramp)
+    ramp_mean = period_mean(time, diff, end)
+    common = (column(ramp, "v(outp)", "outp") + column(ramp, "v(outn)", "outn")) / 2
+    vocm = period_mean(time, common, end)
+    if not VOCM_WINDOW[0] <= vocm <= VOCM_WINDOW[1]:
+        raise MeasureError("output common mode %.4g V is outside its window at 1 ms" % vocm)
+    vsum = period_mean(time, column(ramp, "vsum"), end)
+    if not VSUM_WINDOW[0] <= vsum <= VSUM_WINDOW[1]:
+        raise MeasureError("summing nodes at %.4g V are outside their window at 1 ms" % vsum)
+    error = 100 * (ramp_mean - ref_mean) / ref_mean
+    return {"settle_err_pct": abs(error), "settle_err_signed_pct": error, "ref_gain": ref_gain,
+            "vocm_1ms": vocm, "vsum_1ms": vsum}
+
+
+# state k spans carrier phase 45k to 45(k+1) degrees after lo1 rises; (lo0, lo1, lo2)
+NOISE_STATES = [(1, 1, 0), (1, 1, 1), (1, 1, 1), (0, 1, 1), (0, 0, 1), (0, 0, 0), (0, 0, 0), (1, 0, 0)]
+
+
+def noise_figures(states):
+    """Input noise from frozen states: mean output density over the demodulated gain.
+
+    states: list of (gain, output noise density) in the order of NOISE_STATES.
+    The demodulated gain is the carrier-weighted mean of the frozen gains,
+    (1/2 pi) * sum of gain_k * (cos(phi_k) - cos(phi_k+1)).
+    """
+    if len(states) != len(NOISE_STATES):
+        raise MeasureError("expected %d states, got %d" % (len(NOISE_STATES), len(states)))
+    demod = 0.0
+    power = 0.0
+    for index, (gain, density) in enumerate(states):
+        low = math.radians(45 * index)
+        high = math.radians(45 * (index + 1))
+        demod += gain * (math.cos(low) - math.cos(high)) / (2 * math.pi)
+        power += density ** 2 / len(states)
+    if demod <= 0:
+        raise MeasureError("demodulated gain from the frozen states is not positive")
+    return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
+
+
+def read_values(path):
+    """name = number lines, as a deck's echo writes them."""
+    if not os.path.exists(path):
+        raise MeasureError("missing value file " + path)
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError("value of %s is not a number" % match.group(1))
+    return values
+
+
+def run(bench, folder):
+    path = lambda name: os.path.join(folder, name)
+    if bench == "function":
+        figures = function_figures(*differential(load(path("function.dat"))))
+    elif bench == "gain":
+        vectors = load(path("gain.dat"))
+        time, diff = differential(vectors)
+        common = (column(vectors, "v(outp)") + column(vectors, "v(outn)")) / 2
+        figures = gain_figures(time, diff, common, column(vectors, "psup"))
+    elif bench == "hr":
+        vectors = load(path("hr.dat"))
+        time, diff = differential(vectors)
+        figures = hr_figures(time, diff, column(vectors, "v(outp)"), column(vectors, "v(outn)"),
+                             column(vectors, "vsum"))
+    elif bench == "psrr":
+        figures = psrr_figures(differential(load(path("psrr_quiet.dat"))),
+                               differential(load(path("psrr_ripple.dat"))))
+    elif bench == "loops":
+        figures = loop_figures(load(path("loops.dat")))
+    elif bench == "testmode":
+        figures = testmode_figures(read_values(path("testmode.txt")))
+    elif bench == "startup":
+        with open(path("run.log")) as handle:
+            log_text = handle.read()
+        figures = startup_figures(load(path("startup_ramp.dat")), load(path("startup_ref.dat")), log_text)
+    elif bench == "noise":
+        values = read_values(path("noise.txt"))
+        states = []
+        for index in range(len(NOISE_STATES)):
+            try:
+                states.append((values["gain%d" % index], values["onoise%d" % index]))
+            except KeyError:
+                raise MeasureError("state %d is missing" % index)
+        figures = noise_figures(states)
+    else:
+        raise MeasureError("unknown bench " + bench)
+    items = figures.items() if isinstance(figures, dict) else figures
+    return ["%s = %.6g" % (name, value) for name, value in items]
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: measure.py BENCH [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure.py: no folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        lines = run(argv[1], folder)
+    except (MeasureError, OSError) as error:
+        print("measure.py %s: %s" % (argv[1], error), file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

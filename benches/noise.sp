@@ -1,0 +1,49 @@
+noise: input noise estimate at 1 kHz from the eight switch states, each frozen
+
+.include stimulus.spice
+
+* ngspice has no periodic noise analysis, so each state of the counter is held by dc lo levels
+xana vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
++ sump sumn sump sumn sump sumn cm cm hrd_analog
+.param s0=0 s1=0 s2=0
+vlo0 lo0 0 {vdd*s0}
+vlo1 lo1 0 {vdd*s1}
+vlo2 lo2 0 {vdd*s2}
+vlob0 lob0 0 {vdd*(1-s0)}
+vlob1 lob1 0 {vdd*(1-s1)}
+vlob2 lob2 0 {vdd*(1-s2)}
+
+vsup vdd_s 0 {vdd}
+vin inp_s inn_s dc 0 ac 1
+vinn inn_s 0 0.4
+
+.control
+set num_threads=1
+* states in carrier order from the rise of lo1: (lo0 lo1 lo2)
+let st0 = vector(8)
+let st1 = vector(8)
+let st2 = vector(8)
+compose st0 values 1 1 1 0 0 0 0 1
+compose st1 values 1 1 1 1 0 0 0 0
+compose st2 values 0 1 1 1 1 0 0 0
+let k = 0
+while k < 8
+  let a = st0[k]
+  let b = st1[k]
+  let c = st2[k]
+  alterparam s0 = $&a
+  alterparam s1 = $&b
+  alterparam s2 = $&c
+  reset
+  noise v(outp,outn) vin lin 1 1k 1k
+  let density = onoise_spectrum[0]
+  echo "onoise$&k = $&density"
+  setplot const
+  ac lin 1 1k 1k
+  let gain = real(v(outp) - v(outn))
+  echo "gain$&k = $&gain"
+  setplot const
+  let k = k + 1
+end
+.endc
+.end

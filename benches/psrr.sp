@@ -1,0 +1,28 @@
+psrr: supply rejection from two runs of one sample, with and without 50 mV at 100 kHz
+
+.include stimulus.spice
+
+xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
+.param ripple=0
+vsup vdd_s 0 sin({vdd} {ripple} 100k)
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
+vten ten_s 0 0
+vsel0 sel0_s 0 0
+vsel1 sel1_s 0 0
+vinp inp_s 0 0.4
+vinn inn_s 0 0.4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn
+tran 0.1u 0.56875m 0 0.1u
+wrdata psrr_quiet.dat v(outp) v(outn)
+alterparam ripple=0.05
+reset
+save outp outn
+tran 0.1u 0.56875m 0 0.1u
+wrdata psrr_ripple.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,285 @@
+import math
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def grid(stop, step=0.2e-6):
+    return np.linspace(0, stop, int(round(stop / step)) + 1)
+
+
+def test_window_mean_removes_whole_carrier_periods():
+    time = grid(1e-3)
+    wave = 0.025 + 0.3 * np.sin(2 * math.pi * 1e4 * time) + 0.1 * np.sin(2 * math.pi * 3e4 * time)
+    assert measure.window_mean(time, wave, 2e-4, 3e-4) == pytest.approx(0.025, abs=1e-6)
+
+
+def test_window_outside_run_fails():
+    time = grid(1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0, 2e-4)
+
+
+def reversal(gain, tau, overshoot=False):
+    """Demodulated output with a first-order reversal at the envelope step."""
+    time = grid(measure.TLO1 + 3e-3, 0.5e-6)
+    step = measure.TLO1 + 1e-3
+    level = gain * measure.AMP
+    after = np.clip(time - step, 0, None)
+    sign = -1 if overshoot else 1
+    diff = np.where(time < step, level, -level + sign * 2 * level * np.exp(-after / tau))
+    ripple = 0.05 * np.sin(2 * math.pi * 2e4 * (time - measure.TLO1))
+    return time, diff + ripple + 0.01
+
+
+def expected_settling(tau):
+    def decay(start):
+        stop = start + 1e-4
+        return 2 * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+    one_ms, final = decay(0.9e-3), decay(1.9e-3)
+    return 100 * (one_ms - final) / (1 - final / 2)
+
+
+@pytest.mark.parametrize("overshoot", [False, True])
+def test_function_gain_and_settling_both_signs(overshoot):
+    figures = measure.function_figures(*reversal(2.0, 0.25e-3, overshoot))
+    assert figures["demod_gain"] == pytest.approx(2.0, rel=2e-3)
+    assert figures["settle_err_pct"] == pytest.approx(expected_settling(0.25e-3), rel=1e-2)
+    assert figures["settle_err_pct"] > 3
+    assert (figures["settle_err_signed_pct"] < 0) == overshoot
+
+
+def test_function_sign_is_kept():
+    time, diff = reversal(2.0, 15e-6)
+    figures = measure.function_figures(time, -diff)
+    assert figures["demod_gain"] == pytest.approx(-2.0, rel=2e-3)
+
+
+def test_function_zero_output_fails():
+    time = grid(measure.TLO1 + 3e-3, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.function_figures(time, np.zeros_like(time))
+
+
+def test_gain_less_zero_input_mean():
+    time = grid(measure.TLO1 + 1e-3)
+    on = measure.TLO1 + 3e-4
+    diff = -0.03 + np.where(time < on + 1e-6, 0, 0.4)
+    figures = measure.gain_figures(time, diff, np.full_like(time, 0.9), np.full_like(time, 3e-4))
+    assert figures["gain_vv"] == pytest.approx(2.0)
+    assert figures["gain_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["vocm"] == pytest.approx(0.9)
+    assert figures["power_mw"] == pytest.approx(0.3)
+
+
+def test_gain_negative_prints_no_db():
+    time = grid(measure.TLO1 + 1e-3)
+    diff = np.where(time < measure.TLO1 + 3e-4 + 1e-6, 0, -0.4)
+    figures = measure.gain_figures(time, diff, np.full_like(time, 0.9), np.zeros_like(time))
+    assert "gain_db" not in figures
+    assert figures["gain_vv"] == pytest.approx(-2.0)
+
+
+def hr_wave(offset, residual3=(0.002, 0.0), residual5=(0.0, 0.001), first=(0.4, 0.0)):
+    time = grid(measure.HR_START + 7 * measure.HR_SEGMENT + 1e-5)
+    levels = [0, residual3[0], residual3[1], residual5[0], residual5[1], first[0], first[1]]
+    diff = np.full_like(time, offset)
+    for index, level in enumerate(levels):
+        start = measure.HR_START + index * measure.HR_SEGMENT
+        inside = (time >= start + 1e-6) & (time < start + measure.HR_SEGMENT + 1e-6)
+        diff = diff + np.where(inside, level, 0)
+    diff = diff + 0.01 * np.sin(2 * math.pi * 4e4 * time)
+    return time, diff
+
+
+@pytest.mark.parametrize("offset", [0.025, -0.025])
+def test_hr_quadrature_residual_with_offset(offset):
+    time, diff = hr_wave(offset)
+    common = np.full_like(time, 0.9)
+    figures = measure.hr_figures(time, diff, common + diff / 2, common - diff / 2, np.full_like(time, 0.3))
+    third = 0.4 / 10 ** (figures["hr3_db"] / 20)
+    assert third == pytest.approx(0.002, rel=1e-3)
+    assert figures["hr3_db"] == pytest.approx(46.02, abs=0.01)
+    assert figures["hr5_db"] == pytest.approx(52.04, abs=0.01)
+    assert figures["vsum"] == pytest.approx(0.3)
+
+
+def test_hr_peaks_pick_highest_and_lowest_either_side():
+    for high_side in ("p", "n"):
+        time, diff = hr_wave(0.0)
+        common = np.full_like(time, 0.9)
+        outp = common + diff / 2
+        outn = common - diff / 2
+        peak = (time > measure.HR_START + 6.5 * measure.HR_SEGMENT)
+        if high_side == "p":
+            outp = np.where(peak, 1.3, outp)
+            outn = np.where(peak, 0.5, outn)
+        else:
+            outn = np.where(peak, 1.3, outn)
+            outp = np.where(peak, 0.5, outp)
+        figures = measure.hr_figures(time, diff, outp, outn, np.full_like(time, 0.3))
+        assert figures["out_max"] == pytest.approx(1.3)
+        assert figures["out_min"] == pytest.approx(0.5)
+
+
+def test_psrr_counts_products_away_from_100k():
+    time_quiet = grid(measure.PSRR_WINDOW[1] + 1e-5, 0.1e-6)
+    time_ripple = grid(measure.PSRR_WINDOW[1] + 1e-5, 0.13e-6)
+    base = lambda t: 0.02 * np.sin(2 * math.pi * 2e4 * t) + 0.005
+    quiet = (time_quiet, base(time_quiet))
+    rippled = (time_ripple, base(time_ripple) + 2e-4 * np.sin(2 * math.pi * 9e4 * time_ripple))
+    figures = measure.psrr_figures(quiet, rippled)
+    assert figures["psrr_rms_uv"] == pytest.approx(141.42, rel=1e-3)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10(0.05 / 2e-4), abs=0.02)
+
+
+def test_psrr_short_run_fails():
+    time = grid(measure.PSRR_WINDOW[0] + 1e-5)
+    with pytest.raises(measure.MeasureError):
+        measure.psrr_figures((time, time), (time, time))
+
+
+def two_pole(a0, p1, p2):
+    freq = np.logspace(0, 9, 181)
+    s = 1j * freq
+    return freq, a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_phase_margin_known_answer():
+    # 1000 / ((1 + s/10)(1 + s/1e4)) crosses near 7.86 kHz with 51.8 degrees
+    freq, loop = two_pole(1000, 10, 1e4)
+    margin, crossing = measure.phase_margin(freq, loop)
+    exact = np.logspace(3, 5, 200001)
+    magnitude = np.abs(1000 / ((1 + 1j * exact / 10) * (1 + 1j * exact / 1e4)))
+    f0 = exact[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - math.degrees(math.atan(f0 / 10) + math.atan(f0 / 1e4))
+    assert crossing == pytest.approx(f0, rel=0.02)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    freq, loop = two_pole(1000, 10, 1e4)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -loop)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, loop / 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, np.full(len(freq), 10.0 + 0j))
+
+
+def test_testmode_ratio_both_outer_paths():
+    values = {"tm_a_plus": 0.3, "tm_a_minus": -0.28, "tm_b_plus": 0.41, "tm_b_minus": -0.40,
+              "tm_c_plus": 0.29, "tm_c_minus": -0.29}
+    figures = dict((name, value) for name, value in measure.testmode_figures(values) if name != "ratio")
+    ratios = [value for name, value in measure.testmode_figures(values) if name == "ratio"]
+    assert ratios == pytest.approx([0.81 / 0.58, 0.81 / 0.58])
+    assert figures["gain_b"] == pytest.approx(0.81 / 0.4)
+    swapped = dict(values, tm_b_plus=-0.41, tm_b_minus=0.40)
+    gains = dict((name, value) for name, value in measure.testmode_figures(swapped))
+    assert gains["gain_b"] < 0
+
+
+def test_testmode_missing_path_fails():
+    with pytest.raises(KeyError):
+        measure.testmode_figures({"tm_a_plus": 0.3, "tm_a_minus": -0.3})
+
+
+def startup_runs(ramp_level, ref_level, vocm=0.9, vsum=0.3):
+    time = grid(1.01e-3)
+    def vectors(level, common, sum_level):
+        flat = np.ones_like(time)
+        return {"time": time, "v(outp)": flat * (common + level / 2), "v(outn)": flat * (common - level / 2),
+                "vsum": np.full_like(time, sum_level)}
+    return vectors(ramp_level, vocm, vsum), vectors(ref_level, 0.9, 0.3)
+
+
+def test_startup_error_both_signs():
+    for level, expected in ((0.396, -1.0), (0.404, 1.0)):
+        figures = measure.startup_figures(*startup_runs(level, 0.4), "")
+        assert figures["settle_err_signed_pct"] == pytest.approx(expected)
+        assert figures["settle_err_pct"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("case", ["constant", "zero_reference", "transient_op", "vocm", "vsum"])
+def test_startup_no_value_cases(case):
+    log = ""
+    runs = startup_runs(0.4, 0.4)
+    if case == "constant":
+        runs = startup_runs(0.0, 0.0)
+    elif case == "zero_reference":
+        runs = startup_runs(0.4, 0.0)
+    elif case == "transient_op":
+        log = "Note: Transient op started"
+    elif case == "vocm":
+        runs = startup_runs(0.4, 0.4, vocm=1.2)
+    elif case == "vsum":
+        runs = startup_runs(0.4, 0.4, vsum=0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(*runs, log)
+
+
+def test_noise_demodulated_gain_of_ideal_weights():
+    states = []
+    for lo0, lo1, lo2 in measure.NOISE_STATES:
+        gain = 5 * (2 * lo0 - 1) + 7 * (2 * lo1 - 1) + 5 * (2 * lo2 - 1)
+        states.append((gain, 1e-6))
+    figures = measure.noise_figures(states)
+    assert figures["demod_gain_frozen"] == pytest.approx(2 / math.pi * (7 + 5 * math.sqrt(2)), rel=1e-9)
+    assert figures["vn_nv"] == pytest.approx(1e3 / figures["demod_gain_frozen"])
+
+
+def test_noise_wrong_state_count_or_flat_gain_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures([(1.0, 1e-6)] * 7)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figures([(1.0, 1e-6)] * 8)
+
+
+def test_load_garbled_and_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(tmp_path / "none.dat"))
+    bad = tmp_path / "bad.dat"
+    bad.write_text("time v(outp)\n0 1\n1e-6 x\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(bad))
+    short = tmp_path / "short.dat"
+    short.write_text("time v(outp)\n0 1\n1e-6 2 5\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(short))
+    nan = tmp_path / "nan.dat"
+    nan.write_text("time v(outp)\n0 1\n1e-6 nan\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(str(nan))
+
+
+def test_main_fails_without_data(tmp_path):
+    assert measure.main(["measure.py", "hr", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "nosuchbench", str(tmp_path)]) == 1
+
+
+def test_deck_timing_matches():
+    def params(name):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            return handle.read()
+    stimulus = params("stimulus.spice")
+    assert re.search(r"tlo1=68\.75u", stimulus) and measure.TLO1 == pytest.approx(68.75e-6)
+    assert re.search(r"tclk=12\.5u", stimulus) and measure.TCLK == pytest.approx(12.5e-6)
+    # lo1 rises on the second clock edge after the release
+    release = float(re.search(r"trel=(\d+)u", stimulus).group(1)) * 1e-6
+    edges = [measure.TCLK / 2 + k * measure.TCLK for k in range(20)]
+    after = [edge for edge in edges if edge > release]
+    assert after[1] == pytest.approx(measure.TLO1)
+    assert "tstep={tlo1+1m}" in params("function.sp") and "tran 0.2u 3.06875m" in params("function.sp")
+    assert "ton={tlo1+0.3m}" in params("gain.sp") and "tran 0.2u 1.06875m" in params("gain.sp")
+    hr = params("hr.sp")
+    assert "hs={tlo1+0.2m} seg=0.2m" in hr and "tran 0.2u 1.66875m" in hr
+    assert measure.HR_START == pytest.approx(68.75e-6 + 0.2e-3)
+    assert "tran 0.1u 0.56875m" in params("psrr.sp")

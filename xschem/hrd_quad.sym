@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vss dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=ip dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=in dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=lo dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=lob dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=sump dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=sumn dir=out}
+L 4 -80 0 -60 0 {}
+T {vss} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {ip} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+T {in} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+T {lo} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+T {lob} -55 74 0 0 0.2 0.2 {}
+L 4 80 0 60 0 {}
+T {sump} 55 -6 0 1 0.2 0.2 {}
+L 4 80 20 60 20 {}
+T {sumn} 55 14 0 1 0.2 0.2 {}
+T {@symname} -30 -40 0 0 0.2 0.2 {}
+T {@name} -30 -60 0 0 0.2 0.2 {}
