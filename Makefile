@@ -4,7 +4,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists seq test signoff clean
+.PHONY: all netlists seq tt test clean
 all: netlists seq
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -23,6 +23,10 @@ build/seq/hrd_seq.json: rtl/hrd_seq.sv scripts/synth_seq.tcl
 
 build/seq/hrd_seq.spice: build/seq/hrd_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
+
+# the channel demodulating at the typical corner
+tt: all
+	signoff sim signoff/hrd.toml function gain --corner tt
 
 SIGNOFF_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

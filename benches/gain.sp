@@ -15,6 +15,8 @@ bsrc srcd 0 v = time < ton ? 0 : amp * sin(2*pi*fcar*(time-tlo1))
 binp inp_s 0 v = 0.4 + 0.5*v(srcd)
 binn inn_s 0 v = 0.4 - 0.5*v(srcd)
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

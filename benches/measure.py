@@ -179,12 +179,16 @@ def phase_margin(freq, loop):
     return 180 + angle, crossing
 
 
-def loop_figures(vectors):
-    freq = column(vectors, "frequency")
+def loop_figures(runs):
+    """runs: loop name to the vectors of its injection run (frequency, inj_re/im, ret_re/im)."""
     figures = []
     for name, label in (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm")):
-        loop = -(column(vectors, "%s_ret_re" % name) + 1j * column(vectors, "%s_ret_im" % name)) / (
-            column(vectors, "%s_inj_re" % name) + 1j * column(vectors, "%s_inj_im" % name))
+        vectors = runs[name]
+        freq = column(vectors, "frequency")
+        injected = column(vectors, "inj_re") + 1j * column(vectors, "inj_im")
+        if np.any(np.abs(injected) == 0):
+            raise MeasureError("no injected signal in the %s run" % name)
+        loop = -(column(vectors, "ret_re") + 1j * column(vectors, "ret_im")) / injected
         margin, crossing = phase_margin(freq, loop)
         figures.append((label, margin))
         figures.append(("%s_fc_hz" % name, crossing))
@@ -291,15 +295,15 @@ def run(bench, folder):
         figures = psrr_figures(differential(load(path("psrr_quiet.dat"))),
                                differential(load(path("psrr_ripple.dat"))))
     elif bench == "loops":
-        figures = loop_figures(load(path("loops.dat")))
+        figures = loop_figures({name: load(path("loops_%s.dat" % name)) for name in ("dm", "cm", "servo")})
     elif bench == "testmode":
-        figures = testmode_figures(read_values(path("testmode.txt")))
+        figures = testmode_figures(read_values(path("run.log")))
     elif bench == "startup":
         with open(path("run.log")) as handle:
             log_text = handle.read()
         figures = startup_figures(load(path("startup_ramp.dat")), load(path("startup_ref.dat")), log_text)
     elif bench == "noise":
-        values = read_values(path("noise.txt"))
+        values = read_values(path("run.log"))
         states = []
         for index in range(len(NOISE_STATES)):
             try:

@@ -14,6 +14,10 @@ vlob1 lob1 0 {vdd*(1-s1)}
 vlob2 lob2 0 {vdd*(1-s2)}
 
 vsup vdd_s 0 {vdd}
+vrst rst_s 0 0
+vten ten_s 0 0
+vsel0 sel0_s 0 0
+vsel1 sel1_s 0 0
 vin inp_s inn_s dc 0 ac 1
 vinn inn_s 0 0.4
 
@@ -36,7 +40,7 @@ while k < 8
   alterparam s2 = $&c
   reset
   noise v(outp,outn) vin lin 1 1k 1k
-  let density = onoise_spectrum[0]
+  let density = onoise_spectrum
   echo "onoise$&k = $&density"
   setplot const
   ac lin 1 1k 1k

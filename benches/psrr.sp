@@ -12,6 +12,8 @@ vsel1 sel1_s 0 0
 vinp inp_s 0 0.4
 vinn inn_s 0 0.4
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,6 +17,8 @@ bsrc srcd 0 v = time < tlo1 ? 0 : amp
 binp inp_s 0 v = 0.4 + 0.5*v(srcd)
 binn inn_s 0 v = 0.4 - 0.5*v(srcd)
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

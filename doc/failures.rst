@@ -1,0 +1,21 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix, in the order met.
+
+Sequencer miscounted in the channel
+-----------------------------------
+
+In the first channel runs the Johnson counter skipped or repeated states, so lo1 ran at 7/8 or less of its period and the demodulated gain fell to about half. The counter was right in RTL and in gate-level simulation with the kit's Verilog models.
+
+Two causes were found. First, the 5 ns clock edges from the 1 kOhm source reached the flip-flops' clock pins directly. A kit clock buffer (sky130_fd_sc_hd__clkbuf_2) now sits between the clock pin and the counter. Second, and alone enough to miscount, ngspice's step control accepted steps of 0.5 to 1 ns across a clock edge, inside which a flip-flop's master and slave both switched. Tighter tolerances (trtol=1, chgtol=1e-17) cured it at some corners and step limits and not at others. The bench clock now carries a breakpoint every 0.25 ns across each 5 ns edge and for 2 ns after it, which forces the steps there. With it the counter ran its eight states at tt, ss_cold and ff_hot for maximum steps of 0.5 and 1 us, in a testbench of the sequencer netlist alone.
+
+Trim gain of the summing-node servo
+-----------------------------------
+
+The plan set gm_trim Rf near 1. With the PMOS trim pair's Vsg of 1.0 to 1.15 V at ss_cold, a trim leg of that gain could not reach +-2 uA. The trim leg's degeneration was halved (100 kOhm), so gm_trim Rf is about 2. The servo still crosses at 3.0 to 3.8 kHz with 73 to 76 degrees of margin in the block testbench, and its reach is about -1.3 to +1.5 uA at the worst corner.
+
+OTA current above the plan
+--------------------------
+
+The plan gave the TIA about 110 uA. pfet_01v8 reaches a gm/Id of only 16 to 17 per volt on this kit, so an input gm of 1 mS needs about 60 uA per input device. The TIA draws about 167 uA at tt. The channel's power stays far below its limit (0.35 mW at tt, gain bench).
