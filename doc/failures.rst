@@ -19,3 +19,8 @@ OTA current above the plan
 --------------------------
 
 The plan gave the TIA about 110 uA. pfet_01v8 reaches a gm/Id of only 16 to 17 per volt on this kit, so an input gm of 1 mS needs about 60 uA per input device. The TIA draws about 167 uA at tt. The channel's power stays far below its limit (0.35 mW at tt, gain bench).
+
+Input noise far above the plan's estimate
+-----------------------------------------
+
+The noise bench estimates 1.42 uV/rtHz at 1 kHz at tt (1.63 at ss_cold, 1.25 at ff_hot), against the plan's 0.24 uV/rtHz thermal figure and the 80 nV/rtHz stretch row. The output density is the same in all eight frozen states, as it must be for uncorrelated sources that the quads only route. The largest term is expected to be the flicker noise of the Gm's unit tails (pfet_01v8, 4 x 4 um at 0.5 uA), whose noise current flows straight to the drains because the degeneration string is much larger than 1/gm of a side. That attribution comes from hand analysis; a per-device noise breakdown was not run. Longer, degenerated tails are the first step if the stretch row is pursued. The stretch row gates nothing.
