@@ -42,3 +42,6 @@ test: all
 
 clean:
 	rm -rf build
+
+# xschem runs started together can collide on their temporary folders
+.NOTPARALLEL:

@@ -1,0 +1,41 @@
+Benches
+=======
+
+Every channel bench includes benches/stimulus.spice, which places the channel's surroundings: the supply through 1 Ohm and 1 nH onto the die, the 80 kHz clock and the reset through 1 kOhm with 5 ns edges, a resolver winding model on each input leg (100 Ohm and 1.5 mH with 4.7 kOhm of loss across the inductance and 100 pF of winding capacitance), iref as 10 uA in parallel with 10 MOhm, vcm as 0.9 V through 10 kOhm, and 5 pF on each output. Reset is held through the operating point and released at 50 us, between two clock edges, so lo1 first rises at 68.75 us and every carrier is started in phase with it. The figures are computed by benches/measure.py from the vectors that each deck writes, and every mean is taken over whole carrier periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Bench
+     - Figures
+     - Method
+   * - function
+     - demod_gain, settle_err_pct
+     - Resolver with its 3rd at -26 dBc and 5th at -32 dBc, envelope +1 for 1 ms and -1 for 2 ms. The gain is the difference of the period means before the reversal and at the end, over 0.4 V. The settling error is the period ending 1 ms after the reversal against the last period, as a share of the settled amplitude. Its magnitude is judged, and the signed value is printed as settle_err_signed_pct.
+   * - gain
+     - gain_db, vocm, power_mw
+     - Zero input, then a clean 200 mV carrier from 0.3 ms after lo1 first rises. The gain is the last period's mean less the zero-input mean, over 0.2 V. Power is the mean of the supply source's power over the last 0.2 ms.
+   * - hr
+     - hr3_db, hr5_db, vsum, out_max, out_min
+     - Segments of 0.2 ms: zero, 3 fc at 0 and 90 degrees, 5 fc at 0 and 90, fc at 0 and 90, all at 200 mV. Each harmonic's response is the magnitude of its two segment means less the zero mean. vsum is the summing nodes' mean in the zero segment, and the output peaks are taken over the fundamental segments.
+   * - psrr
+     - psrr_db
+     - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 200 us from 0.3 ms after lo1 first rises.
+   * - loops
+     - pm (twice), cm_pm
+     - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. T = -v(return)/v(injected), and the margin is read where |T| first falls through 1.
+   * - testmode
+     - ratio (twice), gain_a, gain_b, gain_c
+     - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
+   * - startup
+     - settle_err_pct
+     - The same deck runs a reference from a converged operating point and then a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the ramped run's period mean at 1 ms against the reference's. No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when the reference's operating point fell back to a transient.
+   * - noise
+     - vn_nv
+     - .noise at 1 kHz with the eight states of the counter each frozen by DC lo levels. The mean output density over the eight states is divided by the demodulated gain that the frozen gains give. This is an estimate, because ngspice has no periodic noise analysis.
+   * - gm_pair
+     - gm_ratio
+     - .dc of hrd_gm alone with its drains held at 0.3 V. The outer pair's transconductance over 2/(1.35 x 7 Ru), with Ru read from a unit resistor in the same deck.
+
+The loop gains are taken by voltage injection alone, so the node on the driving side of each break loses the capacitance of the gates that it drives. That capacitance is small against the summing node's Cf, but at the CMFB break it is a fair share of the node's load, so cm_pm may read a few degrees high. A double-injection measurement has not been built.
