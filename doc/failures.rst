@@ -10,6 +10,8 @@ In the first channel runs the Johnson counter skipped or repeated states, so lo1
 
 Two causes were found. First, the 5 ns clock edges from the 1 kOhm source reached the flip-flops' clock pins directly. A kit clock buffer (sky130_fd_sc_hd__clkbuf_2) now sits between the clock pin and the counter. Second, and alone enough to miscount, ngspice's step control accepted steps of 0.5 to 1 ns across a clock edge, inside which a flip-flop's master and slave both switched. Tighter tolerances (trtol=1, chgtol=1e-17) cured it at some corners and step limits and not at others. The bench clock now carries a breakpoint every 0.5 ns across each 5 ns edge and for 2 ns after it, which forces the steps there. With points every 0.25 ns the channel gave a demodulated gain of 1.98 at tt (schematic, function bench). With points every 0.5 ns, which cut the steps by 38 %, scratch runs of the channel deck over 0.45 ms gave the eight states in order at tt, ss_cold and ff_hot.
 
+The first whole run with 0.5 ns points then failed the psrr row once, at 11.4 dB for ff_hot sample 8 against 84 dB or more in the other 29 runs. In that sample's rippled run the counter held state 001 for two extra clock periods, so the two runs drifted out of phase. The same deck with 0.25 ns points counted right. The cause is ngspice's charge tolerance, whose default of 10 fC is larger than the charge on a flip-flop's internal nodes (about 2 fC), so the step control never checks the sequencer's switching. The configuration now sets chgtol=1e-16 for every simulation, and the 0.5 ns points stay as a second guard. With both, the failing sample counted right in both runs, with 21 % more steps than before.
+
 Trim gain of the summing-node servo
 -----------------------------------
 
