@@ -37,7 +37,7 @@ test: all
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(SIGNOFF_JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 clean:

@@ -25,4 +25,4 @@ Measured with `signoff sim signoff/hrd.toml hr --corner CORNER --samples 0`, the
 
 The same two runs took 321 s and 312 s with breakpoints every 0.25 ns and the default charge tolerance, and 243 s and 248 s with breakpoints every 0.5 ns and the default tolerance. The 200 pF on the die moved the supply ring to about 350 MHz, as planned, but at about 215 s per simulated ms the hr run is above the 5 minutes that the plan allows the longest run, and the function bench (3.07 ms) runs about twice as long as hr. Runs are slower when eight share the machine.
 
-CI_TIMING
+A whole run of .ci/run in a fresh clone took 3364 s on 8 cores, of which `signoff run` took 3353 s. Most of it goes to the 30 hr and 30 psrr mismatch runs. That is above the 30 minutes that CI aims at, and on a 2-core machine it would pass CI's limit, so the run rate needs work before the layout, the model and the planted faults add their own runs.
