@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and its fix, in the order met.
 Sequencer miscounted in the channel
 -----------------------------------
 
-In the first channel runs the Johnson counter skipped or repeated states, so lo1 ran at 7/8 or less of its period and the demodulated gain fell to about half. The counter was right in RTL and in gate-level simulation with the kit's Verilog models.
+In the first channel runs the Johnson counter skipped or repeated states, so lo1 ran at 7/8 or less of its period. The gain bench read 1.04 V/V at tt instead of about 2 (schematic, `signoff sim` at tt). The counter was right in RTL and in gate-level simulation with the kit's Verilog models.
 
 Two causes were found. First, the 5 ns clock edges from the 1 kOhm source reached the flip-flops' clock pins directly. A kit clock buffer (sky130_fd_sc_hd__clkbuf_2) now sits between the clock pin and the counter. Second, and alone enough to miscount, ngspice's step control accepted steps of 0.5 to 1 ns across a clock edge, inside which a flip-flop's master and slave both switched. Tighter tolerances (trtol=1, chgtol=1e-17) cured it at some corners and step limits and not at others. The bench clock now carries a breakpoint every 0.5 ns across each 5 ns edge and for 2 ns after it, which forces the steps there. With points every 0.25 ns the channel gave a demodulated gain of 1.98 at tt (schematic, function bench). With points every 0.5 ns, which cut the steps by 38 %, scratch runs of the channel deck over 0.45 ms gave the eight states in order at tt, ss_cold and ff_hot.
 
@@ -15,12 +15,12 @@ The first whole run with 0.5 ns points then failed the psrr row once, at 11.4 dB
 Trim gain of the summing-node servo
 -----------------------------------
 
-The plan set gm_trim Rf near 1. With the PMOS trim pair's Vsg of 1.0 to 1.15 V at ss_cold, a trim leg of that gain could not reach +-2 uA in hrd_bias's block testbench. The trim leg's degeneration was halved (100 kOhm), so gm_trim Rf is about 2, and the trim reaches about -1.3 to +1.5 uA at the worst corner in that testbench. In the channel the servo crosses at 3.35 kHz with 75.2 degrees of margin at tt, 3.04 kHz with 74.4 degrees at ss_cold and 3.66 kHz with 76.7 degrees at ff_hot (schematic, loops bench, `signoff sim` at each corner).
+The plan set gm_trim Rf near 1. With the PMOS trim pair's Vsg of 1.0 to 1.15 V at ss_cold, a trim leg of that gain could not reach +-2 uA in a scratch testbench of hrd_bias's schematic with ideal surroundings. The trim leg's degeneration was halved (100 kOhm), so gm_trim Rf is about 2, and the trim reaches about -1.3 to +1.5 uA at the worst corner in that scratch testbench. In the channel the servo crosses at 3.35 kHz with 75.2 degrees of margin at tt, 3.04 kHz with 74.4 degrees at ss_cold and 3.66 kHz with 76.7 degrees at ff_hot (schematic, loops bench, `signoff sim` at each corner).
 
 OTA current above the plan
 --------------------------
 
-The plan gave the TIA about 110 uA. In a characterisation testbench pfet_01v8 reached a gm/Id of only 16 to 17 per volt on this kit, even at W = 1000 um and L from 0.25 to 0.5 um, so an input gm of 1 mS needs about 60 uA per input device. The TIA draws about 167 uA at tt in its block testbench. The channel's supply power stays far below its limit, 0.35 mW at tt (schematic, gain bench, `signoff sim` at tt).
+The plan gave the TIA about 110 uA. In a scratch characterisation testbench pfet_01v8 reached a gm/Id of only 16 to 17 per volt on this kit, even at W = 1000 um and L from 0.25 to 0.5 um, so an input gm of 1 mS needs about 60 uA per input device. The TIA draws about 167 uA at tt in a scratch testbench of its schematic with ideal surroundings. The channel's supply power stays far below its limit, 0.35 mW at tt (schematic, gain bench, `signoff sim` at tt).
 
 Input noise far above the plan's estimate
 -----------------------------------------

@@ -17,13 +17,13 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures at tt from the latest whole run of `signoff run signoff/hrd.toml` (a fresh clone through .ci/run, 56 minutes on 8 cores), all from the schematic with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples at tt. Every met row also held at ss_cold and ff_hot in that run. The worst over all corners is in the last column.
+Figures at tt from the latest whole run of `signoff run signoff/hrd.toml`, made by .ci/run in a fresh clone in 56 minutes on 8 cores and ending in SIGNOFF OPEN. They are all from the schematic with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples at tt. Every met row also held at ss_cold and ff_hot in that run. The worst over all corners is in the last column.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.978 | | met |
 | function, demodulated gain | 1.679 to 2.371 V/V | 1.978 | 1.944 (ff_hot) | met |
-| settling | at most 1 % | 1.5e-8 % | 7e-6 % (ss_cold) | met |
+| settling | at most 1 % | 1.5e-8 % | 4.8e-8 % (ss_cold) | met |
 | hr3, under mismatch | at least 34 dB | 50.9 dB | 50.7 dB (ss_cold) | met |
 | hr5, under mismatch | at least 34 dB | 55.3 dB | 55.2 dB (ff_hot) | met |
 | gain | 4.5 to 7.5 dB | 5.93 dB | 5.77 dB (ff_hot) | met |
@@ -33,14 +33,14 @@ Figures at tt from the latest whole run of `signoff run signoff/hrd.toml` (a fre
 | vocm | 0.88 to 0.92 V | 0.8998 V | 0.8960 V (ff_hot) | met |
 | power | at most 1.2 mW | 0.353 mW | tt only | met |
 | loops_pm (differential loop, servo) | at least 50 deg | 86.8, 75.2 deg | 74.4 deg (ss_cold) | met |
-| startup | at most 1 % | 1.2e-8 % | 6e-9 % (ss_cold) | met |
+| startup | at most 1 % | 1.2e-8 % | 1.2e-8 % (tt) | met |
 | model_agreement | at most 0.3 dB | | | not built |
 | seq_bench, seq_reset | 0 | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | | | not built |
-| hr3_stretch, hr5_stretch | at least 45 dB | 50.9, 55.3 dB | 50.7 dB (ss_cold) | met (stretch) |
+| hr3_stretch, hr5_stretch | at least 45 dB | 50.9, 55.3 dB | 50.7 dB (ss_cold), 55.2 dB (ff_hot) | met (stretch) |
 | noise_stretch | at most 80 nV/rtHz | 1421 nV/rtHz | 1625 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
 | gm_outer_pair (project) | 0.9 to 1.1 | 1.021 | 1.025 (ss_cold) | met |
-| vsum_window (project) | 0.15 to 0.45 V | 0.281 to 0.302 V | | met |
+| vsum_window (project) | 0.15 to 0.45 V | 0.281 to 0.302 V | 0.263 V (ff_hot) | met |
 | out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.221 V, 0.592 V | 1.222 V, 0.583 V (ff_hot) | met |
 | test_polarity (project) | above 0 | 1.212 V/V | tt only | met |
 
