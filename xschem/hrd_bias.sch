@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/bias_schematic.py} -400 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=24.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=mirror_gate}
@@ -19,7 +18,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=mirror_drain}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=vss}
 T {wide: low vgs keeps the unit drains at 0.2 V} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M[11:2] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -28,87 +27,6 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l10 lab=mirror_gate}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l11 lab=vss}
 T {10 units of 1 uA, W/L 1 for vdsat near 0.1 V} 260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l12 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l14 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l15 lab=vss}
-T {1 uA unit} 260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M4 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l16 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l18 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l19 lab=vss}
-T {1 uA unit} 260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l20 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l22 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l23 lab=vss}
-T {1 uA unit} 260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M6 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l24 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l27 lab=vss}
-T {1 uA unit} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M7 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l28 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l30 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l31 lab=vss}
-T {1 uA unit} 260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M8 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l32 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 730 0 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l34 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 700 0 1 {name=l35 lab=vss}
-T {1 uA unit} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M9 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l36 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l38 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l39 lab=vss}
-T {1 uA unit} 260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M10 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 870 0 1 {name=l40 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l42 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 900 0 1 {name=l43 lab=vss}
-T {1 uA unit} 260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M11 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 970 0 1 {name=l44 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l46 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 1000 0 1 {name=l47 lab=vss}
-T {1 uA unit} 260 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M12 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,7 +36,7 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l49 lab=ibgm_cascode}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=iref}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=vss}
 T {same density as the input cascode} 760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M13 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M[17:13] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,42 +45,6 @@ C {devices/lab_pin.sym} 720 130 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l54 lab=mirror_gate}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l55 lab=vss}
 T {5 units: 5 uA} 760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M14 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l56 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l58 lab=mirror_gate}
-C {devices/lab_pin.sym} 720 200 0 1 {name=l59 lab=vss}
-T {1 uA unit} 760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M15 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 270 0 1 {name=l60 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 720 330 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l62 lab=mirror_gate}
-C {devices/lab_pin.sym} 720 300 0 1 {name=l63 lab=vss}
-T {1 uA unit} 760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M16 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l64 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l66 lab=mirror_gate}
-C {devices/lab_pin.sym} 720 400 0 1 {name=l67 lab=vss}
-T {1 uA unit} 760 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=M17 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 470 0 1 {name=l68 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 720 530 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 680 500 0 0 {name=l70 lab=mirror_gate}
-C {devices/lab_pin.sym} 720 500 0 1 {name=l71 lab=vss}
-T {1 uA unit} 760 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M18 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -172,7 +54,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l73 lab=ibtia_cascode}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l74 lab=iref}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l75 lab=vss}
 T {same density as the input cascode} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M19 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M[28:19] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,87 +63,6 @@ C {devices/lab_pin.sym} 1220 130 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l78 lab=mirror_gate}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l79 lab=vss}
 T {10 units: 10 uA} 1260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M20 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l80 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l82 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l83 lab=vss}
-T {1 uA unit} 1260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M21 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l84 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l86 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l87 lab=vss}
-T {1 uA unit} 1260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M22 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l88 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l90 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l91 lab=vss}
-T {1 uA unit} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M23 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 470 0 1 {name=l92 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l94 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 500 0 1 {name=l95 lab=vss}
-T {1 uA unit} 1260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M24 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l96 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l98 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l99 lab=vss}
-T {1 uA unit} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M25 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 670 0 1 {name=l100 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 730 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l102 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 700 0 1 {name=l103 lab=vss}
-T {1 uA unit} 1260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M26 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l104 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l105 lab=vss}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l106 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l107 lab=vss}
-T {1 uA unit} 1260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M27 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l108 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l110 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l111 lab=vss}
-T {1 uA unit} 1260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M28 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l112 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l113 lab=vss}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l114 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l115 lab=vss}
-T {1 uA unit} 1260 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M29 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -271,7 +72,7 @@ C {devices/lab_pin.sym} 1720 30 0 1 {name=l117 lab=pbias_cascode}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l118 lab=iref}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l119 lab=vss}
 T {same density as the input cascode} 1760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M30 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M[31:30] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -280,16 +81,7 @@ C {devices/lab_pin.sym} 1720 130 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l122 lab=mirror_gate}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l123 lab=vss}
 T {2 units: 2 uA} 1760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=M31 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l124 lab=pbias_cascode}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l126 lab=mirror_gate}
-C {devices/lab_pin.sym} 1720 200 0 1 {name=l127 lab=vss}
-T {1 uA unit} 1760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M32 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M[40:32] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -298,79 +90,7 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l130 lab=mirror_gate}
 C {devices/lab_pin.sym} 2220 0 0 1 {name=l131 lab=vss}
 T {9 units: Gm current plus Ix less the trim centre} 2260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=M33 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 70 0 1 {name=l132 lab=sump}
-C {devices/lab_pin.sym} 2220 130 0 1 {name=l133 lab=vss}
-C {devices/lab_pin.sym} 2180 100 0 0 {name=l134 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 100 0 1 {name=l135 lab=vss}
-T {1 uA unit, own instance for matching} 2260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M34 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l136 lab=sump}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l137 lab=vss}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l138 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l139 lab=vss}
-T {1 uA unit, own instance for matching} 2260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=M35 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 270 0 1 {name=l140 lab=sump}
-C {devices/lab_pin.sym} 2220 330 0 1 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l142 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 300 0 1 {name=l143 lab=vss}
-T {1 uA unit, own instance for matching} 2260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M36 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 370 0 1 {name=l144 lab=sump}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l145 lab=vss}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l146 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 400 0 1 {name=l147 lab=vss}
-T {1 uA unit, own instance for matching} 2260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=M37 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 470 0 1 {name=l148 lab=sump}
-C {devices/lab_pin.sym} 2220 530 0 1 {name=l149 lab=vss}
-C {devices/lab_pin.sym} 2180 500 0 0 {name=l150 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 500 0 1 {name=l151 lab=vss}
-T {1 uA unit, own instance for matching} 2260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M38 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l152 lab=sump}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l153 lab=vss}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l154 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 600 0 1 {name=l155 lab=vss}
-T {1 uA unit, own instance for matching} 2260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=M39 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 670 0 1 {name=l156 lab=sump}
-C {devices/lab_pin.sym} 2220 730 0 1 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 2180 700 0 0 {name=l158 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 700 0 1 {name=l159 lab=vss}
-T {1 uA unit, own instance for matching} 2260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M40 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 770 0 1 {name=l160 lab=sump}
-C {devices/lab_pin.sym} 2220 830 0 1 {name=l161 lab=vss}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l162 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 800 0 1 {name=l163 lab=vss}
-T {1 uA unit, own instance for matching} 2260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M41 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M[49:41] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -379,78 +99,6 @@ C {devices/lab_pin.sym} 2720 30 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l166 lab=mirror_gate}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l167 lab=vss}
 T {9 units: Gm current plus Ix less the trim centre} 2760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=M42 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 70 0 1 {name=l168 lab=sumn}
-C {devices/lab_pin.sym} 2720 130 0 1 {name=l169 lab=vss}
-C {devices/lab_pin.sym} 2680 100 0 0 {name=l170 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 100 0 1 {name=l171 lab=vss}
-T {1 uA unit, own instance for matching} 2760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=M43 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l172 lab=sumn}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l173 lab=vss}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l174 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 200 0 1 {name=l175 lab=vss}
-T {1 uA unit, own instance for matching} 2760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=M44 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 270 0 1 {name=l176 lab=sumn}
-C {devices/lab_pin.sym} 2720 330 0 1 {name=l177 lab=vss}
-C {devices/lab_pin.sym} 2680 300 0 0 {name=l178 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 300 0 1 {name=l179 lab=vss}
-T {1 uA unit, own instance for matching} 2760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=M45 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l180 lab=sumn}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l181 lab=vss}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l182 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 400 0 1 {name=l183 lab=vss}
-T {1 uA unit, own instance for matching} 2760 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=M46 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 470 0 1 {name=l184 lab=sumn}
-C {devices/lab_pin.sym} 2720 530 0 1 {name=l185 lab=vss}
-C {devices/lab_pin.sym} 2680 500 0 0 {name=l186 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 500 0 1 {name=l187 lab=vss}
-T {1 uA unit, own instance for matching} 2760 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=M47 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 570 0 1 {name=l188 lab=sumn}
-C {devices/lab_pin.sym} 2720 630 0 1 {name=l189 lab=vss}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l190 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 600 0 1 {name=l191 lab=vss}
-T {1 uA unit, own instance for matching} 2760 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 700 0 0 {name=M48 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 670 0 1 {name=l192 lab=sumn}
-C {devices/lab_pin.sym} 2720 730 0 1 {name=l193 lab=vss}
-C {devices/lab_pin.sym} 2680 700 0 0 {name=l194 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 700 0 1 {name=l195 lab=vss}
-T {1 uA unit, own instance for matching} 2760 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=M49 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l196 lab=sumn}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l197 lab=vss}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l198 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 800 0 1 {name=l199 lab=vss}
-T {1 uA unit, own instance for matching} 2760 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M50 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -510,7 +158,7 @@ C {devices/lab_pin.sym} 3720 130 0 1 {name=l225 lab=sense_drain}
 C {devices/lab_pin.sym} 3680 100 0 0 {name=l226 lab=sensep}
 C {devices/lab_pin.sym} 3720 100 0 1 {name=l227 lab=sense_tail}
 T {wide, well at source: low vsg at ss_cold} 3760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 100 0 0 {name=M55 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3950 100 0 0 {name=Mvref[1:0] L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -528,15 +176,6 @@ C {devices/lab_pin.sym} 3720 230 0 1 {name=l233 lab=sense_drain}
 C {devices/lab_pin.sym} 3680 200 0 0 {name=l234 lab=sensen}
 C {devices/lab_pin.sym} 3720 200 0 1 {name=l235 lab=sense_tail}
 T {wide, well at source: low vsg at ss_cold} 3760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 200 0 0 {name=M57 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3970 170 0 1 {name=l236 lab=ref_tail}
-C {devices/lab_pin.sym} 3970 230 0 1 {name=l237 lab=ref_drain}
-C {devices/lab_pin.sym} 3930 200 0 0 {name=l238 lab=vref}
-C {devices/lab_pin.sym} 3970 200 0 1 {name=l239 lab=ref_tail}
-T {same as the sense devices} 4010 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3825 300 0 0 {name=R4 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3825 270 0 1 {name=l240 lab=sense_tail}
 C {devices/lab_pin.sym} 3825 330 0 1 {name=l241 lab=degeneration1}
@@ -593,7 +232,7 @@ C {devices/lab_pin.sym} 4470 130 0 1 {name=l265 lab=vss}
 C {devices/lab_pin.sym} 4430 100 0 0 {name=l266 lab=sense_drain}
 C {devices/lab_pin.sym} 4470 100 0 1 {name=l267 lab=vss}
 T {unit of the 1:6 divider} 4510 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M62 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=Mref[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -602,7 +241,7 @@ C {devices/lab_pin.sym} 4220 230 0 1 {name=l269 lab=vss}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=l270 lab=ref_drain}
 C {devices/lab_pin.sym} 4220 200 0 1 {name=l271 lab=vss}
 T {6 units: divides the servo gm by 6} 4260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 200 0 0 {name=M63 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4450 200 0 0 {name=Msense[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -611,96 +250,6 @@ C {devices/lab_pin.sym} 4470 230 0 1 {name=l273 lab=vss}
 C {devices/lab_pin.sym} 4430 200 0 0 {name=l274 lab=sense_drain}
 C {devices/lab_pin.sym} 4470 200 0 1 {name=l275 lab=vss}
 T {6 units: divides the servo gm by 6} 4510 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=M64 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 270 0 1 {name=l276 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 330 0 1 {name=l277 lab=vss}
-C {devices/lab_pin.sym} 4180 300 0 0 {name=l278 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 300 0 1 {name=l279 lab=vss}
-T {unit of the 1:6 divider} 4260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 300 0 0 {name=M65 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 270 0 1 {name=l280 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 330 0 1 {name=l281 lab=vss}
-C {devices/lab_pin.sym} 4430 300 0 0 {name=l282 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 300 0 1 {name=l283 lab=vss}
-T {unit of the 1:6 divider} 4510 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 400 0 0 {name=M66 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 370 0 1 {name=l284 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 430 0 1 {name=l285 lab=vss}
-C {devices/lab_pin.sym} 4180 400 0 0 {name=l286 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 400 0 1 {name=l287 lab=vss}
-T {unit of the 1:6 divider} 4260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 400 0 0 {name=M67 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 370 0 1 {name=l288 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 430 0 1 {name=l289 lab=vss}
-C {devices/lab_pin.sym} 4430 400 0 0 {name=l290 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 400 0 1 {name=l291 lab=vss}
-T {unit of the 1:6 divider} 4510 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 500 0 0 {name=M68 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 470 0 1 {name=l292 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 530 0 1 {name=l293 lab=vss}
-C {devices/lab_pin.sym} 4180 500 0 0 {name=l294 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 500 0 1 {name=l295 lab=vss}
-T {unit of the 1:6 divider} 4260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 500 0 0 {name=M69 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 470 0 1 {name=l296 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 530 0 1 {name=l297 lab=vss}
-C {devices/lab_pin.sym} 4430 500 0 0 {name=l298 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 500 0 1 {name=l299 lab=vss}
-T {unit of the 1:6 divider} 4510 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=M70 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 570 0 1 {name=l300 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 630 0 1 {name=l301 lab=vss}
-C {devices/lab_pin.sym} 4180 600 0 0 {name=l302 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 600 0 1 {name=l303 lab=vss}
-T {unit of the 1:6 divider} 4260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 600 0 0 {name=M71 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 570 0 1 {name=l304 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 630 0 1 {name=l305 lab=vss}
-C {devices/lab_pin.sym} 4430 600 0 0 {name=l306 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 600 0 1 {name=l307 lab=vss}
-T {unit of the 1:6 divider} 4510 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 700 0 0 {name=M72 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 670 0 1 {name=l308 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 730 0 1 {name=l309 lab=vss}
-C {devices/lab_pin.sym} 4180 700 0 0 {name=l310 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 700 0 1 {name=l311 lab=vss}
-T {unit of the 1:6 divider} 4260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 700 0 0 {name=M73 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 670 0 1 {name=l312 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 730 0 1 {name=l313 lab=vss}
-C {devices/lab_pin.sym} 4430 700 0 0 {name=l314 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 700 0 1 {name=l315 lab=vss}
-T {unit of the 1:6 divider} 4510 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4325 850 0 0 {name=C2 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4325 820 0 1 {name=l316 lab=servo_out}
 C {devices/lab_pin.sym} 4325 880 0 1 {name=l317 lab=vss}
@@ -746,7 +295,7 @@ C {devices/lab_pin.sym} 5325 200 0 1 {name=l334 lab=trim_tail}
 C {devices/lab_pin.sym} 5325 260 0 1 {name=l335 lab=trim_centre}
 C {devices/lab_pin.sym} 5305 230 0 0 {name=l336 lab=vss}
 T {100 kOhm: gm_trim rf about 2} 5365 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5450 300 0 0 {name=M78 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5450 300 0 0 {name=M[79:78] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -755,16 +304,7 @@ C {devices/lab_pin.sym} 5470 330 0 1 {name=l338 lab=vss}
 C {devices/lab_pin.sym} 5430 300 0 0 {name=l339 lab=trim_ngate}
 C {devices/lab_pin.sym} 5470 300 0 1 {name=l340 lab=vss}
 T {2 sink units, trim diode} 5510 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5450 400 0 0 {name=M79 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5470 370 0 1 {name=l341 lab=trim_ngate}
-C {devices/lab_pin.sym} 5470 430 0 1 {name=l342 lab=vss}
-C {devices/lab_pin.sym} 5430 400 0 0 {name=l343 lab=trim_ngate}
-C {devices/lab_pin.sym} 5470 400 0 1 {name=l344 lab=vss}
-T {1 uA unit} 5510 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 0 0 0 {name=M80 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5700 0 0 0 {name=M[81:80] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -773,16 +313,7 @@ C {devices/lab_pin.sym} 5720 30 0 1 {name=l346 lab=vss}
 C {devices/lab_pin.sym} 5680 0 0 0 {name=l347 lab=trim_ngate}
 C {devices/lab_pin.sym} 5720 0 0 1 {name=l348 lab=vss}
 T {2 sink units per node} 5760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 100 0 0 {name=M81 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5720 70 0 1 {name=l349 lab=sump}
-C {devices/lab_pin.sym} 5720 130 0 1 {name=l350 lab=vss}
-C {devices/lab_pin.sym} 5680 100 0 0 {name=l351 lab=trim_ngate}
-C {devices/lab_pin.sym} 5720 100 0 1 {name=l352 lab=vss}
-T {1 uA unit, own instance} 5760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 200 0 0 {name=M82 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5700 200 0 0 {name=M[83:82] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -791,15 +322,6 @@ C {devices/lab_pin.sym} 5720 230 0 1 {name=l354 lab=vss}
 C {devices/lab_pin.sym} 5680 200 0 0 {name=l355 lab=trim_ngate}
 C {devices/lab_pin.sym} 5720 200 0 1 {name=l356 lab=vss}
 T {2 sink units per node} 5760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 300 0 0 {name=M83 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5720 270 0 1 {name=l357 lab=sumn}
-C {devices/lab_pin.sym} 5720 330 0 1 {name=l358 lab=vss}
-C {devices/lab_pin.sym} 5680 300 0 0 {name=l359 lab=trim_ngate}
-C {devices/lab_pin.sym} 5720 300 0 1 {name=l360 lab=vss}
-T {1 uA unit, own instance} 5760 290 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=iref}

@@ -56,4 +56,3 @@ C {devices/lab_pin.sym} 420 680 0 0 {name=l29 lab=lob2}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l30 lab=sump}
 C {devices/lab_pin.sym} 580 620 0 1 {name=l31 lab=sumn}
 T {path c, lo2 at 90 degrees} 440 500 0 0 0.2 0.2 {}
-T {written by scripts/core_schematics.py} -400 -260 0 0 0.2 0.2 {}

@@ -47,4 +47,3 @@ C {devices/lab_pin.sym} 480 240 0 0 {name=l14 lab=lob}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l15 lab=sump}
 C {devices/lab_pin.sym} 520 240 0 1 {name=l16 lab=vss}
 T {long and narrow for Ron of 22k at tt} 610 230 0 0 0.2 0.2 {}
-T {written by scripts/core_schematics.py} -400 -260 0 0 0.2 0.2 {}

@@ -447,252 +447,11 @@ C {devices/lab_pin.sym} 0 1570 0 1 {name=l218 lab=rfn5}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l219 lab=fbn}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l220 lab=vss}
 T {6 units: Rf 270k} 40 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=C[31:1] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1570 0 1 {name=l221 lab=outn}
 C {devices/lab_pin.sym} 300 1630 0 1 {name=l222 lab=fbp}
 T {31 units of the largest MIM: Cf 56 pF} 340 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1570 0 1 {name=l223 lab=outn}
-C {devices/lab_pin.sym} 600 1630 0 1 {name=l224 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 640 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1570 0 1 {name=l225 lab=outn}
-C {devices/lab_pin.sym} 900 1630 0 1 {name=l226 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 940 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1570 0 1 {name=l227 lab=outn}
-C {devices/lab_pin.sym} 1200 1630 0 1 {name=l228 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1240 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1570 0 1 {name=l229 lab=outn}
-C {devices/lab_pin.sym} 1500 1630 0 1 {name=l230 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1540 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1570 0 1 {name=l231 lab=outn}
-C {devices/lab_pin.sym} 1800 1630 0 1 {name=l232 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1840 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1600 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1570 0 1 {name=l233 lab=outn}
-C {devices/lab_pin.sym} 2100 1630 0 1 {name=l234 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 2140 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l235 lab=outn}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l236 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 40 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1770 0 1 {name=l237 lab=outn}
-C {devices/lab_pin.sym} 300 1830 0 1 {name=l238 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 340 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1770 0 1 {name=l239 lab=outn}
-C {devices/lab_pin.sym} 600 1830 0 1 {name=l240 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 640 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1800 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1770 0 1 {name=l241 lab=outn}
-C {devices/lab_pin.sym} 900 1830 0 1 {name=l242 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 940 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1770 0 1 {name=l243 lab=outn}
-C {devices/lab_pin.sym} 1200 1830 0 1 {name=l244 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1240 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1800 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1770 0 1 {name=l245 lab=outn}
-C {devices/lab_pin.sym} 1500 1830 0 1 {name=l246 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1540 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1800 0 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1770 0 1 {name=l247 lab=outn}
-C {devices/lab_pin.sym} 1800 1830 0 1 {name=l248 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1800 0 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1770 0 1 {name=l249 lab=outn}
-C {devices/lab_pin.sym} 2100 1830 0 1 {name=l250 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 2140 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l251 lab=outn}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l252 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 40 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2000 0 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1970 0 1 {name=l253 lab=outn}
-C {devices/lab_pin.sym} 300 2030 0 1 {name=l254 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 340 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=C18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1970 0 1 {name=l255 lab=outn}
-C {devices/lab_pin.sym} 600 2030 0 1 {name=l256 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 640 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2000 0 0 {name=C19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1970 0 1 {name=l257 lab=outn}
-C {devices/lab_pin.sym} 900 2030 0 1 {name=l258 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 940 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1970 0 1 {name=l259 lab=outn}
-C {devices/lab_pin.sym} 1200 2030 0 1 {name=l260 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1240 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2000 0 0 {name=C21 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1970 0 1 {name=l261 lab=outn}
-C {devices/lab_pin.sym} 1500 2030 0 1 {name=l262 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1540 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2000 0 0 {name=C22 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1970 0 1 {name=l263 lab=outn}
-C {devices/lab_pin.sym} 1800 2030 0 1 {name=l264 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1840 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2000 0 0 {name=C23 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1970 0 1 {name=l265 lab=outn}
-C {devices/lab_pin.sym} 2100 2030 0 1 {name=l266 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 2140 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C24 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2170 0 1 {name=l267 lab=outn}
-C {devices/lab_pin.sym} 0 2230 0 1 {name=l268 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 40 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=C25 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2170 0 1 {name=l269 lab=outn}
-C {devices/lab_pin.sym} 300 2230 0 1 {name=l270 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 340 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=C26 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2170 0 1 {name=l271 lab=outn}
-C {devices/lab_pin.sym} 600 2230 0 1 {name=l272 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 640 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2200 0 0 {name=C27 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2170 0 1 {name=l273 lab=outn}
-C {devices/lab_pin.sym} 900 2230 0 1 {name=l274 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 940 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2200 0 0 {name=C28 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2170 0 1 {name=l275 lab=outn}
-C {devices/lab_pin.sym} 1200 2230 0 1 {name=l276 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1240 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2200 0 0 {name=C29 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2170 0 1 {name=l277 lab=outn}
-C {devices/lab_pin.sym} 1500 2230 0 1 {name=l278 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1540 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2200 0 0 {name=C30 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2170 0 1 {name=l279 lab=outn}
-C {devices/lab_pin.sym} 1800 2230 0 1 {name=l280 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 1840 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2200 0 0 {name=C31 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2170 0 1 {name=l281 lab=outn}
-C {devices/lab_pin.sym} 2100 2230 0 1 {name=l282 lab=fbp}
-T {31 units of the largest MIM: Cf 56 pF} 2140 2240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C32 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C[62:32] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l283 lab=outp}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l284 lab=fbn}
 T {31 units of the largest MIM: Cf 56 pF} 40 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2400 0 0 {name=C33 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2370 0 1 {name=l285 lab=outp}
-C {devices/lab_pin.sym} 300 2430 0 1 {name=l286 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 340 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=C34 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2370 0 1 {name=l287 lab=outp}
-C {devices/lab_pin.sym} 600 2430 0 1 {name=l288 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 640 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2400 0 0 {name=C35 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2370 0 1 {name=l289 lab=outp}
-C {devices/lab_pin.sym} 900 2430 0 1 {name=l290 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 940 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=C36 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2370 0 1 {name=l291 lab=outp}
-C {devices/lab_pin.sym} 1200 2430 0 1 {name=l292 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1240 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2400 0 0 {name=C37 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2370 0 1 {name=l293 lab=outp}
-C {devices/lab_pin.sym} 1500 2430 0 1 {name=l294 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1540 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2400 0 0 {name=C38 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2370 0 1 {name=l295 lab=outp}
-C {devices/lab_pin.sym} 1800 2430 0 1 {name=l296 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1840 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2400 0 0 {name=C39 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2370 0 1 {name=l297 lab=outp}
-C {devices/lab_pin.sym} 2100 2430 0 1 {name=l298 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 2140 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=C40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2570 0 1 {name=l299 lab=outp}
-C {devices/lab_pin.sym} 0 2630 0 1 {name=l300 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 40 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2600 0 0 {name=C41 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2570 0 1 {name=l301 lab=outp}
-C {devices/lab_pin.sym} 300 2630 0 1 {name=l302 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 340 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2600 0 0 {name=C42 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2570 0 1 {name=l303 lab=outp}
-C {devices/lab_pin.sym} 600 2630 0 1 {name=l304 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 640 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2600 0 0 {name=C43 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2570 0 1 {name=l305 lab=outp}
-C {devices/lab_pin.sym} 900 2630 0 1 {name=l306 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 940 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2600 0 0 {name=C44 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2570 0 1 {name=l307 lab=outp}
-C {devices/lab_pin.sym} 1200 2630 0 1 {name=l308 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1240 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2600 0 0 {name=C45 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2570 0 1 {name=l309 lab=outp}
-C {devices/lab_pin.sym} 1500 2630 0 1 {name=l310 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1540 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2600 0 0 {name=C46 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2570 0 1 {name=l311 lab=outp}
-C {devices/lab_pin.sym} 1800 2630 0 1 {name=l312 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1840 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2600 0 0 {name=C47 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2570 0 1 {name=l313 lab=outp}
-C {devices/lab_pin.sym} 2100 2630 0 1 {name=l314 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 2140 2640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C48 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2770 0 1 {name=l315 lab=outp}
-C {devices/lab_pin.sym} 0 2830 0 1 {name=l316 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 40 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2800 0 0 {name=C49 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2770 0 1 {name=l317 lab=outp}
-C {devices/lab_pin.sym} 300 2830 0 1 {name=l318 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 340 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2800 0 0 {name=C50 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2770 0 1 {name=l319 lab=outp}
-C {devices/lab_pin.sym} 600 2830 0 1 {name=l320 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 640 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2800 0 0 {name=C51 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2770 0 1 {name=l321 lab=outp}
-C {devices/lab_pin.sym} 900 2830 0 1 {name=l322 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 940 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2800 0 0 {name=C52 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2770 0 1 {name=l323 lab=outp}
-C {devices/lab_pin.sym} 1200 2830 0 1 {name=l324 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1240 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2800 0 0 {name=C53 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2770 0 1 {name=l325 lab=outp}
-C {devices/lab_pin.sym} 1500 2830 0 1 {name=l326 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1540 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2800 0 0 {name=C54 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2770 0 1 {name=l327 lab=outp}
-C {devices/lab_pin.sym} 1800 2830 0 1 {name=l328 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1840 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2800 0 0 {name=C55 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2770 0 1 {name=l329 lab=outp}
-C {devices/lab_pin.sym} 2100 2830 0 1 {name=l330 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 2140 2840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3000 0 0 {name=C56 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2970 0 1 {name=l331 lab=outp}
-C {devices/lab_pin.sym} 0 3030 0 1 {name=l332 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 40 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=C57 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 2970 0 1 {name=l333 lab=outp}
-C {devices/lab_pin.sym} 300 3030 0 1 {name=l334 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 340 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3000 0 0 {name=C58 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 2970 0 1 {name=l335 lab=outp}
-C {devices/lab_pin.sym} 600 3030 0 1 {name=l336 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 640 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 3000 0 0 {name=C59 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 2970 0 1 {name=l337 lab=outp}
-C {devices/lab_pin.sym} 900 3030 0 1 {name=l338 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 940 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3000 0 0 {name=C60 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2970 0 1 {name=l339 lab=outp}
-C {devices/lab_pin.sym} 1200 3030 0 1 {name=l340 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1240 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3000 0 0 {name=C61 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 2970 0 1 {name=l341 lab=outp}
-C {devices/lab_pin.sym} 1500 3030 0 1 {name=l342 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1540 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 3000 0 0 {name=C62 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2970 0 1 {name=l343 lab=outp}
-C {devices/lab_pin.sym} 1800 3030 0 1 {name=l344 lab=fbn}
-T {31 units of the largest MIM: Cf 56 pF} 1840 3040 0 0 0.15 0.15 {}
-T {written by scripts/tia_schematic.py from scripts/tia_devices.py} -400 -360 0 0 0.2 0.2 {}

@@ -59,7 +59,7 @@ The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that i
 | hrd_seq | rtl/hrd_seq.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd |
 | hrd_channel | spice/hrd_channel.spice | the level above, with estimated wire loads in spice/wires/ |
 
-The schematics of hrd_gm, hrd_quad, hrd_core, hrd_bias and hrd_tia are written by the scripts in scripts/ that name them; edit the script and run it again rather than the schematic.
+The xschem schematics are the sources and are edited in xschem. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
 
 ## Ports of hrd_channel
 
