@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l174 lab=cmb}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l176 lab=vdd}
 T {matches MP12} 640 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MP14 L=1 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MP14 L=1 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -377,8 +377,8 @@ C {devices/lab_pin.sym} 920 1230 0 1 {name=l177 lab=cmo}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l178 lab=cma}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l180 lab=vdd}
-T {2x MP12: 5 uA into cmo} 940 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN13 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {4x MP12: 10 uA into cmo} 940 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN13 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -386,7 +386,7 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l181 lab=cmo}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l182 lab=cmo}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l184 lab=vss}
-T {2 units: 1/7 of MN8} 1240 1240 0 0 0.15 0.15 {}
+T {4 units: 2/7 of MN8, cmo pole far above the cm crossover} 1240 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=R25 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l185 lab=outn}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l186 lab=rfp1}
@@ -455,3 +455,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C[62:32] model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 0 2370 0 1 {name=l283 lab=outp}
 C {devices/lab_pin.sym} 0 2430 0 1 {name=l284 lab=fbn}
 T {31 units of the largest MIM: Cf 56 pF} 40 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2400 0 0 {name=CLp[2:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2370 0 1 {name=l401 lab=outp}
+C {devices/lab_pin.sym} 300 2430 0 1 {name=l402 lab=vss}
+T {3 units, 6 pF: cm crossover near 3.5 MHz} 340 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2400 0 0 {name=CLn[2:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 2370 0 1 {name=l403 lab=outn}
+C {devices/lab_pin.sym} 600 2430 0 1 {name=l404 lab=vss}
+T {3 units, 6 pF: cm crossover near 3.5 MHz} 640 2440 0 0 0.15 0.15 {}
