@@ -179,17 +179,40 @@ def phase_margin(freq, loop):
     return 180 + angle, crossing
 
 
+def double_injection(drive, gate, into, injected):
+    """Loop gain from a voltage and a current injection at one break (Middlebrook, 1975).
+
+    drive, gate: voltages either side of the break in the voltage run, driving side first;
+    into: current from the driving side into the gates and injected: the current source,
+    both in the current run.
+    """
+    voltage_ratio = -drive / gate
+    into_gates = into + injected
+    if np.any(np.abs(into_gates) == 0):
+        raise MeasureError("no current reaches the gates in the current run")
+    current_ratio = -into / into_gates
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def injection_runs(voltage, current, name):
+    """The two runs of one break, with their frequencies checked against each other."""
+    freq = column(voltage, "frequency")
+    if len(column(current, "frequency")) != len(freq) or not np.allclose(column(current, "frequency"), freq):
+        raise MeasureError("the voltage and current runs of the %s loop have different frequencies" % name)
+    pair = lambda vectors, stem: column(vectors, stem + "_re") + 1j * column(vectors, stem + "_im")
+    gate = pair(voltage, "vb")
+    injected = pair(current, "ii")
+    if np.any(np.abs(gate) == 0) or np.any(np.abs(injected) == 0):
+        raise MeasureError("no injected signal in the %s runs" % name)
+    return freq, pair(voltage, "va"), gate, pair(current, "ia"), injected
+
+
 def loop_figures(runs):
-    """runs: loop name to the vectors of its injection run (frequency, inj_re/im, ret_re/im)."""
+    """runs: loop name to its (voltage run, current run) vectors."""
     figures = []
     for name, label in (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm")):
-        vectors = runs[name]
-        freq = column(vectors, "frequency")
-        injected = column(vectors, "inj_re") + 1j * column(vectors, "inj_im")
-        if np.any(np.abs(injected) == 0):
-            raise MeasureError("no injected signal in the %s run" % name)
-        loop = -(column(vectors, "ret_re") + 1j * column(vectors, "ret_im")) / injected
-        margin, crossing = phase_margin(freq, loop)
+        freq, drive, gate, into, injected = injection_runs(*runs[name], name)
+        margin, crossing = phase_margin(freq, double_injection(drive, gate, into, injected))
         figures.append((label, margin))
         figures.append(("%s_fc_hz" % name, crossing))
     return figures
@@ -295,7 +318,8 @@ def run(bench, folder):
         figures = psrr_figures(differential(load(path("psrr_quiet.dat"))),
                                differential(load(path("psrr_ripple.dat"))))
     elif bench == "loops":
-        figures = loop_figures({name: load(path("loops_%s.dat" % name)) for name in ("dm", "cm", "servo")})
+        figures = loop_figures({name: (load(path("loops_%s_v.dat" % name)), load(path("loops_%s_i.dat" % name)))
+                                for name in ("dm", "cm", "servo")})
     elif bench == "testmode":
         figures = testmode_figures(read_values(path("run.log")))
     elif bench == "startup":

@@ -175,6 +175,73 @@ def test_phase_margin_rejects_positive_feedback_and_no_crossing():
         measure.phase_margin(freq, np.full(len(freq), 10.0 + 0j))
 
 
+def loaded_break(sign=1, a0=1000, p2=1e4):
+    """Both runs at a break with 10 kOhm on the driving side and 2 nF on the gates.
+
+    The loop gain is a0 / ((1 + s/10)(1 + s/p2)); the driving side is a source of gain K behind
+    10 kOhm, so that loop = K Zgate / (Zdrive + Zgate).
+    """
+    freq, loop = two_pole(a0, 10, p2)
+    drive_z = 1e4
+    gate_z = 1 / (2j * math.pi * freq * 2e-9)
+    gain = sign * loop * (drive_z + gate_z) / gate_z
+    gate = 1 / (1 + gain + drive_z / gate_z)
+    drive = gate - 1
+    node = 1 / (1 / gate_z + (gain + 1) / drive_z)
+    into = -(gain + 1) * node / drive_z
+    return freq, loop, drive, gate, into, np.ones_like(loop)
+
+
+def test_double_injection_keeps_the_loading():
+    freq, loop, drive, gate, into, injected = loaded_break()
+    expected, crossing = measure.phase_margin(freq, loop)
+    margin, found = measure.phase_margin(freq, measure.double_injection(drive, gate, into, injected))
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert found == pytest.approx(crossing, rel=1e-3)
+    voltage_only, _ = measure.phase_margin(freq, -drive / gate)
+    assert voltage_only - expected > 5
+
+
+def test_double_injection_rejects_positive_feedback():
+    freq, loop, drive, gate, into, injected = loaded_break(sign=-1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, measure.double_injection(drive, gate, into, injected))
+
+
+def injection_runs(freq, loop, drive, gate, into, injected):
+    voltage = {"frequency": freq, "va_re": drive.real, "va_im": drive.imag, "vb_re": gate.real, "vb_im": gate.imag}
+    current = {"frequency": freq, "ia_re": into.real, "ia_im": into.imag,
+               "ii_re": injected.real, "ii_im": injected.imag}
+    return voltage, current
+
+
+def test_loop_figures_label_each_loop_in_either_order():
+    slow = injection_runs(*loaded_break(p2=1e4))
+    fast = injection_runs(*loaded_break(p2=1e5))
+    slow_margin = measure.phase_margin(*two_pole(1000, 10, 1e4))[0]
+    fast_margin = measure.phase_margin(*two_pole(1000, 10, 1e5))[0]
+    assert fast_margin - slow_margin > 20
+    for dm, servo in ((slow, fast), (fast, slow)):
+        figures = measure.loop_figures({"dm": dm, "cm": slow, "servo": servo})
+        margins = [value for name, value in figures if name == "pm"]
+        expected = [slow_margin, fast_margin] if dm is slow else [fast_margin, slow_margin]
+        assert margins == pytest.approx(expected, abs=0.05)
+        assert dict(figures)["cm_pm"] == pytest.approx(slow_margin, abs=0.05)
+
+
+def test_loop_figures_garbled_runs_fail():
+    voltage, current = injection_runs(*loaded_break())
+    short = {name: vector[:-1] for name, vector in current.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, short), "cm": (voltage, current), "servo": (voltage, current)})
+    silent = dict(current, ii_re=np.zeros_like(current["ii_re"]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, silent), "servo": (voltage, current)})
+    missing = {name: vector for name, vector in voltage.items() if name != "vb_im"}
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, current), "servo": (missing, current)})
+
+
 def test_testmode_ratio_both_outer_paths():
     values = {"tm_a_plus": 0.3, "tm_a_minus": -0.28, "tm_b_plus": 0.41, "tm_b_minus": -0.40,
               "tm_c_plus": 0.29, "tm_c_minus": -0.29}
@@ -262,6 +329,7 @@ def test_load_garbled_and_missing(tmp_path):
 
 def test_main_fails_without_data(tmp_path):
     assert measure.main(["measure.py", "hr", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "loops", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "nosuchbench", str(tmp_path)]) == 1
 
 
