@@ -284,6 +284,77 @@ def noise_figures(states):
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
 
 
+# analog devices that must stay saturated, by the first characters of their names as show
+# prints them (the sat deck places the analog part as xa); the quads' switches work in triode
+# with Vds near zero, and hrd_decap's gates and the sequencer's logic are not amplifiers, so
+# they are left out
+SAT_BLOCKS = [("hrd_gm", "m.xa.xcore.xgm."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
+SAT_CASES = {"plus": "+0.2 V", "minus": "-0.2 V"}
+
+
+def read_show(path):
+    """Devices and their vds and vdsat from the text that ngspice's show writes.
+
+    Names are cut to 21 characters there, so equal names stay separate entries.
+    """
+    if not os.path.exists(path):
+        raise MeasureError("missing device file " + path)
+    devices = []
+    block = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "device":
+                block = [{"name": name} for name in words[1:]]
+                devices.extend(block)
+            elif words[0] in ("vds", "vdsat"):
+                if block is None or len(words) != len(block) + 1:
+                    raise MeasureError("%s: a %s row does not match its devices" % (path, words[0]))
+                for device, word in zip(block, words[1:]):
+                    try:
+                        device[words[0]] = float(word)
+                    except ValueError:
+                        raise MeasureError("%s: %s of %s is not a number" % (path, words[0], device["name"]))
+    for device in devices:
+        if "vds" not in device or "vdsat" not in device:
+            raise MeasureError("%s: %s lacks vds or vdsat" % (path, device["name"]))
+    return devices
+
+
+def sat_figures(cases):
+    """Least |Vds| - Vdsat over the saturated blocks, in every case.
+
+    cases: case name to its devices.  show gives vds and vdsat with each device's polarity
+    taken out, so both are positive for a PMOS in forward operation; the magnitude of vds
+    also covers a device conducting the other way.
+    """
+    prefixes = tuple(prefix for _, prefix in SAT_BLOCKS)
+    counts = {case: sum(device["name"].startswith(prefixes) for device in devices) for case, devices in cases.items()}
+    if len(set(counts.values())) != 1:
+        raise MeasureError("the cases hold different numbers of devices: %s" % counts)
+
+    figures = []
+    worst = None
+    for block, prefix in SAT_BLOCKS:
+        block_worst = None
+        for case, devices in cases.items():
+            chosen = [device for device in devices if device["name"].startswith(prefix)]
+            if not chosen:
+                raise MeasureError("no %s devices in the %s case" % (block, case))
+            for device in chosen:
+                margin = abs(device["vds"]) - device["vdsat"]
+                if block_worst is None or margin < block_worst[0]:
+                    block_worst = (margin, device["name"], block, case)
+        figures.append(("vds_margin_%s" % block[4:], block_worst[0]))
+        if worst is None or block_worst[0] < worst[0]:
+            worst = block_worst
+    figures.insert(0, ("vds_margin", worst[0]))
+    figures.append(("devices", list(counts.values())[0]))
+    return figures, "worst device %s (%s) at %s input" % (worst[1], worst[2], worst[3])
+
+
 def read_values(path):
     """name = number lines, as a deck's echo writes them."""
     if not os.path.exists(path):
@@ -326,6 +397,8 @@ def run(bench, folder):
         with open(path("run.log")) as handle:
             log_text = handle.read()
         figures = startup_figures(load(path("startup_ramp.dat")), load(path("startup_ref.dat")), log_text)
+    elif bench == "sat":
+        figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
     elif bench == "noise":
         values = read_values(path("run.log"))
         states = []
@@ -338,7 +411,10 @@ def run(bench, folder):
     else:
         raise MeasureError("unknown bench " + bench)
     items = figures.items() if isinstance(figures, dict) else figures
-    return ["%s = %.6g" % (name, value) for name, value in items]
+    lines = ["%s = %.6g" % (name, value) for name, value in items]
+    if bench == "sat":
+        lines.append(note)
+    return lines
 
 
 def main(argv):

@@ -242,6 +242,74 @@ def test_loop_figures_garbled_runs_fail():
         measure.loop_figures({"dm": (voltage, current), "cm": (voltage, current), "servo": (missing, current)})
 
 
+def show_text(devices):
+    """Text in the form that ngspice's show writes, three devices to a block."""
+    blocks = []
+    for start in range(0, len(devices), 3):
+        group = devices[start:start + 3]
+        blocks.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+                      "     device " + " ".join(name for name, _, _ in group) + "\n"
+                      "      model " + " ".join("x:nshort" for _ in group) + "\n"
+                      "        vds " + " ".join(str(vds) for _, vds, _ in group) + "\n"
+                      "      vdsat " + " ".join(str(vdsat) for _, _, vdsat in group) + "\n")
+    return "\n".join(blocks)
+
+
+def channel_devices(tia_vds=0.3):
+    return [("m.xa.xtia.xmp11.msky1", tia_vds, 0.09), ("m.xa.xcore.xgm.xma[1", 0.5, 0.1),
+            ("m.xa.xcore.xqa.xm1.ms", 0.01, 0.2), ("m.xa.xbias.xm[30].msk", 0.2, 0.094),
+            ("m.xa.xdecap.xm1.msky1", 0, 1.05), ("m.xseq.x1.x0.msky130_", 0.05, 0.3)]
+
+
+def write_show(folder, name, devices):
+    path = folder / name
+    path.write_text(show_text(devices))
+    return measure.read_show(str(path))
+
+
+def test_sat_margin_leaves_out_switches_decap_and_logic(tmp_path):
+    devices = write_show(tmp_path, "a.txt", channel_devices())
+    assert len(devices) == 6
+    figures, note = measure.sat_figures({"+0.2 V": devices, "-0.2 V": devices})
+    figures = dict(figures)
+    assert figures["vds_margin"] == pytest.approx(0.106)
+    assert figures["vds_margin_tia"] == pytest.approx(0.21)
+    assert figures["vds_margin_gm"] == pytest.approx(0.4)
+    assert figures["devices"] == 3
+    assert "m.xa.xbias.xm[30].msk (hrd_bias)" in note
+
+
+def test_sat_margin_takes_pmos_magnitude_and_worst_case_in_either_order(tmp_path):
+    reversed_pmos = write_show(tmp_path, "r.txt", channel_devices(tia_vds=-0.3))
+    assert dict(measure.sat_figures({"+0.2 V": reversed_pmos, "-0.2 V": reversed_pmos})[0])["vds_margin_tia"] \
+        == pytest.approx(0.21)
+    tight = write_show(tmp_path, "t.txt", channel_devices(tia_vds=0.13))
+    loose = write_show(tmp_path, "l.txt", channel_devices(tia_vds=0.6))
+    for first, second, case in ((tight, loose, "+0.2 V"), (loose, tight, "-0.2 V")):
+        figures, note = measure.sat_figures({"+0.2 V": first, "-0.2 V": second})
+        assert dict(figures)["vds_margin"] == pytest.approx(0.04)
+        assert note.endswith("(hrd_tia) at %s input" % case)
+
+
+def test_sat_garbled_or_incomplete_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(tmp_path / "none.txt"))
+    garbled = tmp_path / "g.txt"
+    garbled.write_text(show_text(channel_devices()).replace("0.5 ", "x ", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(garbled))
+    short = tmp_path / "s.txt"
+    short.write_text(show_text(channel_devices()).replace("      vdsat 0.09 0.1 0.2\n", "      vdsat 0.09 0.1\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(short))
+    no_tia = write_show(tmp_path, "n.txt", channel_devices()[1:])
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.2 V": no_tia, "-0.2 V": no_tia})
+    whole = write_show(tmp_path, "w.txt", channel_devices())
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.2 V": whole, "-0.2 V": no_tia})
+
+
 def test_testmode_ratio_both_outer_paths():
     values = {"tm_a_plus": 0.3, "tm_a_minus": -0.28, "tm_b_plus": 0.41, "tm_b_minus": -0.40,
               "tm_c_plus": 0.29, "tm_c_minus": -0.29}
@@ -330,6 +398,7 @@ def test_load_garbled_and_missing(tmp_path):
 def test_main_fails_without_data(tmp_path):
     assert measure.main(["measure.py", "hr", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "loops", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "sat", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "nosuchbench", str(tmp_path)]) == 1
 
 
