@@ -176,7 +176,8 @@ def phase_margin(freq, loop):
     crossing = math.exp(math.log(freq[low]) + weight * (math.log(freq[high]) - math.log(freq[low])))
     phase = np.unwrap(np.angle(loop[:high + 1]))
     angle = math.degrees(phase[low] + weight * (phase[high] - phase[low]))
-    return 180 + angle, crossing
+    # a sharp resonance below crossover can unwrap a whole turn away, so fold into -180 to 180
+    return (angle + 360) % 360 - 180, crossing
 
 
 def double_injection(drive, gate, into, injected):

@@ -165,6 +165,15 @@ def test_phase_margin_known_answer():
     assert margin == pytest.approx(expected, abs=0.5)
 
 
+def test_phase_margin_ignores_a_whole_turn_below_crossover():
+    freq, loop = two_pole(1000, 10, 1e4)
+    turn = np.clip((np.log10(freq) - 2) / 1.5, 0, 1)
+    margin, _ = measure.phase_margin(freq, loop)
+    turned, _ = measure.phase_margin(freq, loop * np.exp(2j * math.pi * turn))
+    assert turned == pytest.approx(margin, abs=1e-9)
+    assert 0 < margin < 90
+
+
 def test_phase_margin_rejects_positive_feedback_and_no_crossing():
     freq, loop = two_pole(1000, 10, 1e4)
     with pytest.raises(measure.MeasureError):
