@@ -285,10 +285,10 @@ def noise_figures(states):
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
 
 
-# analog devices that must stay saturated, by the first characters of their names as show
-# prints them (the sat deck places the analog part as xa); the quads' switches work in triode
-# with Vds near zero, and hrd_decap's gates and the sequencer's logic are not amplifiers, so
-# they are left out
+# devices that must stay saturated, chosen by the start of the names that show prints (the sat
+# deck places the analog part as xa); the quads' switches work in triode, and hrd_decap's gate
+# capacitors and the sequencer's logic are no amplifiers, so they are left out; a drawn hrd_core
+# loses the xgm level of its names, and the bench then stops with no hrd_gm devices
 SAT_BLOCKS = [("hrd_gm", "m.xa.xcore.xgm."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
 SAT_CASES = {"plus": "+0.2 V", "minus": "-0.2 V"}
 

@@ -15,6 +15,7 @@ vrst rst_s 0 0
 vten ten_s 0 0
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
+* +0.2 V differential at 0.4 V common mode, then -0.2 V
 vinp inp_s 0 0.5
 vinn inn_s 0 0.3
 
