@@ -176,20 +176,44 @@ def phase_margin(freq, loop):
     crossing = math.exp(math.log(freq[low]) + weight * (math.log(freq[high]) - math.log(freq[low])))
     phase = np.unwrap(np.angle(loop[:high + 1]))
     angle = math.degrees(phase[low] + weight * (phase[high] - phase[low]))
-    return 180 + angle, crossing
+    # a sharp resonance below crossover can unwrap a whole turn away, so fold into -180 to 180
+    return (angle + 360) % 360 - 180, crossing
+
+
+def double_injection(drive, gate, into, injected):
+    """Loop gain from a voltage and a current injection at one break (Middlebrook, 1975).
+
+    drive, gate: voltages either side of the break in the voltage run, driving side first;
+    into: current from the driving side into the gates and injected: the current source,
+    both in the current run.
+    """
+    voltage_ratio = -drive / gate
+    into_gates = into + injected
+    if np.any(np.abs(into_gates) == 0):
+        raise MeasureError("no current reaches the gates in the current run")
+    current_ratio = -into / into_gates
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def injection_runs(voltage, current, name):
+    """The two runs of one break, with their frequencies checked against each other."""
+    freq = column(voltage, "frequency")
+    if len(column(current, "frequency")) != len(freq) or not np.allclose(column(current, "frequency"), freq):
+        raise MeasureError("the voltage and current runs of the %s loop have different frequencies" % name)
+    pair = lambda vectors, stem: column(vectors, stem + "_re") + 1j * column(vectors, stem + "_im")
+    gate = pair(voltage, "vb")
+    injected = pair(current, "ii")
+    if np.any(np.abs(gate) == 0) or np.any(np.abs(injected) == 0):
+        raise MeasureError("no injected signal in the %s runs" % name)
+    return freq, pair(voltage, "va"), gate, pair(current, "ia"), injected
 
 
 def loop_figures(runs):
-    """runs: loop name to the vectors of its injection run (frequency, inj_re/im, ret_re/im)."""
+    """runs: loop name to its (voltage run, current run) vectors."""
     figures = []
     for name, label in (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm")):
-        vectors = runs[name]
-        freq = column(vectors, "frequency")
-        injected = column(vectors, "inj_re") + 1j * column(vectors, "inj_im")
-        if np.any(np.abs(injected) == 0):
-            raise MeasureError("no injected signal in the %s run" % name)
-        loop = -(column(vectors, "ret_re") + 1j * column(vectors, "ret_im")) / injected
-        margin, crossing = phase_margin(freq, loop)
+        freq, drive, gate, into, injected = injection_runs(*runs[name], name)
+        margin, crossing = phase_margin(freq, double_injection(drive, gate, into, injected))
         figures.append((label, margin))
         figures.append(("%s_fc_hz" % name, crossing))
     return figures
@@ -261,6 +285,77 @@ def noise_figures(states):
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
 
 
+# devices that must stay saturated, chosen by the start of the names that show prints (the sat
+# deck places the analog part as xa); the quads' switches work in triode, and hrd_decap's gate
+# capacitors and the sequencer's logic are no amplifiers, so they are left out; a drawn hrd_core
+# loses the xgm level of its names, and the bench then stops with no hrd_gm devices
+SAT_BLOCKS = [("hrd_gm", "m.xa.xcore.xgm."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
+SAT_CASES = {"plus": "+0.2 V", "minus": "-0.2 V"}
+
+
+def read_show(path):
+    """Devices and their vds and vdsat from the text that ngspice's show writes.
+
+    Names are cut to 21 characters there, so equal names stay separate entries.
+    """
+    if not os.path.exists(path):
+        raise MeasureError("missing device file " + path)
+    devices = []
+    block = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "device":
+                block = [{"name": name} for name in words[1:]]
+                devices.extend(block)
+            elif words[0] in ("vds", "vdsat"):
+                if block is None or len(words) != len(block) + 1:
+                    raise MeasureError("%s: a %s row does not match its devices" % (path, words[0]))
+                for device, word in zip(block, words[1:]):
+                    try:
+                        device[words[0]] = float(word)
+                    except ValueError:
+                        raise MeasureError("%s: %s of %s is not a number" % (path, words[0], device["name"]))
+    for device in devices:
+        if "vds" not in device or "vdsat" not in device:
+            raise MeasureError("%s: %s lacks vds or vdsat" % (path, device["name"]))
+    return devices
+
+
+def sat_figures(cases):
+    """Least |Vds| - Vdsat over the saturated blocks, in every case.
+
+    cases: case name to its devices.  show gives vds and vdsat with each device's polarity
+    taken out, so both are positive for a PMOS in forward operation; the magnitude of vds
+    also covers a device conducting the other way.
+    """
+    prefixes = tuple(prefix for _, prefix in SAT_BLOCKS)
+    counts = {case: sum(device["name"].startswith(prefixes) for device in devices) for case, devices in cases.items()}
+    if len(set(counts.values())) != 1:
+        raise MeasureError("the cases hold different numbers of devices: %s" % counts)
+
+    figures = []
+    worst = None
+    for block, prefix in SAT_BLOCKS:
+        block_worst = None
+        for case, devices in cases.items():
+            chosen = [device for device in devices if device["name"].startswith(prefix)]
+            if not chosen:
+                raise MeasureError("no %s devices in the %s case" % (block, case))
+            for device in chosen:
+                margin = abs(device["vds"]) - device["vdsat"]
+                if block_worst is None or margin < block_worst[0]:
+                    block_worst = (margin, device["name"], block, case)
+        figures.append(("vds_margin_%s" % block[4:], block_worst[0]))
+        if worst is None or block_worst[0] < worst[0]:
+            worst = block_worst
+    figures.insert(0, ("vds_margin", worst[0]))
+    figures.append(("devices", list(counts.values())[0]))
+    return figures, "worst device %s (%s) at %s input" % (worst[1], worst[2], worst[3])
+
+
 def read_values(path):
     """name = number lines, as a deck's echo writes them."""
     if not os.path.exists(path):
@@ -295,13 +390,16 @@ def run(bench, folder):
         figures = psrr_figures(differential(load(path("psrr_quiet.dat"))),
                                differential(load(path("psrr_ripple.dat"))))
     elif bench == "loops":
-        figures = loop_figures({name: load(path("loops_%s.dat" % name)) for name in ("dm", "cm", "servo")})
+        figures = loop_figures({name: (load(path("loops_%s_v.dat" % name)), load(path("loops_%s_i.dat" % name)))
+                                for name in ("dm", "cm", "servo")})
     elif bench == "testmode":
         figures = testmode_figures(read_values(path("run.log")))
     elif bench == "startup":
         with open(path("run.log")) as handle:
             log_text = handle.read()
         figures = startup_figures(load(path("startup_ramp.dat")), load(path("startup_ref.dat")), log_text)
+    elif bench == "sat":
+        figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
     elif bench == "noise":
         values = read_values(path("run.log"))
         states = []
@@ -314,7 +412,10 @@ def run(bench, folder):
     else:
         raise MeasureError("unknown bench " + bench)
     items = figures.items() if isinstance(figures, dict) else figures
-    return ["%s = %.6g" % (name, value) for name, value in items]
+    lines = ["%s = %.6g" % (name, value) for name, value in items]
+    if bench == "sat":
+        lines.append(note)
+    return lines
 
 
 def main(argv):

@@ -165,6 +165,15 @@ def test_phase_margin_known_answer():
     assert margin == pytest.approx(expected, abs=0.5)
 
 
+def test_phase_margin_ignores_a_whole_turn_below_crossover():
+    freq, loop = two_pole(1000, 10, 1e4)
+    turn = np.clip((np.log10(freq) - 2) / 1.5, 0, 1)
+    margin, _ = measure.phase_margin(freq, loop)
+    turned, _ = measure.phase_margin(freq, loop * np.exp(2j * math.pi * turn))
+    assert turned == pytest.approx(margin, abs=1e-9)
+    assert 0 < margin < 90
+
+
 def test_phase_margin_rejects_positive_feedback_and_no_crossing():
     freq, loop = two_pole(1000, 10, 1e4)
     with pytest.raises(measure.MeasureError):
@@ -173,6 +182,141 @@ def test_phase_margin_rejects_positive_feedback_and_no_crossing():
         measure.phase_margin(freq, loop / 1e6)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, np.full(len(freq), 10.0 + 0j))
+
+
+def loaded_break(sign=1, a0=1000, p2=1e4):
+    """Both runs at a break with 10 kOhm on the driving side and 2 nF on the gates.
+
+    The loop gain is a0 / ((1 + s/10)(1 + s/p2)); the driving side is a source of gain K behind
+    10 kOhm, so that loop = K Zgate / (Zdrive + Zgate).
+    """
+    freq, loop = two_pole(a0, 10, p2)
+    drive_z = 1e4
+    gate_z = 1 / (2j * math.pi * freq * 2e-9)
+    gain = sign * loop * (drive_z + gate_z) / gate_z
+    gate = 1 / (1 + gain + drive_z / gate_z)
+    drive = gate - 1
+    node = 1 / (1 / gate_z + (gain + 1) / drive_z)
+    into = -(gain + 1) * node / drive_z
+    return freq, loop, drive, gate, into, np.ones_like(loop)
+
+
+def test_double_injection_keeps_the_loading():
+    freq, loop, drive, gate, into, injected = loaded_break()
+    expected, crossing = measure.phase_margin(freq, loop)
+    margin, found = measure.phase_margin(freq, measure.double_injection(drive, gate, into, injected))
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert found == pytest.approx(crossing, rel=1e-3)
+    voltage_only, _ = measure.phase_margin(freq, -drive / gate)
+    assert voltage_only - expected > 5
+
+
+def test_double_injection_rejects_positive_feedback():
+    freq, loop, drive, gate, into, injected = loaded_break(sign=-1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, measure.double_injection(drive, gate, into, injected))
+
+
+def injection_runs(freq, loop, drive, gate, into, injected):
+    voltage = {"frequency": freq, "va_re": drive.real, "va_im": drive.imag, "vb_re": gate.real, "vb_im": gate.imag}
+    current = {"frequency": freq, "ia_re": into.real, "ia_im": into.imag,
+               "ii_re": injected.real, "ii_im": injected.imag}
+    return voltage, current
+
+
+def test_loop_figures_label_each_loop_in_either_order():
+    slow = injection_runs(*loaded_break(p2=1e4))
+    fast = injection_runs(*loaded_break(p2=1e5))
+    slow_margin = measure.phase_margin(*two_pole(1000, 10, 1e4))[0]
+    fast_margin = measure.phase_margin(*two_pole(1000, 10, 1e5))[0]
+    assert fast_margin - slow_margin > 20
+    for dm, servo in ((slow, fast), (fast, slow)):
+        figures = measure.loop_figures({"dm": dm, "cm": slow, "servo": servo})
+        margins = [value for name, value in figures if name == "pm"]
+        expected = [slow_margin, fast_margin] if dm is slow else [fast_margin, slow_margin]
+        assert margins == pytest.approx(expected, abs=0.05)
+        assert dict(figures)["cm_pm"] == pytest.approx(slow_margin, abs=0.05)
+
+
+def test_loop_figures_garbled_runs_fail():
+    voltage, current = injection_runs(*loaded_break())
+    short = {name: vector[:-1] for name, vector in current.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, short), "cm": (voltage, current), "servo": (voltage, current)})
+    silent = dict(current, ii_re=np.zeros_like(current["ii_re"]))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, silent), "servo": (voltage, current)})
+    missing = {name: vector for name, vector in voltage.items() if name != "vb_im"}
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, current), "servo": (missing, current)})
+
+
+def show_text(devices):
+    """Text in the form that ngspice's show writes, three devices to a block."""
+    blocks = []
+    for start in range(0, len(devices), 3):
+        group = devices[start:start + 3]
+        blocks.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+                      "     device " + " ".join(name for name, _, _ in group) + "\n"
+                      "      model " + " ".join("x:nshort" for _ in group) + "\n"
+                      "        vds " + " ".join(str(vds) for _, vds, _ in group) + "\n"
+                      "      vdsat " + " ".join(str(vdsat) for _, _, vdsat in group) + "\n")
+    return "\n".join(blocks)
+
+
+def channel_devices(tia_vds=0.3):
+    return [("m.xa.xtia.xmp11.msky1", tia_vds, 0.09), ("m.xa.xcore.xgm.xma[1", 0.5, 0.1),
+            ("m.xa.xcore.xqa.xm1.ms", 0.01, 0.2), ("m.xa.xbias.xm[30].msk", 0.2, 0.094),
+            ("m.xa.xdecap.xm1.msky1", 0, 1.05), ("m.xseq.x1.x0.msky130_", 0.05, 0.3)]
+
+
+def write_show(folder, name, devices):
+    path = folder / name
+    path.write_text(show_text(devices))
+    return measure.read_show(str(path))
+
+
+def test_sat_margin_leaves_out_switches_decap_and_logic(tmp_path):
+    devices = write_show(tmp_path, "a.txt", channel_devices())
+    assert len(devices) == 6
+    figures, note = measure.sat_figures({"+0.2 V": devices, "-0.2 V": devices})
+    figures = dict(figures)
+    assert figures["vds_margin"] == pytest.approx(0.106)
+    assert figures["vds_margin_tia"] == pytest.approx(0.21)
+    assert figures["vds_margin_gm"] == pytest.approx(0.4)
+    assert figures["devices"] == 3
+    assert "m.xa.xbias.xm[30].msk (hrd_bias)" in note
+
+
+def test_sat_margin_takes_pmos_magnitude_and_worst_case_in_either_order(tmp_path):
+    reversed_pmos = write_show(tmp_path, "r.txt", channel_devices(tia_vds=-0.3))
+    assert dict(measure.sat_figures({"+0.2 V": reversed_pmos, "-0.2 V": reversed_pmos})[0])["vds_margin_tia"] \
+        == pytest.approx(0.21)
+    tight = write_show(tmp_path, "t.txt", channel_devices(tia_vds=0.13))
+    loose = write_show(tmp_path, "l.txt", channel_devices(tia_vds=0.6))
+    for first, second, case in ((tight, loose, "+0.2 V"), (loose, tight, "-0.2 V")):
+        figures, note = measure.sat_figures({"+0.2 V": first, "-0.2 V": second})
+        assert dict(figures)["vds_margin"] == pytest.approx(0.04)
+        assert note.endswith("(hrd_tia) at %s input" % case)
+
+
+def test_sat_garbled_or_incomplete_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(tmp_path / "none.txt"))
+    garbled = tmp_path / "g.txt"
+    garbled.write_text(show_text(channel_devices()).replace("0.5 ", "x ", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(garbled))
+    short = tmp_path / "s.txt"
+    short.write_text(show_text(channel_devices()).replace("      vdsat 0.09 0.1 0.2\n", "      vdsat 0.09 0.1\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(short))
+    no_tia = write_show(tmp_path, "n.txt", channel_devices()[1:])
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.2 V": no_tia, "-0.2 V": no_tia})
+    whole = write_show(tmp_path, "w.txt", channel_devices())
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.2 V": whole, "-0.2 V": no_tia})
 
 
 def test_testmode_ratio_both_outer_paths():
@@ -262,6 +406,8 @@ def test_load_garbled_and_missing(tmp_path):
 
 def test_main_fails_without_data(tmp_path):
     assert measure.main(["measure.py", "hr", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "loops", str(tmp_path)]) == 1
+    assert measure.main(["measure.py", "sat", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "nosuchbench", str(tmp_path)]) == 1
 
 
