@@ -290,7 +290,7 @@ def noise_figures(states):
 # capacitors and the sequencer's logic are no amplifiers, so they are left out; a drawn hrd_core
 # loses the xgm level of its names, and the bench then stops with no hrd_gm devices
 SAT_BLOCKS = [("hrd_gm", "m.xa.xcore.xgm."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
-SAT_CASES = {"plus": "+0.2 V", "minus": "-0.2 V"}
+SAT_CASES = {"plus": "outp - outn = +0.7 V", "minus": "outp - outn = -0.7 V"}
 
 
 def read_show(path):

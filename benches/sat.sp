@@ -15,24 +15,42 @@ vrst rst_s 0 0
 vten ten_s 0 0
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
-* +0.2 V differential at 0.4 V common mode, then -0.2 V
-vinp inp_s 0 0.5
-vinn inn_s 0 0.3
+vinp inp_s 0 0.4
+vinn inn_s 0 0.4
+
+* each sign's input is scaled until the outputs reach the ends of the output range, 0.55 and
+* 1.25 V (0.7 V differential), past the peaks of a full-scale input that rows out_high and
+* out_low bound; a small step gives the frozen gain and two corrections take up compression
 
 .control
 set num_threads=1
-op
-show m : vds vdsat > sat_plus.txt
-let out = v(outp) - v(outn)
-echo "out_plus = $&out"
-echo "vsum_plus = $&v(sump)"
-
-alter vinp dc = 0.3
-alter vinn dc = 0.5
-op
-show m : vds vdsat > sat_minus.txt
-let out = v(outp) - v(outn)
-echo "out_minus = $&out"
-echo "vsum_minus = $&v(sump)"
+foreach sign 1 -1
+  if $sign > 0
+    set case = plus
+  else
+    set case = minus
+  end
+  let start = 0.05 * $sign
+  let aim = 0.7 * $sign
+  set vin = $&start
+  set target = $&aim
+  foreach step 1 2 3
+    setplot const
+    let vp = 0.4 + $vin/2
+    let vn = 0.4 - $vin/2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    op
+    let out = v(outp) - v(outn)
+    let next = $vin * $target / out
+    set used = $vin
+    set vin = $&next
+  end
+  show m : vds vdsat vgs > sat_{$case}.txt
+  echo "out_{$case} = $&out"
+  echo "outp_{$case} = $&v(outp)"
+  echo "outn_{$case} = $&v(outn)"
+  echo "vin_{$case} = $used"
+end
 .endc
 .end
