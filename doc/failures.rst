@@ -26,3 +26,10 @@ Input noise far above the plan's estimate
 -----------------------------------------
 
 The noise bench estimates 1.42 uV/rtHz at 1 kHz at tt, 1.63 at ss_cold and 1.25 at ff_hot (schematic, `signoff sim` at each corner), against the plan's 0.24 uV/rtHz thermal figure and the 80 nV/rtHz stretch row. The output density is the same in all eight frozen states, as it must be for uncorrelated sources that the quads only route. The largest term is expected to be the flicker noise of the Gm's unit tails (pfet_01v8, 4 x 4 um at 0.5 uA), whose noise current flows straight to the drains because the degeneration string is much larger than 1/gm of a side. That attribution comes from hand analysis, and a per-device noise breakdown was not run. Longer, degenerated tails are the first step if the stretch row is pursued. The stretch row gates nothing.
+
+CMFB margin below the limit once the loading was kept
+-----------------------------------------------------
+
+The common-mode loop was first measured by a voltage source alone at the break between the CMFB amplifier's output (the diode-connected MN13 at cmo) and the gates of the sink devices MN8 and MN9, and read 63.7 to 65.5 degrees. Near the 5 MHz crossover the diode's impedance and the gates' 1 pF are within a factor of about one, so that method read high. Measured by double injection, which keeps the loading of both sides, the loop had 48.9 degrees at tt and ss_cold and 49.4 degrees at ff_hot (schematic, loops bench), below the 50 degree limit. The cmo pole, about 8 MHz, was the main non-dominant pole, with the fold nodes close behind.
+
+Two changes in hrd_tia fixed it. Three MIM units (6 pF) from each output to vss add to the output's common-mode capacitance, which moves the crossover from about 6 MHz to 3.5 MHz and also raises the differential loop's margin. MP14 and MN13 are doubled, so the cmo branch carries 10 uA and its pole moves further out while the loop gain stays the same. The margin is now 67.8, 69.5 and 66.5 degrees at tt, ss_cold and ff_hot, and 65.7 to 70.0 degrees at the eight crossed corners (schematic, loops bench by double injection). Doubling MN13 alone, without MP14, pulled the CMFB amplifier off balance and is not a fix.
