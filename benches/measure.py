@@ -285,16 +285,23 @@ def noise_figures(states):
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
 
 
-# devices that must stay saturated, chosen by the start of the names that show prints (the sat
-# deck places the analog part as xa); the quads' switches work in triode, and hrd_decap's gate
-# capacitors and the sequencer's logic are no amplifiers, so they are left out; a drawn hrd_core
-# loses the xgm level of its names, and the bench then stops with no hrd_gm devices
-SAT_BLOCKS = [("hrd_gm", "m.xa.xcore.xgm."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
+# devices that must stay saturated, by the start of the names that show prints (the sat deck
+# places the analog part as xa); hrd_decap's gate capacitors and the sequencer's logic are left out
+SAT_BLOCKS = [("hrd_gm", "m.xa.xcore."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
 SAT_CASES = {"plus": "outp - outn = +0.7 V", "minus": "outp - outn = -0.7 V"}
+SAT_ROWS = ("model", "vds", "vdsat", "vgs")
+
+# the quads' switches work in triode; in the schematic they sit under xqa, xqb and xqc, and in a
+# drawn core, whose names are flat, they are its only nmos
+CORE_GM = "m.xa.xcore.xgm."
+CORE_SWITCHES = ("m.xa.xcore.xqa.", "m.xa.xcore.xqb.", "m.xa.xcore.xqc.")
+
+# a drawn core holds dummies with every terminal on one net, which are no amplifiers
+TIED_V = 1e-9
 
 
 def read_show(path):
-    """Devices and their vds and vdsat from the text that ngspice's show writes.
+    """Devices with their model, vds, vdsat and vgs from the text that ngspice's show writes.
 
     Names are cut to 21 characters there, so equal names stay separate entries.
     """
@@ -310,18 +317,45 @@ def read_show(path):
             if words[0] == "device":
                 block = [{"name": name} for name in words[1:]]
                 devices.extend(block)
-            elif words[0] in ("vds", "vdsat"):
+            elif words[0] in SAT_ROWS:
                 if block is None or len(words) != len(block) + 1:
                     raise MeasureError("%s: a %s row does not match its devices" % (path, words[0]))
                 for device, word in zip(block, words[1:]):
+                    if words[0] == "model":
+                        # cut to 21 characters like the name, so a long name leaves no model
+                        device["model"] = word.split(":", 1)[1] if ":" in word else ""
+                        continue
                     try:
                         device[words[0]] = float(word)
                     except ValueError:
                         raise MeasureError("%s: %s of %s is not a number" % (path, words[0], device["name"]))
     for device in devices:
-        if "vds" not in device or "vdsat" not in device:
-            raise MeasureError("%s: %s lacks vds or vdsat" % (path, device["name"]))
+        for row in SAT_ROWS:
+            if row not in device:
+                raise MeasureError("%s: %s lacks %s" % (path, device["name"], row))
     return devices
+
+
+def sat_chosen(devices, prefix):
+    chosen = []
+    for device in devices:
+        name = device["name"]
+        if not name.startswith(prefix):
+            continue
+        if prefix == "m.xa.xcore.":
+            if name.startswith(CORE_SWITCHES):
+                continue
+            if not name.startswith(CORE_GM):
+                if device["model"].startswith("nshort"):
+                    continue
+                if not device["model"].startswith("pshort"):
+                    raise MeasureError("the polarity of %s is not shown" % name)
+        chosen.append(device)
+    return chosen
+
+
+def tied(device):
+    return abs(device["vds"]) < TIED_V and abs(device["vgs"]) < TIED_V
 
 
 def sat_figures(cases):
@@ -331,8 +365,10 @@ def sat_figures(cases):
     taken out, so both are positive for a PMOS in forward operation; the magnitude of vds
     also covers a device conducting the other way.
     """
-    prefixes = tuple(prefix for _, prefix in SAT_BLOCKS)
-    counts = {case: sum(device["name"].startswith(prefixes) for device in devices) for case, devices in cases.items()}
+    counts = {}
+    for case, devices in cases.items():
+        chosen = [device for _, prefix in SAT_BLOCKS for device in sat_chosen(devices, prefix)]
+        counts[case] = (len(chosen), sum(tied(device) for device in chosen))
     if len(set(counts.values())) != 1:
         raise MeasureError("the cases hold different numbers of devices: %s" % counts)
 
@@ -341,7 +377,7 @@ def sat_figures(cases):
     for block, prefix in SAT_BLOCKS:
         block_worst = None
         for case, devices in cases.items():
-            chosen = [device for device in devices if device["name"].startswith(prefix)]
+            chosen = [device for device in sat_chosen(devices, prefix) if not tied(device)]
             if not chosen:
                 raise MeasureError("no %s devices in the %s case" % (block, case))
             for device in chosen:
@@ -352,8 +388,10 @@ def sat_figures(cases):
         if worst is None or block_worst[0] < worst[0]:
             worst = block_worst
     figures.insert(0, ("vds_margin", worst[0]))
-    figures.append(("devices", list(counts.values())[0]))
-    return figures, "worst device %s (%s) at %s input" % (worst[1], worst[2], worst[3])
+    total, dummies = list(counts.values())[0]
+    figures.append(("devices", total - dummies))
+    figures.append(("tied_devices", dummies))
+    return figures, "worst device %s (%s) at %s" % (worst[1], worst[2], worst[3])
 
 
 def read_values(path):

@@ -257,17 +257,26 @@ def show_text(devices):
     for start in range(0, len(devices), 3):
         group = devices[start:start + 3]
         blocks.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
-                      "     device " + " ".join(name for name, _, _ in group) + "\n"
-                      "      model " + " ".join("x:nshort" for _ in group) + "\n"
-                      "        vds " + " ".join(str(vds) for _, vds, _ in group) + "\n"
-                      "      vdsat " + " ".join(str(vdsat) for _, _, vdsat in group) + "\n")
+                      "     device " + " ".join(device[0] for device in group) + "\n"
+                      "      model " + " ".join("x:%sshort_" % device[3] if device[3] != "?" else "xa.xcore.x12345678901" for device in group) + "\n"
+                      "        vds " + " ".join(str(device[1]) for device in group) + "\n"
+                      "      vdsat " + " ".join(str(device[2]) for device in group) + "\n"
+                      "        vgs " + " ".join(str(device[4]) for device in group) + "\n")
     return "\n".join(blocks)
 
 
 def channel_devices(tia_vds=0.3):
-    return [("m.xa.xtia.xmp11.msky1", tia_vds, 0.09), ("m.xa.xcore.xgm.xma[1", 0.5, 0.1),
-            ("m.xa.xcore.xqa.xm1.ms", 0.01, 0.2), ("m.xa.xbias.xm[30].msk", 0.2, 0.094),
-            ("m.xa.xdecap.xm1.msky1", 0, 1.05), ("m.xseq.x1.x0.msky130_", 0.05, 0.3)]
+    """name, vds, vdsat, polarity, vgs"""
+    return [("m.xa.xtia.xmp11.msky1", tia_vds, 0.09, "p", 0.8), ("m.xa.xcore.xgm.xma[1", 0.5, 0.1, "p", 0.7),
+            ("m.xa.xcore.xqa.xm1.ms", 0.01, 0.2, "n", 1.3), ("m.xa.xbias.xm[30].msk", 0.2, 0.094, "n", 0.6),
+            ("m.xa.xdecap.xm1.msky1", 0, 1.05, "n", 1.8), ("m.xseq.x1.x0.msky130_", 0.05, 0.3, "n", 1.8)]
+
+
+def drawn_core_devices():
+    """The core as the layout's extraction names it, with a dummy whose terminals are tied."""
+    return [("m.xa.xcore.x12.msky13", 0.45, 0.1, "p", 0.7), ("m.xa.xcore.x13.msky13", 0.0, 0.045, "p", 0.0),
+            ("m.xa.xcore.x14.msky13", 0.01, 0.2, "n", 1.3)] + \
+        [device for device in channel_devices() if not device[0].startswith("m.xa.xcore.")]
 
 
 def write_show(folder, name, devices):
@@ -285,7 +294,19 @@ def test_sat_margin_leaves_out_switches_decap_and_logic(tmp_path):
     assert figures["vds_margin_tia"] == pytest.approx(0.21)
     assert figures["vds_margin_gm"] == pytest.approx(0.4)
     assert figures["devices"] == 3
+    assert figures["tied_devices"] == 0
     assert "m.xa.xbias.xm[30].msk (hrd_bias)" in note
+
+
+def test_sat_margin_on_a_drawn_core_by_polarity_without_dummies(tmp_path):
+    devices = write_show(tmp_path, "d.txt", drawn_core_devices())
+    figures = dict(measure.sat_figures({"+0.7 V": devices, "-0.7 V": devices})[0])
+    assert figures["vds_margin_gm"] == pytest.approx(0.35)
+    assert figures["devices"] == 3
+    assert figures["tied_devices"] == 1
+    only_dummy = write_show(tmp_path, "o.txt", [device for device in drawn_core_devices() if device[0] != "m.xa.xcore.x12.msky13"])
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.7 V": only_dummy, "-0.7 V": only_dummy})
 
 
 def test_sat_margin_takes_pmos_magnitude_and_worst_case_in_either_order(tmp_path):
@@ -297,7 +318,7 @@ def test_sat_margin_takes_pmos_magnitude_and_worst_case_in_either_order(tmp_path
     for first, second, case in ((tight, loose, "+0.2 V"), (loose, tight, "-0.2 V")):
         figures, note = measure.sat_figures({"+0.2 V": first, "-0.2 V": second})
         assert dict(figures)["vds_margin"] == pytest.approx(0.04)
-        assert note.endswith("(hrd_tia) at %s input" % case)
+        assert note.endswith("(hrd_tia) at %s" % case)
 
 
 def test_sat_garbled_or_incomplete_fails(tmp_path):
@@ -309,6 +330,13 @@ def test_sat_garbled_or_incomplete_fails(tmp_path):
         measure.read_show(str(garbled))
     short = tmp_path / "s.txt"
     short.write_text(show_text(channel_devices()).replace("      vdsat 0.09 0.1 0.2\n", "      vdsat 0.09 0.1\n"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_show(str(short))
+    unknown = write_show(tmp_path, "u.txt", [(name, vds, vdsat, "?", vgs) for name, vds, vdsat, _, vgs in drawn_core_devices()])
+    with pytest.raises(measure.MeasureError):
+        measure.sat_figures({"+0.7 V": unknown, "-0.7 V": unknown})
+    no_vgs = tmp_path / "v.txt"
+    no_vgs.write_text(show_text(channel_devices()).replace("        vgs 0.8 0.7 1.3\n", ""))
     with pytest.raises(measure.MeasureError):
         measure.read_show(str(short))
     no_tia = write_show(tmp_path, "n.txt", channel_devices()[1:])
