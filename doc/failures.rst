@@ -33,3 +33,10 @@ CMFB margin below the limit once the loading was kept
 The common-mode loop was first measured by a voltage source alone at the break between the CMFB amplifier's output (the diode-connected MN13 at cmo) and the gates of the sink devices MN8 and MN9, and read 63.7 to 65.5 degrees. Near the 5 MHz crossover the diode's impedance and the gates' 1 pF are within a factor of about one, so that method read high. Measured by double injection, which keeps the loading of both sides, the loop had 48.9 degrees at tt and ss_cold and 49.4 degrees at ff_hot (schematic, loops bench), below the 50 degree limit. The cmo pole, about 8 MHz, was the main non-dominant pole, with the fold nodes close behind.
 
 Two changes in hrd_tia fixed it. Three MIM units (6 pF) from each output to vss add to the output's common-mode capacitance, which moves the crossover from about 6 MHz to 3.5 MHz and also raises the differential loop's margin. MP14 and MN13 are doubled, so the cmo branch carries 10 uA and its pole moves further out while the loop gain stays the same. The margin is now 67.8, 69.5 and 66.5 degrees at tt, ss_cold and ff_hot, and 65.7 to 70.0 degrees at the eight crossed corners (schematic, loops bench by double injection). Doubling MN13 alone, without MP14, pulled the CMFB amplifier off balance and is not a fix.
+
+Output cascode out of saturation hot at low supply
+--------------------------------------------------
+
+The saturation bench (outputs held at 0.55 and 1.25 V by the input) passed at the three locked corners, with at least 65 mV at ff_hot. At the crossed corners with 125 C and 1.62 V it failed in hrd_tia: the output cascode MP10 kept only 17 mV at ff 1.62 V 125 C, 22 mV at sf, 32 mV at fs and 37 mV at ss (extracted core, sat bench). With 1.25 V out of 1.62 V, MP8 and MP10 share 0.37 V. Their Vdsat grows with temperature to about 0.115 V each at 10 uA, and the cascode bias gave MP8 0.24 V, which left MP10 too little.
+
+MP10 and MP11 are now four times wider (W = 80 um), with MP5, which biases them, widened to keep the same current density, so their Vdsat falls to about 0.08 V. The resistors that set MP8's drop are shortened from 44.25 to 40 um. The least margin in hrd_tia is now 65.6 mV over the locked and eight crossed corners (ss with low resistors at -40 C), and the least over the whole channel is 64.5 mV, in hrd_bias at ff_hot (extracted core, sat bench). Widening MP10 alone left 36 mV at ff 1.62 V 125 C.

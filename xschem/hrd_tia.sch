@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l32 lab=nbias}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l34 lab=vss}
 T {1 unit: 2.5 uA through MP5} 40 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP5 L=0.5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP5 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,16 +98,16 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l36 lab=pcas}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l37 lab=pcasr}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l38 lab=vdd}
 T {MP10 density at 2.5 uA} 340 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R3 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l40 lab=pcasm}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l41 lab=vss}
-T {2 units: 0.22 V across MP8, MP9} 640 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R4 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {2 units: 0.18 V across MP8, MP9, the rest to MP10 at 1.25 V out} 640 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l42 lab=pcasm}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l43 lab=pcasr}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l44 lab=vss}
-T {2 units: 0.22 V across MP8, MP9} 940 240 0 0 0.15 0.15 {}
+T {2 units: 0.18 V across MP8, MP9, the rest to MP10 at 1.25 V out} 940 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP6 L=0.35 W=500 nf=50 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l58 lab=ibtia}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l60 lab=vdd}
 T {4 units: 10 uA branch} 2140 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP10 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP10 L=0.5 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -152,8 +152,8 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l61 lab=outp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l62 lab=pcas}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l63 lab=topp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l64 lab=vdd}
-T {4x MP5: low vdsat for the top of the swing} 40 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MP11 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {4x MP5: low vdsat for the top of the swing at 1.62 V and 125 C} 40 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MP11 L=0.5 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 320 430 0 1 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l66 lab=pcas}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l67 lab=topn}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l68 lab=vdd}
-T {4x MP5: low vdsat for the top of the swing} 340 440 0 0 0.15 0.15 {}
+T {4x MP5: low vdsat for the top of the swing at 1.62 V and 125 C} 340 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MN4 L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
