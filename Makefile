@@ -1,11 +1,13 @@
 CELLS := hrd_gm hrd_quad hrd_core hrd_bias hrd_tia hrd_decap
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists seq tt test clean
-all: netlists seq
+.PHONY: all netlists seq layout png tt test clean
+all: netlists seq layout
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
 
@@ -23,6 +25,19 @@ build/seq/hrd_seq.json: rtl/hrd_seq.sv scripts/synth_seq.tcl
 
 build/seq/hrd_seq.spice: build/seq/hrd_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
+
+layout: build/layout/hrd_core.gds
+
+build/layout/hrd_core.gds: layout/hrd_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/hrd_core.log
+	@grep -q '^hrd_core bbox' build/layout/hrd_core.log
+
+# needs a Python with the klayout module
+png: doc/hrd_core_layout.png
+
+doc/hrd_core_layout.png: build/layout/hrd_core.gds scripts/layout_png.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # the channel demodulating at the typical corner
 tt: all

@@ -1,0 +1,362 @@
+# hrd_core: transconductor array, degeneration strings and three switching quads
+# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hrd_core.tcl
+
+drc off
+load hrd_core -silent
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc hbus {layer y x1 x2 {half 0.2}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# one kit device drawn by its generator, kept as a cell for every copy
+proc generate {type args} {
+    box 0 0 0 0
+    magic::gencell sky130::$type scratch {*}$args guard 0
+    select cell scratch
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    delete
+    return $def
+}
+
+proc place {def name x y {orient ""}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    if {$orient eq ""} {
+        getcell $def child 0 0
+    } else {
+        getcell $def $orient child 0 0
+    }
+    identify $name
+}
+
+# label on metal, made a port in the schematic's order
+proc pin {name index layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+# tap ring on a centre-line box, with contacts up to metal 1
+proc ring {well x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    if {$well eq "n"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        if {$a == $c} {
+            rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        } else {
+            rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        }
+    }
+}
+
+set unit [generate sky130_fd_pr__pfet_01v8 w 10 l 0.25 nf 8]
+set tail [generate sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1]
+set switch [generate sky130_fd_pr__nfet_01v8 w 0.42 l 1.5 nf 1]
+set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
+
+# floorplan (um)
+set pitch 6.0
+set yunit 0.0
+set ytail 10.0
+set yres 42.8
+set xmid [expr {17.5 * $pitch}]
+set first 1
+set last 34
+
+# input row buses: drains low, sources high, then the two gate buses
+set paths {a b c}
+set drains {ia_p ia_n ib_p ib_n ic_p ic_n}
+set sources {src_a_p src_a_n src_b_p src_b_n src_c_p src_c_n}
+for {set i 0} {$i < 6} {incr i} {
+    set ybus([lindex $drains $i]) [expr {$yunit - 4.4 + 0.8 * $i}]
+    set ybus([lindex $sources $i]) [expr {$yunit + 0.4 + 0.8 * $i}]
+}
+set ybus(inp) [expr {$yunit + 6.0}]
+set ybus(inn) [expr {$yunit + 6.7}]
+set ybus(vdd_unit) [expr {$yunit - 6.1}]
+set ybus(ibgm) [expr {$ytail - 2.32}]
+set ybus(vdd_tail) [expr {$ytail + 1.2}]
+
+# common-centroid order, from the centre outwards on the left half
+# the right half mirrors it with the sides swapped, so every path is centred
+set half {b+ a+ c+ c+ b+ a- b- b- a+ c- b+ a+ c- b+ c+ a- b-}
+for {set d 0} {$d < 17} {incr d} {
+    set label [lindex $half $d]
+    set mirror [string map {+ - - +} $label]
+    set role([expr {17 - $d}]) $label
+    set role([expr {18 + $d}]) $mirror
+}
+
+# a unit on side + has its gate on inp and its drain on the path's - output
+proc unit_nets {label} {
+    set path [string index $label 0]
+    if {[string index $label 1] eq "+"} {
+        return [list inp src_${path}_p i${path}_n]
+    }
+    return [list inn src_${path}_n i${path}_p]
+}
+
+# transconductor units, with a dummy at each end
+for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
+    set x [expr {$col * $pitch}]
+    place $unit unit$col $x $yunit
+    rect poly [expr {$x - 2.055}] [expr {$yunit - 5.485}] [expr {$x + 2.055}] [expr {$yunit - 5.13}]
+    rect m1 [expr {$x - 1.495}] [expr {$yunit + 5.205}] [expr {$x + 2.035}] [expr {$yunit + 5.435}]
+    rect m1 [expr {$x - 2.035}] [expr {$yunit - 5.435}] [expr {$x + 1.495}] [expr {$yunit - 5.205}]
+}
+
+# dummies: drain, gate and source tied to vdd
+foreach col [list [expr {$first - 1}] [expr {$last + 1}]] {
+    set x [expr {$col * $pitch}]
+    rect m1 [expr {$x - 2.275}] [expr {$ybus(vdd_unit) - 0.13}] [expr {$x + 2.275}] [expr {$yunit + 5.435}]
+    via1 $x $ybus(vdd_unit)
+}
+
+# sources and drains onto their buses
+for {set col $first} {$col <= $last} {incr col} {
+    set x [expr {$col * $pitch}]
+    lassign [unit_nets $role($col)] gate source drain
+    foreach offset {-2.16 -1.08 0 1.08 2.16} {
+        via1 [expr {$x + $offset}] $ybus($source)
+    }
+    foreach offset {-1.62 -0.54 0.54 1.62} {
+        via1 [expr {$x + $offset}] $ybus($drain)
+    }
+}
+
+# gate contacts
+for {set col $first} {$col <= $last} {incr col} {
+    set x [expr {$col * $pitch - 0.27}]
+    set gate [lindex [unit_nets $role($col)] 0]
+    rect m1 [expr {$x - 0.13}] [expr {$yunit + 5.205}] [expr {$x + 0.13}] $ybus($gate)
+    via1 $x $ybus($gate)
+}
+
+set left [expr {($first - 0.45) * $pitch}]
+set right [expr {($last + 0.45) * $pitch}]
+foreach net [concat $drains $sources inp inn] {
+    hbus m2 $ybus($net) $left $right
+}
+
+# tail row: a tail under every unit, reference diodes and a dummy at each end
+set tails {}
+for {set col [expr {$first - 7}]} {$col <= $last + 7} {incr col} {
+    set x [expr {$col * $pitch}]
+    place $tail tail$col $x $ytail
+    if {$col < $first - 1 && $col > $first - 7 || $col > $last + 1 && $col < $last + 7} {
+        set kind diode
+    } elseif {$col >= $first && $col <= $last} {
+        set kind tail
+    } else {
+        set kind dummy
+    }
+    if {$kind eq "dummy"} {
+        rect m1 [expr {$x - 2.26}] [expr {$ytail - 2.435}] [expr {$x + 2.26}] [expr {$ytail + 2.435}]
+        via1 $x $ybus(vdd_tail)
+        continue
+    }
+    via1 $x $ybus(ibgm)
+    via1 [expr {$x + 2.145}] $ybus(vdd_tail)
+    via1 [expr {$x - 2.16}] $ytail
+    if {$kind eq "diode"} {
+        rect m2 [expr {$x - 2.29}] $ybus(ibgm) [expr {$x - 2.03}] [expr {$ytail + 0.18}]
+    } else {
+        # tail drain straight down to its own unit's source bus
+        set source [lindex [unit_nets $role($col)] 1]
+        via2 [expr {$x - 2.16}] $ytail
+        via2 [expr {$x - 2.16}] $ybus($source)
+        vline m3 [expr {$x - 2.16}] $ytail $ybus($source)
+    }
+}
+set xwell1 [expr {($first - 7) * $pitch - 4.0}]
+set xwell2 [expr {($last + 7) * $pitch + 4.0}]
+hbus m2 $ybus(ibgm) [expr {($first - 7.45) * $pitch}] [expr {($last + 7.45) * $pitch}]
+
+# degeneration strings, interdigitated about the middle of the array
+# slots -10 and 10 are dummies; the b string sits on 0, +-3 and +-6, and c mirrors a
+set string(a) {-7 -5 -4 -2 1 8 9}
+set string(b) {-6 -3 0 3 6}
+set string(c) {7 5 4 2 -1 -8 -9}
+set rhead 26.75
+set ytop [expr {$yres + 27.8}]
+set ybottom [expr {$yres - 27.8}]
+for {set slot -10} {$slot <= 10} {incr slot} {
+    place $resistor res$slot [expr {$xmid + 2.0 * $slot}] $yres
+}
+
+# series links alternate between the top and bottom ends; each takes the first free track
+set links(top) {}
+set links(bottom) {}
+foreach path $paths {
+    set slots $string($path)
+    set count [llength $slots]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        lappend links($end) [lsort -integer [lrange $slots $k [expr {$k + 1}]]]
+    }
+    set ends($path) [list [lindex $slots 0] bottom [lindex $slots end] [expr {$count % 2 ? "top" : "bottom"}]]
+}
+foreach end {top bottom} {
+    set reach {}
+    foreach link [lsort -integer -index 0 $links($end)] {
+        lassign $link from to
+        set track 0
+        while {$track < [llength $reach] && [lindex $reach $track] >= $from} {incr track}
+        if {$track == [llength $reach]} {lappend reach $to} else {lset reach $track $to}
+        if {$end eq "top"} {
+            set y [expr {$ytop + 0.6 + 0.8 * $track}]
+            set yhead $ytop
+        } else {
+            set y [expr {$ybottom - 0.6 - 0.8 * $track}]
+            set yhead $ybottom
+        }
+        foreach slot $link {
+            set x [expr {$xmid + 2.0 * $slot}]
+            vline m1 $x $yhead $y 0.125
+            via1 $x $y
+        }
+        hbus m2 $y [expr {$xmid + 2.0 * $from - 0.2}] [expr {$xmid + 2.0 * $to + 0.2}]
+    }
+}
+
+# string ends down to the source buses
+foreach path $paths {
+    foreach {slot end} $ends($path) side {p n} {
+        set x [expr {$xmid + 2.0 * $slot}]
+        set y [expr {$end eq "top" ? $yres + $rhead : $yres - $rhead}]
+        via1 $x $y
+        via2 $x $y
+        via2 $x $ybus(src_${path}_$side)
+        vline m3 $x $y $ybus(src_${path}_$side)
+    }
+}
+
+# n-well with its tap ring, vdd buses tied to it at both sides
+set yring1 [expr {$yunit - 8.0}]
+set yring2 [expr {$ytop + 4.4}]
+ring n $xwell1 $yring1 $xwell2 $yring2
+# tap strip above the tails, which are too far from the ring for latch-up
+set ystrip [expr {$ytail + 3.3}]
+rect li $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
+rect nsc [expr {$xwell1 + 0.3}] [expr {$ystrip - 0.085}] [expr {$xwell2 - 0.3}] [expr {$ystrip + 0.085}]
+rect nsd $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
+foreach net {vdd_unit vdd_tail} {
+    hbus m2 $ybus($net) $xwell1 $xwell2
+    via1 $xwell1 $ybus($net)
+    via1 $xwell2 $ybus($net)
+}
+
+# dummy resistors: both ends tied to the ring
+foreach slot {-10 10} {
+    vline m1 [expr {$xmid + 2.0 * $slot}] $ybottom $yring2 0.125
+}
+
+# switching quads: sump devices above the summing buses, sumn devices mirrored below
+set qpitch 4.0
+set yquad [expr {$yunit - 18.0}]
+set ymirror [expr {$yquad - 3.2}]
+set ybus(sump) [expr {$yquad - 1.2}]
+set ybus(sumn) [expr {$yquad - 2.0}]
+set xq1 [expr {$xmid - 2.5 * $qpitch - 6.0}]
+set xq2 [expr {$xmid + 2.5 * $qpitch + 6.0}]
+set ylo [expr {$ymirror - 9.0}]
+for {set i 0} {$i < 6} {incr i} {
+    set net [lindex $drains $i]
+    set yupper($net) [expr {$yquad + 1.4 + 0.8 * $i}]
+    set ylower($net) [expr {$ymirror - 1.4 - 0.8 * $i}]
+    hbus m2 $yupper($net) [expr {$xq1 + 1.2}] [expr {$xq2 - 1.2}]
+    hbus m2 $ylower($net) [expr {$xq1 + 1.2}] [expr {$xq2 - 1.2}]
+}
+hbus m2 $ybus(sump) [expr {$xq1 + 3.2}] [expr {$xq2 + 3.0}]
+hbus m2 $ybus(sumn) [expr {$xq1 + 3.2}] [expr {$xq2 + 3.0}]
+
+# column k: lo or lob of quad k/2; the upper device feeds sump and the lower one sumn
+set ports {}
+for {set k 0} {$k < 6} {incr k} {
+    set path [lindex $paths [expr {$k / 2}]]
+    set x [expr {$xmid + ($k - 2.5) * $qpitch}]
+    if {$k % 2 == 0} {
+        set drive lo[expr {$k / 2}]
+        set upper i${path}_p
+        set lower i${path}_n
+    } else {
+        set drive lob[expr {$k / 2}]
+        set upper i${path}_n
+        set lower i${path}_p
+    }
+    place $switch sw${k}p $x $yquad
+    place $switch sw${k}n $x $ymirror v
+    foreach {y drain sum sign} [list $yquad $yupper($upper) $ybus(sump) 1  $ymirror $ylower($lower) $ybus(sumn) -1] {
+        rect m1 [expr {$x - 1.6}] [expr {$y - 0.21}] [expr {$x - 0.9}] [expr {$y + 0.21}]
+        vline m1 [expr {$x - 1.485}] $y $drain 0.115
+        via1 [expr {$x - 1.485}] $drain
+        rect m1 [expr {$x + 0.9}] [expr {$y - 0.21}] [expr {$x + 1.6}] [expr {$y + 0.21}]
+        vline m1 [expr {$x + 1.485}] $y $sum 0.115
+        via1 [expr {$x + 1.485}] $sum
+        set ygate [expr {$y + $sign * 0.485}]
+        via1 $x $ygate
+        via2 $x $ygate
+    }
+    vline m3 $x [expr {$yquad + 0.485}] $ylo
+    set xport($drive) $x
+}
+
+# drain lines from the transconductor row to both bus sets
+for {set i 0} {$i < 3} {incr i} {
+    set path [lindex $paths $i]
+    foreach net [list i${path}_p i${path}_n] x [list [expr {$xq1 + 3.5 - $i}] [expr {$xq2 - 3.5 + $i}]] {
+        via2 $x $ybus($net)
+        via2 $x $yupper($net)
+        via2 $x $ylower($net)
+        vline m3 $x $ybus($net) $ylower($net)
+    }
+}
+
+# p-tap ring around the quads
+set yqring1 [expr {$ymirror - 6.6}]
+set yqring2 [expr {$yquad + 7.0}]
+ring p $xq1 $yqring1 $xq2 $yqring2
+
+# ports, in the schematic's order
+pin vdd 1 m1 $xwell1 [expr {$yunit + 20.0}]
+pin vss 2 m1 $xq1 [expr {$yquad - 1.6}]
+pin inp 3 m2 [expr {$left + 0.3}] $ybus(inp)
+pin inn 4 m2 [expr {$left + 0.3}] $ybus(inn)
+pin ibgm 5 m2 [expr {($first - 7.45) * $pitch + 0.3}] $ybus(ibgm)
+set index 6
+foreach net {lo0 lo1 lo2 lob0 lob1 lob2} {
+    pin $net $index m3 $xport($net) [expr {$ylo + 0.2}]
+    incr index
+}
+pin sump 12 m2 [expr {$xq2 + 2.7}] $ybus(sump)
+pin sumn 13 m2 [expr {$xq2 + 2.7}] $ybus(sumn)
+
+# write
+select top cell
+file mkdir build/layout
+gds write build/layout/hrd_core.gds
+puts "hrd_core bbox [box values]"
+quit -noprompt
