@@ -1,4 +1,3 @@
-# hrd_core: transconductor array, degeneration strings and three switching quads
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hrd_core.tcl
 
 drc off
@@ -81,10 +80,15 @@ set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
 set pitch 6.0
 set yunit 0.0
 set ytail 10.0
-set yres 42.8
+set yres 24.0
+set rpitch 0.83
 set xmid [expr {17.5 * $pitch}]
 set first 1
 set last 34
+set xwell1 [expr {($first - 1) * $pitch - 4.5}]
+set xwell2 [expr {($last + 1) * $pitch + 4.5}]
+set ywell1 [expr {$yunit - 8.0}]
+set ywell2 [expr {$yres + 10 * $rpitch + 2.2}]
 
 # input row buses: drains low, sources high, then the two gate buses
 set paths {a b c}
@@ -161,92 +165,102 @@ foreach net [concat $drains $sources inp inn] {
     hbus m2 $ybus($net) $left $right
 }
 
-# tail row: a tail under every unit, reference diodes and a dummy at each end
-set tails {}
-for {set col [expr {$first - 7}]} {$col <= $last + 7} {incr col} {
+# tail row: a tail under every unit, a dummy at each end
+for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
     set x [expr {$col * $pitch}]
     place $tail tail$col $x $ytail
-    if {$col < $first - 1 && $col > $first - 7 || $col > $last + 1 && $col < $last + 7} {
-        set kind diode
-    } elseif {$col >= $first && $col <= $last} {
-        set kind tail
-    } else {
-        set kind dummy
-    }
-    if {$kind eq "dummy"} {
+    if {$col < $first || $col > $last} {
         rect m1 [expr {$x - 2.26}] [expr {$ytail - 2.435}] [expr {$x + 2.26}] [expr {$ytail + 2.435}]
         via1 $x $ybus(vdd_tail)
         continue
     }
     via1 $x $ybus(ibgm)
     via1 [expr {$x + 2.145}] $ybus(vdd_tail)
-    via1 [expr {$x - 2.16}] $ytail
-    if {$kind eq "diode"} {
-        rect m2 [expr {$x - 2.29}] $ybus(ibgm) [expr {$x - 2.03}] [expr {$ytail + 0.18}]
-    } else {
-        # tail drain straight down to its own unit's source bus
-        set source [lindex [unit_nets $role($col)] 1]
-        via2 [expr {$x - 2.16}] $ytail
-        via2 [expr {$x - 2.16}] $ybus($source)
-        vline m3 [expr {$x - 2.16}] $ytail $ybus($source)
-    }
-}
-set xwell1 [expr {($first - 7) * $pitch - 4.0}]
-set xwell2 [expr {($last + 7) * $pitch + 4.0}]
-hbus m2 $ybus(ibgm) [expr {($first - 7.45) * $pitch}] [expr {($last + 7.45) * $pitch}]
 
-# degeneration strings, interdigitated about the middle of the array
+    # tail drain straight down to its own unit's source bus
+    set source [lindex [unit_nets $role($col)] 1]
+    via1 [expr {$x - 2.16}] $ytail
+    via2 [expr {$x - 2.16}] $ytail
+    via2 [expr {$x - 2.16}] $ybus($source)
+    vline m3 [expr {$x - 2.16}] $ytail $ybus($source)
+}
+hbus m2 $ybus(ibgm) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $pitch}]
+
+# reference diodes: five on each side of the strings, between dummies
+set ybus(ibgm_diode) [expr {$yres - 2.32}]
+set ybus(vdd_diode) [expr {$yres + 1.2}]
+foreach group {2 29} link {25.0 185.0} {
+    for {set col [expr {$group - 1}]} {$col <= $group + 5} {incr col} {
+        set x [expr {$col * $pitch}]
+        place $tail diode$col $x $yres
+        if {$col < $group || $col > $group + 4} {
+            rect m1 [expr {$x - 2.26}] [expr {$yres - 2.435}] [expr {$x + 2.26}] [expr {$yres + 2.435}]
+            via1 $x $ybus(vdd_diode)
+            continue
+        }
+        via1 $x $ybus(ibgm_diode)
+        via1 [expr {$x + 2.145}] $ybus(vdd_diode)
+        via1 [expr {$x - 2.16}] $yres
+        rect m2 [expr {$x - 2.29}] $ybus(ibgm_diode) [expr {$x - 2.03}] [expr {$yres + 0.18}]
+    }
+    set x1 [expr {($group - 1.45) * $pitch}]
+    set x2 [expr {($group + 5.45) * $pitch}]
+    hbus m2 $ybus(ibgm_diode) $x1 $x2
+    via2 $link $ybus(ibgm_diode)
+    via2 $link $ybus(ibgm)
+    vline m3 $link $ybus(ibgm) $ybus(ibgm_diode)
+    if {$group < $first + 10} {set x1 $xwell1} else {set x2 $xwell2}
+    hbus m2 $ybus(vdd_diode) $x1 $x2
+}
+via1 $xwell1 $ybus(vdd_diode)
+via1 $xwell2 $ybus(vdd_diode)
+
+# degeneration strings, lying across the array and interdigitated about its middle
 # slots -10 and 10 are dummies; the b string sits on 0, +-3 and +-6, and c mirrors a
 set string(a) {-7 -5 -4 -2 1 8 9}
 set string(b) {-6 -3 0 3 6}
 set string(c) {7 5 4 2 -1 -8 -9}
 set rhead 26.75
-set ytop [expr {$yres + 27.8}]
-set ybottom [expr {$yres - 27.8}]
 for {set slot -10} {$slot <= 10} {incr slot} {
-    place $resistor res$slot [expr {$xmid + 2.0 * $slot}] $yres
+    place $resistor res$slot $xmid [expr {$yres + $rpitch * $slot}] 90
 }
 
-# series links alternate between the top and bottom ends; each takes the first free track
-set links(top) {}
-set links(bottom) {}
+# series links alternate between the right and left ends; each takes the first free track
+set links(right) {}
+set links(left) {}
 foreach path $paths {
     set slots $string($path)
     set count [llength $slots]
     for {set k 0} {$k < $count - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        set end [expr {$k % 2 == 0 ? "right" : "left"}]
         lappend links($end) [lsort -integer [lrange $slots $k [expr {$k + 1}]]]
     }
-    set ends($path) [list [lindex $slots 0] bottom [lindex $slots end] [expr {$count % 2 ? "top" : "bottom"}]]
+    set ends($path) [list [lindex $slots 0] left [lindex $slots end] [expr {$count % 2 ? "right" : "left"}]]
 }
-foreach end {top bottom} {
+foreach end {right left} sign {1 -1} {
     set reach {}
     foreach link [lsort -integer -index 0 $links($end)] {
         lassign $link from to
         set track 0
         while {$track < [llength $reach] && [lindex $reach $track] >= $from} {incr track}
         if {$track == [llength $reach]} {lappend reach $to} else {lset reach $track $to}
-        if {$end eq "top"} {
-            set y [expr {$ytop + 0.6 + 0.8 * $track}]
-            set yhead $ytop
-        } else {
-            set y [expr {$ybottom - 0.6 - 0.8 * $track}]
-            set yhead $ybottom
-        }
+        set x [expr {$xmid + $sign * (27.8 + 0.6 + 0.8 * $track)}]
         foreach slot $link {
-            set x [expr {$xmid + 2.0 * $slot}]
-            vline m1 $x $yhead $y 0.125
+            set y [expr {$yres + $rpitch * $slot}]
+            rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
             via1 $x $y
         }
-        hbus m2 $y [expr {$xmid + 2.0 * $from - 0.2}] [expr {$xmid + 2.0 * $to + 0.2}]
+        vline m2 $x [expr {$yres + $rpitch * $from}] [expr {$yres + $rpitch * $to}] 0.2
     }
 }
 
-# string ends down to the source buses
-foreach path $paths {
+# string ends out past the tracks, then down to the source buses
+foreach path $paths drop {-1 0 1} {
     foreach {slot end} $ends($path) side {p n} {
-        set x [expr {$xmid + 2.0 * $slot}]
-        set y [expr {$end eq "top" ? $yres + $rhead : $yres - $rhead}]
+        set sign [expr {$end eq "right" ? 1 : -1}]
+        set x [expr {$xmid + $sign * (33.0 + $sign * $drop)}]
+        set y [expr {$yres + $rpitch * $slot}]
+        rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
         via1 $x $y
         via2 $x $y
         via2 $x $ybus(src_${path}_$side)
@@ -254,10 +268,18 @@ foreach path $paths {
     }
 }
 
+# dummy resistors: both ends shorted, the lower one tied to the tail row's vdd and the upper one to the ring
+foreach slot {-10 10} {
+    set y [expr {$yres + $rpitch * $slot}]
+    rect m1 [expr {$xmid - $rhead}] [expr {$y - 0.125}] [expr {$xmid + $rhead}] [expr {$y + 0.125}]
+}
+via1 $xmid [expr {$yres - 10 * $rpitch}]
+vline m2 $xmid [expr {$yres - 10 * $rpitch}] $ybus(vdd_tail) 0.13
+vline m1 $xmid [expr {$yres + 10 * $rpitch}] $ywell2 0.125
+
 # n-well with its tap ring, vdd buses tied to it at both sides
-set yring1 [expr {$yunit - 8.0}]
-set yring2 [expr {$ytop + 4.4}]
-ring n $xwell1 $yring1 $xwell2 $yring2
+ring n $xwell1 $ywell1 $xwell2 $ywell2
+
 # tap strip above the tails, which are too far from the ring for latch-up
 set ystrip [expr {$ytail + 3.3}]
 rect li $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
@@ -267,11 +289,6 @@ foreach net {vdd_unit vdd_tail} {
     hbus m2 $ybus($net) $xwell1 $xwell2
     via1 $xwell1 $ybus($net)
     via1 $xwell2 $ybus($net)
-}
-
-# dummy resistors: both ends tied to the ring
-foreach slot {-10 10} {
-    vline m1 [expr {$xmid + 2.0 * $slot}] $ybottom $yring2 0.125
 }
 
 # switching quads: sump devices above the summing buses, sumn devices mirrored below
@@ -294,7 +311,6 @@ hbus m2 $ybus(sump) [expr {$xq1 + 3.2}] [expr {$xq2 + 3.0}]
 hbus m2 $ybus(sumn) [expr {$xq1 + 3.2}] [expr {$xq2 + 3.0}]
 
 # column k: lo or lob of quad k/2; the upper device feeds sump and the lower one sumn
-set ports {}
 for {set k 0} {$k < 6} {incr k} {
     set path [lindex $paths [expr {$k / 2}]]
     set x [expr {$xmid + ($k - 2.5) * $qpitch}]
@@ -345,7 +361,7 @@ pin vdd 1 m1 $xwell1 [expr {$yunit + 20.0}]
 pin vss 2 m1 $xq1 [expr {$yquad - 1.6}]
 pin inp 3 m2 [expr {$left + 0.3}] $ybus(inp)
 pin inn 4 m2 [expr {$left + 0.3}] $ybus(inn)
-pin ibgm 5 m2 [expr {($first - 7.45) * $pitch + 0.3}] $ybus(ibgm)
+pin ibgm 5 m2 [expr {($first - 1.45) * $pitch + 0.3}] $ybus(ibgm)
 set index 6
 foreach net {lo0 lo1 lo2 lob0 lob1 lob2} {
     pin $net $index m3 $xport($net) [expr {$ylo + 0.2}]
