@@ -106,7 +106,8 @@ set ybus(vdd_tail) [expr {$ytail + 1.2}]
 
 # common-centroid order, from the centre outwards on the left half
 # the right half mirrors it with the sides swapped, so every path is centred
-set half {b+ a+ c+ c+ b+ a- b- b- a+ c- b+ a+ c- b+ c+ a- b-}
+# and every side lies within a tenth of a pitch of the centre
+set half {c+ a+ b+ b+ a+ b- c- b+ c+ a- b- a- c+ b- c- a+ b+}
 for {set d 0} {$d < 17} {incr d} {
     set label [lindex $half $d]
     set mirror [string map {+ - - +} $label]
