@@ -1,6 +1,5 @@
 * harmonic-rejection demodulator channel, one resolver winding
 
-.include wires/hrd_core.spice
 .include wires/hrd_bias.spice
 .include wires/hrd_tia.spice
 .include wires/hrd_seq.spice
@@ -14,7 +13,6 @@ xbias vdd vss iref ibgm ibtia sump sumn sensep sensen hrd_bias
 xtia vdd vss osump osumn sump sumn outp outn vcm ibtia cmo cmi hrd_tia
 xdecap vdd vss hrd_decap
 
-xwcore vss inp inn ibgm lo0 lo1 lo2 lob0 lob1 lob2 sump sumn wires_hrd_core
 xwbias vss iref ibgm ibtia sump sumn wires_hrd_bias
 xwtia vss sump sumn outp outn vcm ibtia wires_hrd_tia
 .ends hrd_analog
