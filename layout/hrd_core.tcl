@@ -77,7 +77,7 @@ set switch [generate sky130_fd_pr__nfet_01v8 w 0.42 l 1.5 nf 1]
 set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
 
 # floorplan (um)
-set pitch 6.0
+set pitch 5.0
 set yunit 0.0
 set ytail 10.0
 set yres 24.0
@@ -190,7 +190,8 @@ hbus m2 $ybus(ibgm) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $p
 # reference diodes: five on each side of the strings, between dummies
 set ybus(ibgm_diode) [expr {$yres - 2.32}]
 set ybus(vdd_diode) [expr {$yres + 1.2}]
-foreach group {2 29} link {25.0 185.0} {
+foreach group {2 29} offset {1.0 -1.0} {
+    set link [expr {($group + 2) * $pitch + $offset}]
     for {set col [expr {$group - 1}]} {$col <= $group + 5} {incr col} {
         set x [expr {$col * $pitch}]
         place $tail diode$col $x $yres
@@ -255,11 +256,16 @@ foreach end {right left} sign {1 -1} {
     }
 }
 
-# string ends out past the tracks, then down to the source buses
-foreach path $paths drop {-1 0 1} {
+# string ends out past the tracks, then down to the source buses between two tail drains
+set column [expr {int(floor(($xmid - 31.5) / $pitch))}]
+foreach path $paths drop {-0.8 0 0.8} {
     foreach {slot end} $ends($path) side {p n} {
         set sign [expr {$end eq "right" ? 1 : -1}]
-        set x [expr {$xmid + $sign * (33.0 + $sign * $drop)}]
+        if {$sign < 0} {
+            set x [expr {$column * $pitch + $drop}]
+        } else {
+            set x [expr {($first + $last - $column) * $pitch - $drop}]
+        }
         set y [expr {$yres + $rpitch * $slot}]
         rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
         via1 $x $y
