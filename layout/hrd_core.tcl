@@ -191,7 +191,7 @@ hbus m2 $ybus(ibgm) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $p
 set ybus(ibgm_diode) [expr {$yres - 2.32}]
 set ybus(vdd_diode) [expr {$yres + 1.2}]
 foreach group {2 29} offset {1.0 -1.0} {
-    set link [expr {($group + 2) * $pitch + $offset}]
+    set xlink [expr {($group + 2) * $pitch + $offset}]
     for {set col [expr {$group - 1}]} {$col <= $group + 5} {incr col} {
         set x [expr {$col * $pitch}]
         place $tail diode$col $x $yres
@@ -208,9 +208,9 @@ foreach group {2 29} offset {1.0 -1.0} {
     set x1 [expr {($group - 1.45) * $pitch}]
     set x2 [expr {($group + 5.45) * $pitch}]
     hbus m2 $ybus(ibgm_diode) $x1 $x2
-    via2 $link $ybus(ibgm_diode)
-    via2 $link $ybus(ibgm)
-    vline m3 $link $ybus(ibgm) $ybus(ibgm_diode)
+    via2 $xlink $ybus(ibgm_diode)
+    via2 $xlink $ybus(ibgm)
+    vline m3 $xlink $ybus(ibgm) $ybus(ibgm_diode)
     if {$group < $first + 10} {set x1 $xwell1} else {set x2 $xwell2}
     hbus m2 $ybus(vdd_diode) $x1 $x2
 }
