@@ -24,7 +24,7 @@ Every channel bench includes benches/stimulus.spice, which places the channel's 
      - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 200 us from 0.3 ms after lo1 first rises.
    * - loops
      - pm (twice), cm_pm
-     - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. T = -v(return)/v(injected), and the margin is read where |T| first falls through 1.
+     - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees.
    * - testmode
      - ratio (twice), gain_a, gain_b, gain_c
      - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
@@ -34,8 +34,14 @@ Every channel bench includes benches/stimulus.spice, which places the channel's 
    * - noise
      - vn_nv
      - .noise at 1 kHz with the eight states of the counter each frozen by DC lo levels. The mean output density over the eight states is divided by the demodulated gain that the frozen gains give. This is an estimate, because ngspice has no periodic noise analysis.
+   * - sat
+     - vds_margin, one figure for each block, devices, tied_devices
+     - Operating points in reset, where every quad crosses. The input of each sign is scaled, from a small step and two corrections, until the differential output is 0.7 V, which puts the outputs at 0.55 and 1.25 V. That range is the one that rows out_high and out_low hold the full-scale peaks to, so it bounds the real extremes. show lists Vds, Vdsat and Vgs of every MOSFET, and the figure is the least abs(Vds) - Vdsat over hrd_gm, hrd_bias and hrd_tia at either sign. The quad switches work in triode and are left out, by their instance names in the schematic and by polarity in a drawn core, whose names are flat. hrd_decap's gate capacitors and the sequencer are left out too, and so are a drawn core's dummies, whose terminals are all on one net (tied_devices counts them).
+   * - core_dc
+     - ratio (twice), gm_a_us, gm_b_us, gm_c_us
+     - hrd_core alone (signoff/hrd_core.toml): 5 uA into ibgm, inputs at 0.4 V with a 10 mV differential step, sump and sumn held at 0.30 V, lo and lob in the test-mode pattern for each path in turn. Each path's transconductance is the change of the summing-node current difference over the step, and the ratio is the middle path's over each outer path's.
    * - gm_pair
      - gm_ratio
      - .dc of hrd_gm alone with its drains held at 0.3 V. The outer pair's transconductance over 2/(1.35 x 7 Ru), with Ru read from a unit resistor in the same deck.
 
-The loop gains are taken by voltage injection alone, so the node on the driving side of each break loses the capacitance of the gates that it drives. That capacitance is small against the summing node's Cf, but at the CMFB break it is a fair share of the node's load, so cm_pm may read a few degrees high. A double-injection measurement has not been built.
+Measured by voltage injection alone at tt, the CMFB loop read 64.4 degrees where double injection gives 48.9 degrees for the same circuit, because near the 5 MHz crossover the impedance of the diode-connected CMFB output and that of the gates it drives were within a factor of about one. The differential loop read 86.8 degrees against 79.5, and the servo 75.2 degrees by both methods (schematic, before the CMFB was recompensated).

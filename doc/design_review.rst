@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3. Each row names the fix that the design carries and the run or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3, and a reading of the first cut added R11 to R14. The crossed corners (X1 to X8) and the saturation figure (Q1) were worked by simulation after the first cut. Each row names the fix that the design carries and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,70 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S3
      - Rows required on extracted transistors are judged only on the schematic, so a layout fault in the core passes.
      - serious
-     - A configuration of kind analog for hrd_core, with the hr, gain, psrr and loops benches on the channel with the extracted core, comes with the drawn core. It is on the pending list until then.
-     - signoff/pending (row core_extracted)
+     - hrd_core is drawn, and the channel's configuration simulates Magic's extraction of it in every bench, so every row of the specification is judged with the extracted core. Its own configuration of kind analog holds its DRC, LVS, extraction and weight ratio.
+     - signoff/hrd.toml (hrd_core's layout), signoff/hrd_core.toml
+   * - R11
+     - With the sequencer as kit transistors the channel deck took 17.5 s per 0.3 ms at tt, and the whole sign-off 56 minutes before the drawn core was added.
+     - serious
+     - gain, hr and psrr co-simulate the sequencer's RTL (d_cosim with Icarus) between the same kit clock and output buffers as transistors. function and startup keep the whole synthesised sequencer, and both forms give the same figures.
+     - doc/timing.rst (bench times, both forms compared at tt, CI time)
+   * - R12
+     - Loops broken by a voltage source at a gate read high where the driving side's impedance is close to the gates'. The CMFB loop read 64 degrees this way and had 48.9 degrees.
+     - moderate
+     - Every loop is measured by double injection. The CMFB loop was recompensated with 6 pF on each output and a cmo branch at twice the current.
+     - benches/loops.sp at every corner (rows cmfb_pm and loops_pm), tests/test_measure.py (a loaded break with a known margin), doc/failures.rst
+   * - R13
+     - The frozen-state noise estimate takes the flicker noise ahead of the quads at baseband.
+     - moderate
+     - Not built yet. The per-device breakdown with the sources ahead of the quads taken at the carrier's odd harmonics belongs to the model step, and the stretch row prints the present estimate until then.
+     - benches/noise.sp (stretch row only)
+   * - R14
+     - The output carries about 0.35 V peak to peak at 20 kHz for a full-scale input, so the peaks and not the mean set the swing.
+     - moderate
+     - None in the circuit, since a single RC low-pass is specified. The ripple is a datasheet characteristic, and the peaks are held by rows out_high and out_low.
+     - benches/hr.sp (rows out_high and out_low)
+   * - Q1
+     - Every device must stay saturated at 1.62 V and -40 C at both output extremes, which no row showed.
+     - serious
+     - The sat bench scales a DC input of each sign in the reset state until the outputs reach 0.55 and 1.25 V, the range that bounds the full-scale peaks, and prints the least Vds - Vdsat over every device of hrd_gm, hrd_bias and hrd_tia. The quad switches, which work in triode, and hrd_decap are left out, and so are a drawn core's dummies.
+     - benches/sat.sp (row saturation at every corner), tests/test_measure.py
+   * - X1
+     - Slow transistors at 125 C and 1.62 V (ss_hot_lv): the least headroom for the output stage at the top of the swing.
+     - serious
+     - The output cascode kept 37 mV. MP10 and MP11 were widened and the cascode bias moved (doc/failures.rst). Now 78 mV.
+     - doc/corners.rst (run once outside CI)
+   * - X2
+     - Fast transistors at 125 C and 1.62 V (ff_hot_lv).
+     - serious
+     - The output cascode kept 17 mV, the worst case found. Fixed as in X1, now 70 mV, and this corner is kept in the sign-off configuration, so every row without its own corners runs there too.
+     - signoff/hrd.toml (corner ff_hot_lv), doc/corners.rst
+   * - X3
+     - Slow transistors with low resistors and capacitors (ss_cold_lowrc): Rf and the cascode bias resistors low against slow devices.
+     - moderate
+     - No fix needed. After the X1 fix it holds the least output-stage margin, 66 mV.
+     - doc/corners.rst
+   * - X4
+     - Fast transistors with high resistors and capacitors (ff_hot_highrc): Rf high against fast devices, so the largest gain and the lowest servo crossover.
+     - moderate
+     - No fix needed.
+     - doc/corners.rst
+   * - X5
+     - Slow NMOS and fast PMOS at -40 C (sf_cold): quads and sinks slow against the transconductors and the OTA pair.
+     - moderate
+     - No fix needed.
+     - doc/corners.rst
+   * - X6
+     - Slow NMOS and fast PMOS at 125 C (sf_hot).
+     - moderate
+     - The output cascode kept 22 mV before the X1 fix, now 77 mV.
+     - doc/corners.rst
+   * - X7
+     - Fast NMOS and slow PMOS at -40 C (fs_cold).
+     - moderate
+     - No fix needed.
+     - doc/corners.rst
+   * - X8
+     - Fast NMOS and slow PMOS at 125 C (fs_hot).
+     - moderate
+     - The output cascode kept 32 mV before the X1 fix, now 85 mV.
+     - doc/corners.rst
