@@ -15,14 +15,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@
 
-seq: build/seq/hrd_seq.spice
+seq: build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice build/seq/hrd_seq_cosim.vvp
 
-build/seq/hrd_seq.json: rtl/hrd_seq.sv scripts/synth_seq.tcl
+build/seq/hrd_seq.json: rtl/hrd_seq.sv rtl/hrd_seq_logic.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
 
-build/seq/hrd_seq.spice: build/seq/hrd_seq.json scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) $@
+build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice &: build/seq/hrd_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) build/seq/hrd_seq.spice --cosim build/seq/hrd_seq_cosim.spice
+
+# the logic alone, for d_cosim in the long benches
+build/seq/hrd_seq_cosim.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -s hrd_seq_cosim -o $@ $^
 
 # the channel demodulating at the typical corner
 tt: all

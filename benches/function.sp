@@ -1,6 +1,7 @@
 function: demodulated gain and settling after an envelope reversal
 
 .include stimulus.spice
+.include clock_points.spice
 
 xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
 vsup vdd_s 0 {vdd}

@@ -1,8 +1,9 @@
 gain: conversion gain, output common mode and supply power
 
 .include stimulus.spice
+.include ../spice/hrd_channel_cosim.spice
 
-xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
+xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel_cosim
 vsup vdd_s 0 {vdd}
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 vten ten_s 0 0

@@ -1,8 +1,9 @@
 psrr: supply rejection from two runs of one sample, with and without 50 mV at 100 kHz
 
 .include stimulus.spice
+.include ../spice/hrd_channel_cosim.spice
 
-xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
+xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel_cosim
 .param ripple=0
 vsup vdd_s 0 sin({vdd} {ripple} 100k)
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})

@@ -1,6 +1,7 @@
 startup: period mean 1 ms after a 20 us supply ramp, against a run from a converged operating point
 
 .include stimulus.spice
+.include clock_points.spice
 
 xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel
 .param ramp=0

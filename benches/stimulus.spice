@@ -10,15 +10,7 @@ lsup vdd_m vdd 1n
 
 * clock and reset through 1 kohm with 5 ns edges
 * rising clock edges at tclk/2 + k tclk, so lo1 first rises at tlo1 after a release at trel
-* the edges carry a point every 0.5 ns and 2 ns of points after them, because the
-* step control otherwise lets a flip-flop switch inside one step and miscount
-vclk clk_s 0 pwl(
-+ 0n 0 6247.5n 0 6248n {0.1*vdd} 6248.5n {0.2*vdd} 6249n {0.3*vdd} 6249.5n {0.4*vdd}
-+ 6250n {0.5*vdd} 6250.5n {0.6*vdd} 6251n {0.7*vdd} 6251.5n {0.8*vdd} 6252n {0.9*vdd} 6252.5n {vdd}
-+ 6253n {vdd} 6253.5n {vdd} 6254n {vdd} 6254.5n {vdd} 12492.5n {vdd} 12493n {0.9*vdd}
-+ 12493.5n {0.8*vdd} 12494n {0.7*vdd} 12494.5n {0.6*vdd} 12495n {0.5*vdd} 12495.5n {0.4*vdd} 12496n {0.3*vdd}
-+ 12496.5n {0.2*vdd} 12497n {0.1*vdd} 12497.5n 0 12498n 0 12498.5n 0 12499n 0
-+ 12499.5n 0 12500n 0) r=0
+vclk clk_s 0 pulse(0 {vdd} 6247.5n 5n 5n 6240n {tclk})
 rclk clk_s clk 1k
 rrst rst_s rst_n 1k
 rten ten_s test_en 1k

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module hrd_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -7,43 +9,28 @@ module hrd_seq (
     output logic [2:0] lob
 );
 
-    logic [3:0] q;
-    logic       legal;
     logic       clk_buffered;
+    logic [2:0] lo_logic;
+    logic [2:0] lob_logic;
 
     // the clock pin has 5 ns edges, slow enough for data to race through a flip-flop,
     // so a kit clock buffer sharpens them ahead of the counter
     sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk), .X(clk_buffered));
 
-    // the eight Johnson states are runs of ones or runs of zeros from q[0]
-    always_comb begin
-        case (q)
-            4'b0000, 4'b0001, 4'b0011, 4'b0111,
-            4'b1111, 4'b1110, 4'b1100, 4'b1000: legal = 1'b1;
-            default:                            legal = 1'b0;
-        endcase
-    end
+    hrd_seq_logic sequence_logic (
+        .clk      (clk_buffered),
+        .rst_n    (rst_n),
+        .test_en  (test_en),
+        .test_sel (test_sel),
+        .lo       (lo_logic),
+        .lob      (lob_logic)
+    );
 
-    always_ff @(posedge clk_buffered or negedge rst_n) begin
-        if (!rst_n)
-            q <= 4'b0000;
-        else if (legal)
-            q <= {q[2:0], ~q[3]};
-        else
-            q <= 4'b0000;
-    end
-
-    // test mode: the selected quad passes straight, the others conduct both ways
-    always_comb begin
-        for (int k = 0; k < 3; k++) begin
-            if (test_en) begin
-                lo[k]  = 1'b1;
-                lob[k] = (test_sel != 2'(k));
-            end else begin
-                lo[k]  = q[k];
-                lob[k] = ~q[k];
-            end
-        end
+    // a lo line carries two switch gates and about 50 fF of wire, above the 59 fF
+    // that buf_1 is rated for at ss_n40C, so every line gets a buf_2
+    for (genvar k = 0; k < 3; k++) begin : drivers
+        sky130_fd_sc_hd__buf_2 lo_driver  (.A(lo_logic[k]),  .X(lo[k]));
+        sky130_fd_sc_hd__buf_2 lob_driver (.A(lob_logic[k]), .X(lob[k]));
     end
 
 endmodule

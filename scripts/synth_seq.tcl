@@ -1,7 +1,7 @@
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 yosys read_liberty -lib $liberty
-yosys read_slang rtl/hrd_seq.sv
+yosys read_slang rtl/hrd_seq_logic.sv rtl/hrd_seq.sv
 yosys synth -top hrd_seq -flatten
 yosys dfflibmap -liberty $liberty
 
