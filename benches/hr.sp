@@ -29,9 +29,14 @@ binn inn_s 0 v = 0.4 - 0.5*v(srcd)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn xdut.sump xdut.sumn
+save outp outn xdut.sump xdut.sumn clk xdut.lo1
 tran 0.2u 1.66875m 0 0.5u
 let vsum = (v(xdut.sump) + v(xdut.sumn))/2
 wrdata hr.dat v(outp) v(outn) vsum
+* lo1's first rise after the clock edge that it follows; a measure that finds no edge voids the run
+meas tran clk_edge when v(clk)=0.8 rise=6
+meas tran lo1_rise when v(xdut.lo1)=0.8 rise=1
+let lo1_delay_ns = (lo1_rise - clk_edge) * 1e9
+echo "lo1_delay_ns = $&lo1_delay_ns"
 .endc
 .end

@@ -1,9 +1,12 @@
-psrr: supply rejection from two runs of one sample, with and without 50 mV at 100 kHz
+psrr: one run of one sample, quiet or with 50 mV at 100 kHz on the supply
 
 .include stimulus.spice
 .include ../spice/hrd_channel_cosim.spice
 
 xdut vdd 0 inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1 hrd_channel_cosim
+
+* benches/psrr_pair.py runs this deck twice for each sample, as ripple=0 and ripple=0.05 in two
+* ngspice processes, because Icarus cannot start a second simulation in the process of the first
 .param ripple=0
 vsup vdd_s 0 sin({vdd} {ripple} 100k)
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
@@ -21,11 +24,6 @@ set wr_singlescale
 set wr_vecnames
 save outp outn
 tran 0.1u 0.56875m 0 0.1u
-wrdata psrr_quiet.dat v(outp) v(outn)
-alterparam ripple=0.05
-reset
-save outp outn
-tran 0.1u 0.56875m 0 0.1u
-wrdata psrr_ripple.dat v(outp) v(outn)
+wrdata psrr.dat v(outp) v(outn)
 .endc
 .end

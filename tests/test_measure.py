@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+import psrr_pair  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
@@ -145,6 +146,45 @@ def test_psrr_short_run_fails():
     time = grid(measure.PSRR_WINDOW[0] + 1e-5)
     with pytest.raises(measure.MeasureError):
         measure.psrr_figures((time, time), (time, time))
+
+
+def psrr_tree(tmp_path, ripple_lines=(".param ripple=0\n",)):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "logic.spice").write_text('.model logic d_cosim(sim_args=["$ROOT/build/logic.vvp"])\n')
+    deck = ["psrr title\n", ".include ../spice/logic.spice\n"] + list(ripple_lines) + ["vsup vdd 0 {ripple}\n", ".end\n"]
+    (tmp_path / "benches" / "psrr.sp").write_text("".join(deck))
+    return str(tmp_path)
+
+
+def test_psrr_pair_deck_sets_ripple_and_puts_cells_first(tmp_path):
+    root = psrr_tree(tmp_path)
+    lines = psrr_pair.deck(root, "/h/header.spice", "/h/cells.spice", "0.05").splitlines()
+    assert lines[:3] == ["psrr title", ".include /h/header.spice", ".include /h/cells.spice"]
+    assert '.model logic d_cosim(sim_args=["%s/build/logic.vvp"])' % root in lines
+    assert ".param ripple=0.05" in lines and ".param ripple=0" not in lines
+
+
+@pytest.mark.parametrize("ripple_lines", [(), (".param ripple=0\n", ".param ripple=0\n")])
+def test_psrr_pair_deck_needs_one_ripple_line(tmp_path, ripple_lines):
+    root = psrr_tree(tmp_path, ripple_lines)
+    with pytest.raises(measure.MeasureError):
+        psrr_pair.deck(root, "header.spice", "cells.spice", "0.05")
+
+
+def test_psrr_pair_missing_include_and_cosim_warning_fail(tmp_path):
+    root = psrr_tree(tmp_path)
+    (tmp_path / "spice" / "logic.spice").unlink()
+    with pytest.raises(measure.MeasureError):
+        psrr_pair.deck(root, "header.spice", "cells.spice", "0")
+    with pytest.raises(measure.MeasureError):
+        psrr_pair.check_log("x.vvp: Unable to open input file.\n")
+    psrr_pair.check_log("Note: Starting dynamic gmin stepping\n")
+
+
+def test_psrr_pair_ripple_matches_the_measurement():
+    assert float(dict(psrr_pair.RUNS)["ripple"]) == measure.PSRR_RIPPLE
+    assert float(dict(psrr_pair.RUNS)["quiet"]) == 0
 
 
 def two_pole(a0, p1, p2):

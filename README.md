@@ -56,7 +56,7 @@ The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that i
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks, trim leg and integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
-| hrd_seq | rtl/hrd_seq.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd |
+| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line |
 | hrd_channel | spice/hrd_channel.spice | the level above, with estimated wire loads in spice/wires/ |
 
 The schematics of hrd_gm, hrd_quad, hrd_core, hrd_bias and hrd_tia are written by the scripts in scripts/ that name them; edit the script and run it again rather than the schematic.
@@ -78,7 +78,7 @@ The output is positive for an input in phase with lo1, which first rises on the 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem, Yosys (with read_slang) and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice (with d_cosim and its Icarus shim), Icarus Verilog, xschem, Yosys (with read_slang) and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
 On a fresh machine, from the project root:
 
@@ -87,7 +87,7 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds the sequencer's transistor netlist into build/. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. The function and startup benches run the whole sequencer as transistors, and the gain, hr and psrr benches run the co-simulated form. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
