@@ -142,6 +142,13 @@ def test_psrr_counts_products_away_from_100k():
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(0.05 / 2e-4), abs=0.02)
 
 
+def test_psrr_window_holds_whole_periods():
+    start, stop = measure.PSRR_WINDOW
+    for frequency in (1e4, 8e4, 1e5):
+        cycles = (stop - start) * frequency
+        assert cycles == pytest.approx(round(cycles), abs=1e-6) and round(cycles) >= 1
+
+
 def test_psrr_short_run_fails():
     time = grid(measure.PSRR_WINDOW[0] + 1e-5)
     with pytest.raises(measure.MeasureError):
@@ -322,4 +329,5 @@ def test_deck_timing_matches():
     hr = params("hr.sp")
     assert "hs={tlo1+0.2m} seg=0.2m" in hr and "tran 0.2u 1.66875m" in hr
     assert measure.HR_START == pytest.approx(68.75e-6 + 0.2e-3)
-    assert "tran 0.1u 0.56875m" in params("psrr.sp")
+    assert "tran 0.1u 0.36875m" in params("psrr.sp")
+    assert measure.PSRR_WINDOW[1] == pytest.approx(0.36875e-3)
