@@ -1,8 +1,8 @@
 * step control for the sequencer as kit transistors
 
 * ngspice otherwise lets a flip-flop's master and slave both switch inside one step across a
-* clock edge, and the counter miscounts; this source drives nothing and only puts a time point
-* every 0.5 ns across each 5 ns edge of the bench clock and for 2 ns after it
+* clock edge, and the counter miscounts. This source drives nothing. It only puts a time point
+* every 0.5 ns across each 5 ns edge of the bench clock and for 2 ns after it.
 vpoints points 0 pwl(
 + 0n 0 6247.5n 0 6248n 0.1 6248.5n 0.2 6249n 0.3 6249.5n 0.4
 + 6250n 0.5 6250.5n 0.6 6251n 0.7 6251.5n 0.8 6252n 0.9 6252.5n 1

@@ -26,8 +26,8 @@ module hrd_seq (
         .lob      (lob_logic)
     );
 
-    // a lo line carries two switch gates and about 50 fF of wire, above the 59 fF
-    // that buf_1 is rated for at ss_n40C, so every line gets a buf_2
+    // a lo line carries two switch gates and about 50 fF of wire, some 62 fF in all,
+    // above the 59 fF that buf_1 is rated for at ss_n40C, so every line gets a buf_2
     for (genvar k = 0; k < 3; k++) begin : drivers
         sky130_fd_sc_hd__buf_2 lo_driver  (.A(lo_logic[k]),  .X(lo[k]));
         sky130_fd_sc_hd__buf_2 lob_driver (.A(lob_logic[k]), .X(lob[k]));

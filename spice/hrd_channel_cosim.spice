@@ -3,8 +3,8 @@
 * hrd_analog and the sequencer's wires come from hrd_channel.spice, which every bench includes
 .include ../build/seq/hrd_seq_cosim.spice
 
-* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which triples the steps of
-* the whole channel; the option keeps the truncation control of the transistor-level benches
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, which nearly doubled the
+* run time of the gain bench. xtrtol keeps the truncation control of the transistor-level benches.
 .options xtrtol=7
 
 * the logic between the sequencer's kit buffers, compiled by make into build/seq
