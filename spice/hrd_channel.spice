@@ -20,8 +20,10 @@ xwtia vss sump sumn outp outn vcm ibtia wires_hrd_tia
 .ends hrd_analog
 
 .subckt hrd_channel vdd vss inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1
-xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq
-xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
+* the analog part comes first, so that a mismatch seed draws the same devices in either form
+* of the sequencer
 xana vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
 + sump sumn sump sumn sump sumn cm cm hrd_analog
+xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq
+xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
 .ends hrd_channel
