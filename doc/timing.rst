@@ -167,7 +167,35 @@ Both forms were run at tt with no mismatch on copies of the gain and hr decks th
      - 0.89 ns
      - 3.55 ns
 
-Both forms raise lo1 first on the second rising clock edge after rst_n is released, and its first fall comes 50 us later. The co-simulated edge is late by 2.7 ns, or 0.01 degree of the carrier, because the clock bridge sees the buffered clock cross its threshold only at the next time point. With trtol=1 it was 1.15 ns. At ss_cold and ff_hot the printed lo1_delay_ns, taken from the clock's 0.8 V crossing, was 1.98 and 1.07 ns with transistors (function) against 3.54 and 3.73 ns co-simulated (gain). The gain, hr and function benches print the delay from the clock edge to lo1's first rise as lo1_delay_ns, and a run in which lo1 never rises is void.
+Both channel levels instantiate the analog part ahead of the sequencer, so a seed draws the same mismatch for the analog devices in either form. The output offsets at the operating point of samples 1 to 3 at tt (6.70, -31.75 and 11.52 mV) agreed to six digits, and two mismatch samples of the hr bench at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Figure
+     - Transistors
+     - Co-simulated
+   * - 1
+     - hr3_db, hr5_db
+     - 53.950, 58.765 dB
+     - 53.988, 58.555 dB
+   * - 2
+     - hr3_db, hr5_db
+     - 57.290, 62.019 dB
+     - 57.347, 61.678 dB
+   * - 1
+     - out_max, out_min
+     - 1.20328, 0.61549 V
+     - 1.20327, 0.61550 V
+   * - 2
+     - out_max, out_min
+     - 1.19958, 0.61571 V
+     - 1.19957, 0.61571 V
+
+g1_vv and vsum agreed to five digits in both samples. The hr run took 445 s for the two transistor-level samples side by side, against about 100 s for each co-simulated sample.
+
+Both forms raise lo1 first on the second rising clock edge after rst_n is released, and its first fall comes 50 us later. The co-simulated edge is late by 2.7 ns, or 0.01 degree of the carrier, because the clock bridge sees the buffered clock cross its threshold only at the next time point. With trtol=1 it was 1.15 ns. Under mismatch at tt the co-simulated delay ranged from 1.5 to 5.1 ns and the transistor-level one from 0.97 to 1.06 ns. At ss_cold and ff_hot the printed lo1_delay_ns, taken from the clock's 0.8 V crossing, was 1.98 and 1.07 ns with transistors (function) against 3.54 and 3.73 ns co-simulated (gain). The gain, hr and function benches print the delay from the clock edge to lo1's first rise as lo1_delay_ns, and a run in which lo1 never rises is void.
 
 Record lengths
 --------------
