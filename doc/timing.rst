@@ -193,7 +193,7 @@ Both channel levels instantiate the analog part ahead of the sequencer, so a see
      - 1.19958, 0.61571 V
      - 1.19957, 0.61571 V
 
-g1_vv and vsum agreed to five digits in both samples. The hr run took 445 s for the two transistor-level samples side by side, against about 100 s for each co-simulated sample.
+g1_vv and vsum agreed to five digits in both samples. The hr run took 445 s for the two transistor-level samples side by side, against 148 s for the two co-simulated samples one after the other.
 
 Both forms raise lo1 first on the second rising clock edge after rst_n is released, and its first fall comes 50 us later. The co-simulated edge is late by 2.7 ns, or 0.01 degree of the carrier, because the clock bridge sees the buffered clock cross its threshold only at the next time point. With trtol=1 it was 1.15 ns. Under mismatch at tt the co-simulated delay ranged from 1.5 to 5.1 ns and the transistor-level one from 0.97 to 1.06 ns. At ss_cold and ff_hot the printed lo1_delay_ns, taken from the clock's 0.8 V crossing, was 1.98 and 1.07 ns with transistors (function) against 3.54 and 3.73 ns co-simulated (gain). The gain, hr and function benches print the delay from the clock edge to lo1's first rise as lo1_delay_ns, and a run in which lo1 never rises is void.
 
