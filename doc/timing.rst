@@ -231,7 +231,7 @@ The psrr rms is taken over 100 us from tlo1 + 0.2 ms, which holds whole periods 
 Estimate for CI
 ---------------
 
-CI runs eight simulations at once on the 8 cores, so the estimate takes the times measured at the higher loads above. The ten runs for planted faults and the drawn core's configuration are taken at the time of a gain run, which holds only while they are aimed at short benches.
+No whole `signoff run` has been made with the co-simulated sequencer, so the time of CI is an estimate from the run count. CI runs eight simulations at once on the 8 cores, so the estimate takes the times measured at the higher loads above. The ten runs for planted faults and the drawn core's configuration are taken at the time of a gain run, which holds only while they are aimed at short benches.
 
 .. list-table::
    :header-rows: 1
