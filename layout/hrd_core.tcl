@@ -71,7 +71,7 @@ proc ring {well x1 y1 x2 y2} {
     }
 }
 
-set unit [generate sky130_fd_pr__pfet_01v8 w 10 l 0.25 nf 8]
+set unit [generate sky130_fd_pr__pfet_01v8 w 40 l 0.25 nf 2]
 set tail [generate sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1]
 set switch [generate sky130_fd_pr__nfet_01v8 w 0.42 l 1.5 nf 1]
 set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
@@ -79,15 +79,15 @@ set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
 # floorplan (um)
 set pitch 5.0
 set yunit 0.0
-set ytail 10.0
-set yres 24.0
+set ytail 25.0
+set yres 39.0
 set rpitch 0.83
 set xmid [expr {17.5 * $pitch}]
 set first 1
 set last 34
 set xwell1 [expr {($first - 1) * $pitch - 4.5}]
 set xwell2 [expr {($last + 1) * $pitch + 4.5}]
-set ywell1 [expr {$yunit - 8.0}]
+set ywell1 [expr {$yunit - 23.0}]
 set ywell2 [expr {$yres + 10 * $rpitch + 2.2}]
 
 # input row buses: drains low, sources high, then the two gate buses
@@ -98,9 +98,9 @@ for {set i 0} {$i < 6} {incr i} {
     set ybus([lindex $drains $i]) [expr {$yunit - 4.4 + 0.8 * $i}]
     set ybus([lindex $sources $i]) [expr {$yunit + 0.4 + 0.8 * $i}]
 }
-set ybus(inp) [expr {$yunit + 6.0}]
-set ybus(inn) [expr {$yunit + 6.7}]
-set ybus(vdd_unit) [expr {$yunit - 6.1}]
+set ybus(inp) [expr {$yunit + 21.0}]
+set ybus(inn) [expr {$yunit + 21.7}]
+set ybus(vdd_unit) [expr {$yunit - 21.1}]
 set ybus(ibgm) [expr {$ytail - 2.32}]
 set ybus(vdd_tail) [expr {$ytail + 1.2}]
 
@@ -128,15 +128,22 @@ proc unit_nets {label} {
 for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
     set x [expr {$col * $pitch}]
     place $unit unit$col $x $yunit
-    rect poly [expr {$x - 2.055}] [expr {$yunit - 5.485}] [expr {$x + 2.055}] [expr {$yunit - 5.13}]
-    rect m1 [expr {$x - 1.495}] [expr {$yunit + 5.205}] [expr {$x + 2.035}] [expr {$yunit + 5.435}]
-    rect m1 [expr {$x - 2.035}] [expr {$yunit - 5.435}] [expr {$x + 1.495}] [expr {$yunit - 5.205}]
+    rect poly [expr {$x - 0.395}] [expr {$yunit + 20.1}] [expr {$x + 0.435}] [expr {$yunit + 20.485}]
+    rect m1 [expr {$x - 0.5}] [expr {$yunit - 20.5}] [expr {$x - 0.04}] [expr {$yunit - 20.205}]
+}
+
+# tap columns between the units, which are too tall to reach the ring for latch-up
+for {set col [expr {$first - 1}]} {$col <= $last + 2} {incr col} {
+    set x [expr {($col - 0.5) * $pitch}]
+    rect li [expr {$x - 0.085}] $ywell1 [expr {$x + 0.085}] [expr {$yunit + 21.5}]
+    rect nsc [expr {$x - 0.085}] [expr {$ywell1 + 0.3}] [expr {$x + 0.085}] [expr {$yunit + 21.2}]
+    rect nsd [expr {$x - 0.085}] $ywell1 [expr {$x + 0.085}] [expr {$yunit + 21.5}]
 }
 
 # dummies: drain, gate and source tied to vdd
 foreach col [list [expr {$first - 1}] [expr {$last + 1}]] {
     set x [expr {$col * $pitch}]
-    rect m1 [expr {$x - 2.275}] [expr {$ybus(vdd_unit) - 0.13}] [expr {$x + 2.275}] [expr {$yunit + 5.435}]
+    rect m1 [expr {$x - 0.655}] [expr {$ybus(vdd_unit) - 0.13}] [expr {$x + 0.655}] [expr {$yunit + 20.435}]
     via1 $x $ybus(vdd_unit)
 }
 
@@ -144,19 +151,16 @@ foreach col [list [expr {$first - 1}] [expr {$last + 1}]] {
 for {set col $first} {$col <= $last} {incr col} {
     set x [expr {$col * $pitch}]
     lassign [unit_nets $role($col)] gate source drain
-    foreach offset {-2.16 -1.08 0 1.08 2.16} {
-        via1 [expr {$x + $offset}] $ybus($source)
-    }
-    foreach offset {-1.62 -0.54 0.54 1.62} {
-        via1 [expr {$x + $offset}] $ybus($drain)
-    }
+    via1 [expr {$x - 0.54}] $ybus($source)
+    via1 [expr {$x + 0.54}] $ybus($source)
+    via1 $x $ybus($drain)
 }
 
 # gate contacts
 for {set col $first} {$col <= $last} {incr col} {
-    set x [expr {$col * $pitch - 0.27}]
+    set x [expr {$col * $pitch + 0.27}]
     set gate [lindex [unit_nets $role($col)] 0]
-    rect m1 [expr {$x - 0.13}] [expr {$yunit + 5.205}] [expr {$x + 0.13}] $ybus($gate)
+    rect m1 [expr {$x - 0.13}] [expr {$yunit + 20.205}] [expr {$x + 0.13}] $ybus($gate)
     via1 $x $ybus($gate)
 }
 
@@ -300,7 +304,7 @@ foreach net {vdd_unit vdd_tail} {
 
 # switching quads: sump devices above the summing buses, sumn devices mirrored below
 set qpitch 4.0
-set yquad [expr {$yunit - 18.0}]
+set yquad [expr {$yunit - 33.0}]
 set ymirror [expr {$yquad - 3.2}]
 set ybus(sump) [expr {$yquad - 1.2}]
 set ybus(sumn) [expr {$yquad - 2.0}]
@@ -364,7 +368,7 @@ set yqring2 [expr {$yquad + 7.0}]
 ring p $xq1 $yqring1 $xq2 $yqring2
 
 # ports, in the schematic's order
-pin vdd 1 m1 $xwell1 [expr {$yunit + 20.0}]
+pin vdd 1 m1 $xwell1 [expr {$yunit + 35.0}]
 pin vss 2 m1 $xq1 [expr {$yquad - 1.6}]
 pin inp 3 m2 [expr {$left + 0.3}] $ybus(inp)
 pin inn 4 m2 [expr {$left + 0.3}] $ybus(inn)

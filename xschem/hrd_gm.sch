@@ -14,7 +14,7 @@ C {devices/opin.sym} -400 -80 0 0 {name=p7 lab=ib_p}
 C {devices/opin.sym} -400 -60 0 0 {name=p8 lab=ib_n}
 C {devices/opin.sym} -400 -40 0 0 {name=p9 lab=ic_p}
 C {devices/opin.sym} -400 -20 0 0 {name=p10 lab=ic_n}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Ma[5:1] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Ma[5:1] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=ibgm}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=src_a_p}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 610 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Ma[10:6] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Ma[10:6] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1000 1410 0 1 {name=l99 lab=deg_a_6}
 C {devices/lab_pin.sym} 1000 1470 0 1 {name=l100 lab=src_a_n}
 C {devices/lab_pin.sym} 980 1440 0 0 {name=l101 lab=vdd}
 T {Ru, 7 in series across the outer pair} 1090 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mb[7:1] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mb[7:1] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l107 lab=ibgm}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l108 lab=src_b_p}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l109 lab=vdd}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 2110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1680 0 0 {name=Mb[14:8] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1680 0 0 {name=Mb[14:8] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2500 930 0 1 {name=l226 lab=deg_b_4}
 C {devices/lab_pin.sym} 2500 990 0 1 {name=l227 lab=src_b_n}
 C {devices/lab_pin.sym} 2480 960 0 0 {name=l228 lab=vdd}
 T {Ru, 5 in series across the middle pair} 2590 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=Mc[5:1] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=Mc[5:1] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 3480 0 0 0 {name=l234 lab=ibgm}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l235 lab=src_c_p}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l236 lab=vdd}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 3610 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=Mc[10:6] L=0.25 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=Mc[10:6] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
