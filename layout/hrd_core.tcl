@@ -128,6 +128,9 @@ proc unit_nets {label} {
 for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
     set x [expr {$col * $pitch}]
     place $unit unit$col $x $yunit
+
+    # the two gates are joined in poly above the row, so the lower contact is left
+    # unused and its pad is widened to the minimum metal 1 area
     rect poly [expr {$x - 0.395}] [expr {$yunit + 20.1}] [expr {$x + 0.435}] [expr {$yunit + 20.485}]
     rect m1 [expr {$x - 0.5}] [expr {$yunit - 20.5}] [expr {$x - 0.04}] [expr {$yunit - 20.205}]
 }
