@@ -40,3 +40,24 @@ Output cascode out of saturation hot at low supply
 The saturation bench (outputs held at 0.55 and 1.25 V by the input) passed at the three locked corners, with at least 65 mV at ff_hot. At the crossed corners with 125 C and 1.62 V it failed in hrd_tia: the output cascode MP10 kept only 17 mV at ff 1.62 V 125 C, 22 mV at sf, 32 mV at fs and 37 mV at ss (extracted core, sat bench). With 1.25 V out of 1.62 V, MP8 and MP10 share 0.37 V. Their Vdsat grows with temperature to about 0.115 V each at 10 uA, and the cascode bias gave MP8 0.24 V, which left MP10 too little.
 
 MP10 and MP11 are now four times wider (W = 80 um), with MP5, which biases them, widened to keep the same current density, so their Vdsat falls to about 0.08 V. The resistors that set MP8's drop are shortened from 44.25 to 40 um. The least margin in hrd_tia is now 65.6 mV over the locked and eight crossed corners (ss with low resistors at -40 C), and the least over the whole channel is 64.5 mV, in hrd_bias at ff_hot (extracted core, sat bench). Widening MP10 alone left 36 mV at ff 1.62 V 125 C.
+
+Co-simulated sequencer
+----------------------
+
+Five problems were met while moving the long benches to the sequencer's RTL in d_cosim (schematic, `signoff sim` of gain, hr and psrr at tt).
+
+- The psrr bench hung after its first run, because Icarus cannot start a second simulation in the ngspice process that ran the first ("This VVP simulation has already run and can not be reused"). psrr is now a command bench, benches/psrr_pair.py, which runs the quiet and the rippled deck of one sample as two ngspice processes on the same header, netlist and seed.
+- d_cosim holds every output at 0 through the operating point, before Icarus has run, so lob started low where reset needs it high. rtl/hrd_seq_cosim.sv sends lob out inverted and its bridge inverts it back.
+- ngspice lowers trtol from 7 to 1 wherever an XSPICE device is present, which nearly doubled the gain bench's run time (115 s against 65 s). spice/hrd_channel_cosim.spice sets xtrtol=7.
+- Kit cells that a deck uses directly reach it from the kit's netlist, which has no junction areas. The co-simulated sequencer's netlist, with the kit buffers and their junction areas, is listed as a cell.
+- After the RTL was split into the logic and its kit cells, the netlist writer gave the sequencer's ports the inner names of the logic (sequence_logic.test_en). It was found by reading the netlist before any run, and tests/test_seq_spice.py now covers it.
+
+Drawn core
+----------
+
+Four problems were met while drawing hrd_core (layout/hrd_core.tcl, `signoff run signoff/hrd_core.toml`).
+
+- Magic's full rules found 410 metal 1 minimum-area errors at first. The kit's generator alternates gate contacts between the top and the bottom of a multi-finger device and left the bottom pads on their own. The fingers are now joined in poly, and with two fingers the lone bottom pad is widened to 0.46 x 0.295 um.
+- Tails, diodes and later the 40 um tall input units lay more than 15 um from an n-tap (LU.3). An n-tap strip runs above the tail row, and an n-tap column stands in every gap of the unit row, so every unit sees the same taps.
+- Magic extracts every finger as its own device. With the input units drawn as eight fingers of 10 um the extracted core held 294 MOS devices where the schematic has 97 units, and the gain bench on the extracted core ran 2.3 times as long as on the schematic (85 s against 37 s, co-simulated sequencer, same number of time points). The units are now two fingers of 40 um, in the schematic and the layout, so the core extracts to 134 MOS devices and the ratio fell to 1.18. The outer pair's transconductance moved from 1.0212 to 1.0205 of its limit (gm_pair bench, tt).
+- The first core_dc deck lost the first operating point's vector when the second opened a new plot, and failed with a divide error. The results are now carried in control-language variables.
