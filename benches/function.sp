@@ -10,8 +10,8 @@ vten ten_s 0 0
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
 
-* resolver with 3rd at -26 dBc and 5th at -32 dBc, envelope +1 then -1 from tlo1 + 1 ms
-.param amp=0.2 tstep={tlo1+1m}
+* resolver with 3rd at -26 dBc and 5th at -32 dBc, envelope +1 then -1 from tlo1 + 0.5 ms
+.param amp=0.2 tstep={tlo1+0.5m}
 bsrc srcd 0 v = time < tlo1 ? 0 : amp * (time < tstep ? 1 : -1)
 + * (sin(2*pi*fcar*(time-tlo1)) + 0.0501*sin(6*pi*fcar*(time-tlo1)) + 0.0251*sin(10*pi*fcar*(time-tlo1)))
 binp inp_s 0 v = 0.4 + 0.5*v(srcd)
@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn clk xdut.lo1
-tran 0.2u 3.06875m 0 0.5u
+tran 0.2u 2.56875m 0 0.5u
 wrdata function.dat v(outp) v(outn)
 * lo1's first rise after the clock edge that it follows; a measure that finds no edge voids the run
 meas tran clk_edge when v(clk)=0.8 rise=6

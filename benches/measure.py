@@ -18,6 +18,13 @@ TLO1 = 68.75e-6
 PERIOD = 1e-4
 AMP = 0.2
 
+# the envelope reverses 0.5 ms after lo1 first rises; the settled level before it is long reached
+FUNCTION_STEP = TLO1 + 0.5e-3
+
+# the startup reference starts from a converged operating point and is settled to a few ppm by
+# 0.3 ms, so its period ending at 0.4 ms stands for the settled output
+STARTUP_REF_END = 0.4e-3
+
 FUNCTION_LIMITS = (1.679, 2.371)
 VOCM_WINDOW = (0.88, 0.92)
 VSUM_WINDOW = (0.15, 0.45)
@@ -84,7 +91,7 @@ def differential(vectors):
 
 def function_figures(time, diff):
     """Gain from the settled means before and after the reversal, and the settling error."""
-    step = TLO1 + 1e-3
+    step = FUNCTION_STEP
     plus = period_mean(time, diff, step)
     one_ms = period_mean(time, diff, step + 1e-3)
     final = period_mean(time, diff, step + 2e-3)
@@ -243,7 +250,7 @@ def startup_figures(ramp, reference, log_text):
         raise MeasureError("the operating point fell back to a transient")
     end = 1e-3
     time, diff = differential(reference)
-    ref_mean = period_mean(time, diff, end)
+    ref_mean = period_mean(time, diff, STARTUP_REF_END)
     ref_gain = ref_mean / AMP
     if not FUNCTION_LIMITS[0] <= ref_gain <= FUNCTION_LIMITS[1]:
         raise MeasureError("reference gain %.4g is outside the function limits" % ref_gain)

@@ -24,8 +24,9 @@ binn inn_s 0 v = 0.4 - 0.5*v(srcd)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the reference is settled well before its last period, which ends at 0.4 ms
 save outp outn xdut.sump xdut.sumn
-tran 0.2u 1.01m 0 0.5u
+tran 0.2u 0.41m 0 0.5u
 let vsum = (v(xdut.sump) + v(xdut.sumn))/2
 wrdata startup_ref.dat v(outp) v(outn) vsum
 

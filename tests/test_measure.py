@@ -31,8 +31,8 @@ def test_window_outside_run_fails():
 
 def reversal(gain, tau, overshoot=False):
     """Demodulated output with a first-order reversal at the envelope step."""
-    time = grid(measure.TLO1 + 3e-3, 0.5e-6)
-    step = measure.TLO1 + 1e-3
+    step = measure.FUNCTION_STEP
+    time = grid(step + 2e-3, 0.5e-6)
     level = gain * measure.AMP
     after = np.clip(time - step, 0, None)
     sign = -1 if overshoot else 1
@@ -65,7 +65,7 @@ def test_function_sign_is_kept():
 
 
 def test_function_zero_output_fails():
-    time = grid(measure.TLO1 + 3e-3, 0.5e-6)
+    time = grid(measure.FUNCTION_STEP + 2e-3, 0.5e-6)
     with pytest.raises(measure.MeasureError):
         measure.function_figures(time, np.zeros_like(time))
 
@@ -412,12 +412,12 @@ def test_testmode_missing_path_fails():
 
 
 def startup_runs(ramp_level, ref_level, vocm=0.9, vsum=0.3):
-    time = grid(1.01e-3)
-    def vectors(level, common, sum_level):
+    def vectors(level, common, sum_level, stop=1.01e-3):
+        time = grid(stop)
         flat = np.ones_like(time)
         return {"time": time, "v(outp)": flat * (common + level / 2), "v(outn)": flat * (common - level / 2),
                 "vsum": np.full_like(time, sum_level)}
-    return vectors(ramp_level, vocm, vsum), vectors(ref_level, 0.9, 0.3)
+    return vectors(ramp_level, vocm, vsum), vectors(ref_level, 0.9, 0.3, stop=0.41e-3)
 
 
 def test_startup_error_both_signs():
@@ -498,7 +498,11 @@ def test_deck_timing_matches():
     edges = [measure.TCLK / 2 + k * measure.TCLK for k in range(20)]
     after = [edge for edge in edges if edge > release]
     assert after[1] == pytest.approx(measure.TLO1)
-    assert "tstep={tlo1+1m}" in params("function.sp") and "tran 0.2u 3.06875m" in params("function.sp")
+    assert "tstep={tlo1+0.5m}" in params("function.sp") and "tran 0.2u 2.56875m" in params("function.sp")
+    assert measure.FUNCTION_STEP == pytest.approx(68.75e-6 + 0.5e-3)
+    startup = params("startup.sp")
+    assert "tran 0.2u 0.41m 0 0.5u\n" in startup and "tran 0.2u 1.01m 0 0.5u uic" in startup
+    assert measure.STARTUP_REF_END <= 0.41e-3
     assert "ton={tlo1+0.3m}" in params("gain.sp") and "tran 0.2u 1.06875m" in params("gain.sp")
     hr = params("hr.sp")
     assert "hs={tlo1+0.2m} seg=0.2m" in hr and "tran 0.2u 1.66875m" in hr
