@@ -3,6 +3,8 @@ Benches
 
 Every channel bench includes benches/stimulus.spice, which places the channel's surroundings: the supply through 1 Ohm and 1 nH onto the die, the 80 kHz clock and the reset through 1 kOhm with 5 ns edges, a resolver winding model on each input leg (100 Ohm and 1.5 mH with 4.7 kOhm of loss across the inductance and 100 pF of winding capacitance), iref as 10 uA in parallel with 10 MOhm, vcm as 0.9 V through 10 kOhm, and 5 pF on each output. Reset is held through the operating point and released at 50 us, between two clock edges, so lo1 first rises at 68.75 us and every carrier is started in phase with it. The figures are computed by benches/measure.py from the vectors that each deck writes, and every mean is taken over whole carrier periods.
 
+The function, startup, testmode and loops benches run the whole synthesised sequencer as kit transistors (build/seq/hrd_seq.spice). The transient ones include benches/clock_points.spice, which forces time points across each clock edge and sets chgtol=1e-16, because the step control otherwise lets a flip-flop switch inside one step. The gain, hr and psrr benches run the co-simulated form (spice/hrd_channel_cosim.spice), in which the sequencer's logic runs in Icarus through d_cosim between the same kit clock buffer and six lo drivers as transistors, so the quads see the same drivers and edges. The core is Magic's extraction of layout/hrd_core.tcl in every channel bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 30 58
@@ -12,7 +14,7 @@ Every channel bench includes benches/stimulus.spice, which places the channel's 
      - Method
    * - function
      - demod_gain, settle_err_pct
-     - Resolver with its 3rd at -26 dBc and 5th at -32 dBc, envelope +1 for 1 ms and -1 for 2 ms. The gain is the difference of the period means before the reversal and at the end, over 0.4 V. The settling error is the period ending 1 ms after the reversal against the last period, as a share of the settled amplitude. Its magnitude is judged, and the signed value is printed as settle_err_signed_pct.
+     - Resolver with its 3rd at -26 dBc and 5th at -32 dBc, envelope +1 for 0.5 ms and -1 for 2 ms. The gain is the difference of the period means before the reversal and at the end, over 0.4 V. The settling error is the period ending 1 ms after the reversal against the last period, as a share of the settled amplitude. Its magnitude is judged, and the signed value is printed as settle_err_signed_pct.
    * - gain
      - gain_db, vocm, power_mw
      - Zero input, then a clean 200 mV carrier from 0.3 ms after lo1 first rises. The gain is the last period's mean less the zero-input mean, over 0.2 V. Power is the mean of the supply source's power over the last 0.2 ms.
@@ -21,7 +23,7 @@ Every channel bench includes benches/stimulus.spice, which places the channel's 
      - Segments of 0.2 ms: zero, 3 fc at 0 and 90 degrees, 5 fc at 0 and 90, fc at 0 and 90, all at 200 mV. Each harmonic's response is the magnitude of its two segment means less the zero mean. vsum is the summing nodes' mean in the zero segment, and the output peaks are taken over the fundamental segments.
    * - psrr
      - psrr_db
-     - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 200 us from 0.3 ms after lo1 first rises.
+     - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 100 us from 0.2 ms after lo1 first rises. The two runs are two ngspice processes on the same netlist and seed (benches/psrr_pair.py), because the co-simulated logic cannot start a second simulation in one process.
    * - loops
      - pm (twice), cm_pm
      - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees.
@@ -30,7 +32,7 @@ Every channel bench includes benches/stimulus.spice, which places the channel's 
      - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
    * - startup
      - settle_err_pct
-     - The same deck runs a reference from a converged operating point and then a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the ramped run's period mean at 1 ms against the reference's. No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when the reference's operating point fell back to a transient.
+     - The same deck runs a reference from a converged operating point and then a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the ramped run's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled (within 3 ppm of its 1 ms period at ff_hot). No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when the reference's operating point fell back to a transient.
    * - noise
      - vn_nv
      - .noise at 1 kHz with the eight states of the counter each frozen by DC lo levels. The mean output density over the eight states is divided by the demodulated gain that the frozen gains give. This is an estimate, because ngspice has no periodic noise analysis.
