@@ -52,12 +52,16 @@ The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that i
 |---|---|---|
 | hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors |
 | hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches, Ron about 22 kOhm |
-| hrd_core | xschem/hrd_core.sch | hrd_gm and three hrd_quad |
+| hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks, trim leg and integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
 | hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line |
-| hrd_channel | spice/hrd_channel.spice | the level above, with estimated wire loads in spice/wires/ |
+| hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
+
+The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 95 um.
+
+![hrd_core layout](doc/hrd_core_layout.png)
 
 The xschem schematics are the sources and are edited in xschem. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
 
@@ -78,7 +82,7 @@ The output is positive for an input in phase with lo1, which first rises on the 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice (with d_cosim and its Icarus shim), Icarus Verilog, xschem, Yosys (with read_slang) and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice (with d_cosim and its Icarus shim), Icarus Verilog, xschem, Magic, KLayout, Netgen, Yosys (with read_slang) and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
 On a fresh machine, from the project root:
 
@@ -87,8 +91,10 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. The function and startup benches run the whole sequencer as transistors, and the gain, hr and psrr benches run the co-simulated form. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, startup, testmode and loops benches run the whole sequencer as transistors, and the gain, hr and psrr benches run the co-simulated form.
+
+There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
-doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, and doc/timing.rst the measured run times.
+doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, doc/benches.rst the benches and their methods, doc/corners.rst the runs at crossed corners, and doc/timing.rst the measured run times.
