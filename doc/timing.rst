@@ -30,109 +30,61 @@ Three details of the co-simulated form matter for its speed and its results:
 Measured run times
 ------------------
 
-Each figure is the wall time of one `signoff sim signoff/hrd.toml BENCH --corner CORNER` (with `--samples 0` for hr and psrr), with one ngspice thread per run, on the 8-core machine while other work shared it. Up to three runs of this project ran at once. The load column gives the range of the one-minute load average seen during the run, because the same run took up to twice as long at a load of 8 to 11 as at a load of 3. CPU time, where it was taken, was 1 to 21 % below the wall time. The figures come from the schematic with estimated wire loads.
+The figures below come from one whole run of .ci/run in a fresh clone of the project, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Sequencer
-     - Corner
      - Simulated time
-     - Load
-     - Wall time
+     - Runs
+     - Time of one run
    * - function
      - transistors
-     - tt
-     - 3.07 ms
-     - 4 to 11
-     - 1036 s
-   * - function
-     - transistors
-     - ss_cold
-     - 3.07 ms
-     - 3 to 5
-     - 726 s
-   * - function
-     - transistors
-     - ff_hot
-     - 3.07 ms
-     - 3 to 10
-     - 745 s
+     - 2.57 ms
+     - 3
+     - 898 to 993 s
    * - startup
      - transistors
-     - tt
-     - 2 x 1.01 ms
-     - 6 to 11
-     - 633 s
+     - 0.41 ms and 1.01 ms
+     - 3
+     - 384 to 395 s
+   * - hr
+     - co-simulated
+     - 1.67 ms
+     - 30
+     - 75 to 117 s, 107 s mean
+   * - psrr
+     - co-simulated
+     - 2 x 0.37 ms
+     - 30
+     - 68 to 95 s, 84 s mean
    * - gain
      - co-simulated
-     - tt
-     - 1.07 ms
-     - 8
-     - 75 s
-   * - gain
-     - co-simulated
-     - tt
      - 1.07 ms
      - 3
-     - 33 s
-   * - hr
-     - co-simulated
-     - tt
-     - 1.67 ms
-     - 6 to 8
-     - 94 s
-   * - hr
-     - co-simulated
-     - tt
-     - 1.67 ms
-     - 3
-     - 51 s
-   * - hr
-     - co-simulated
-     - ss_cold
-     - 1.67 ms
-     - 3 to 4
-     - 54 s
-   * - hr
-     - co-simulated
-     - ff_hot
-     - 1.67 ms
-     - 8 to 10
-     - 121 s
-   * - hr
-     - co-simulated
-     - ff_hot
-     - 1.67 ms
-     - 3 to 9
-     - 94 s
-   * - psrr
-     - co-simulated
-     - tt
-     - 2 x 0.37 ms
-     - 7
-     - 64 s
-   * - psrr
-     - co-simulated
-     - ss_cold
-     - 2 x 0.37 ms
-     - 3
-     - 55 s
-   * - psrr
-     - co-simulated
-     - ff_hot
-     - 2 x 0.37 ms
-     - 5 to 7
-     - 59 s
-   * - loops, testmode, noise, gm_pair
+     - 62 to 67 s
+   * - loops, testmode, noise, sat
      - transistors or none
-     - tt
-     - AC, operating points, .noise, DC
-     - 3 to 5
-     - 52 s for the four, one after another
+     - AC, operating points, .noise
+     - 11
+     - 25 to 39 s
+   * - gm_pair
+     - none
+     - DC
+     - 3
+     - 1 s
 
-The hr bench with the transistor sequencer took 495 s at tt at a load of 5 to 6, against 94 s co-simulated at a load of 6 to 8, so the co-simulated form runs about 5 times faster. psrr with the earlier record of 2 x 0.57 ms took 99 s for each sample at tt and 142 s at ss_cold, at loads of 5 to 10.
+The whole of .ci/run took 1600 s: about 20 s to build, 1506 s for the rows of signoff/hrd.toml, 46 s for its planted fault and about 65 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, and the startup runs only after every psrr sample, at 1093 s, so the last startup run set the end of the spec check at 1496 s. The function and startup runs are longer than the 5 minutes aimed at for a single run. Both must simulate the whole sequencer as transistors, and the function run at about 15 minutes is the longest single piece of CI.
+
+Three changes brought the CI time from 56 minutes to under 27:
+
+- gain, hr and psrr co-simulate the sequencer's logic, about 5 times faster than with the transistor sequencer (hr at tt, 94 s against 495 s on the schematic at the same load).
+- The input units of the drawn core are two fingers of 40 um instead of eight of 10 um. Magic extracts each finger as its own device, so the eight-finger core doubled the channel's MOS count and made the gain bench 2.3 times slower than on the schematic. With two fingers the extracted core costs 1.18 times the schematic's run time (gain bench at tt, transistor sequencer, 343 s against 291 s one after the other).
+- The function bench holds the +1 envelope for 0.5 ms instead of 1 ms, and the startup reference ends at 0.41 ms instead of 1.01 ms. On the extracted core the function run at tt took 16.7 minutes with the 3.07 ms record and 12.0 minutes with 2.57 ms (`signoff sim` at a load of 3 to 6).
+
+Without chgtol=1e-16 the function run at tt took 12.1 minutes against 16.7 with it and gave the same gain to six digits, so the charge tolerance costs about a third of each transistor-sequencer run. It is kept, because the sequencer once miscounted without it.
 
 Agreement of the two forms
 --------------------------
@@ -228,49 +180,4 @@ Shorter segments would therefore lower both figures by 0.4 to 3.5 dB, and even a
 
 The psrr rms is taken over 100 us from tlo1 + 0.2 ms, which holds whole periods of the carrier (10 kHz), the clock (80 kHz) and the ripple (100 kHz), and each run ends at 0.369 ms instead of 0.569 ms. On two mismatch samples at tt and two at ss_cold, every 100 us window from tlo1 + 0.1 ms to tlo1 + 0.5 ms gave a figure within 0.5 dB of the 200 us figure. The 100 us windows differ among themselves by up to 0.9 dB at tt and 0.3 dB at ss_cold, against at least 25 dB of margin to the row.
 
-Estimate for CI
----------------
-
-No whole `signoff run` has been made with the co-simulated sequencer, so the time of CI is an estimate from the run count. CI runs eight simulations at once on the 8 cores, so the estimate takes the times measured at the higher loads above. The ten runs for planted faults and the drawn core's configuration are taken at the time of a gain run, which holds only while they are aimed at short benches.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Time for each
-     - Total
-   * - function
-     - 3
-     - 726 to 1036 s, as measured
-     - 2507 s
-   * - startup
-     - 3
-     - 633 s
-     - 1899 s
-   * - hr
-     - 30
-     - 94, 100 and 121 s at tt, ss_cold and ff_hot
-     - 3150 s
-   * - psrr
-     - 30
-     - 64 s
-     - 1920 s
-   * - gain
-     - 3
-     - 75 s
-     - 225 s
-   * - loops, testmode, noise, gm_pair
-     - 10
-     - 13 s
-     - 130 s
-   * - faults and drawn core
-     - 10
-     - 75 s
-     - 750 s
-   * - all
-     - 89
-     -
-     - 10581 s
-
-On 8 cores this is about 22 minutes of simulation, plus about a minute to build and run the unit tests, against 56 minutes for the whole CI run with the transistor sequencer in every bench. The function runs are the longest, at 12 to 17 minutes, and startup takes about 10.5 minutes, so these two benches break the aim of 5 minutes for a single run, and the whole run cannot end sooner than the last of them. A configuration for the drawn core that repeats hr, psrr, gain and loops at the same corners and seeds would add about 5300 s, or 11 minutes on 8 cores.
+The function bench's +1 envelope and the startup bench's reference run both start from a converged operating point with the carrier at lo1's first rise, and need only reach their settled level. In a startup reference at ff_hot (schematic, co-simulated form's figures aside) the period mean of the differential output was 0.38573 V for the period ending at 0.2 ms, 0.388733 V at 0.3 ms, and 0.3887344 V at 0.4 ms, 0.5 ms and 1 ms alike, so the output is settled to a few ppm by 0.3 ms. The function bench therefore reverses the envelope 0.5 ms after lo1 first rises and holds -1 for the 2 ms that the settling figure needs, and the startup reference's last period ends at 0.4 ms.
