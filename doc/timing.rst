@@ -180,4 +180,4 @@ Shorter segments would therefore lower both figures by 0.4 to 3.5 dB, and even a
 
 The psrr rms is taken over 100 us from tlo1 + 0.2 ms, which holds whole periods of the carrier (10 kHz), the clock (80 kHz) and the ripple (100 kHz), and each run ends at 0.369 ms instead of 0.569 ms. On two mismatch samples at tt and two at ss_cold, every 100 us window from tlo1 + 0.1 ms to tlo1 + 0.5 ms gave a figure within 0.5 dB of the 200 us figure. The 100 us windows differ among themselves by up to 0.9 dB at tt and 0.3 dB at ss_cold, against at least 25 dB of margin to the row.
 
-The function bench's +1 envelope and the startup bench's reference run both start from a converged operating point with the carrier at lo1's first rise, and need only reach their settled level. In a startup reference at ff_hot (schematic, co-simulated form's figures aside) the period mean of the differential output was 0.38573 V for the period ending at 0.2 ms, 0.388733 V at 0.3 ms, and 0.3887344 V at 0.4 ms, 0.5 ms and 1 ms alike, so the output is settled to a few ppm by 0.3 ms. The function bench therefore reverses the envelope 0.5 ms after lo1 first rises and holds -1 for the 2 ms that the settling figure needs, and the startup reference's last period ends at 0.4 ms.
+The function bench's +1 envelope and the startup bench's reference run both start from a converged operating point with the carrier at lo1's first rise, and need only reach their settled level. In the reference run of the startup bench at ff_hot (schematic core, before the records were cut) the period mean of the differential output was 0.38573 V for the period ending at 0.2 ms, 0.388733 V at 0.3 ms, and 0.3887344 V at 0.4 ms, 0.5 ms and 1 ms alike, so the output is settled to a few ppm by 0.3 ms. The function bench therefore reverses the envelope 0.5 ms after lo1 first rises and holds -1 for the 2 ms that the settling figure needs, and the startup reference's last period ends at 0.4 ms.
