@@ -17,34 +17,41 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures at tt from the latest whole run of `signoff run signoff/hrd.toml`, made by .ci/run in a fresh clone in 56 minutes on 8 cores and ending in SIGNOFF OPEN. They are all from the schematic with estimated wire loads. Rows with samples give the worst of ten fixed-seed mismatch samples at tt. Every met row also held at ss_cold and ff_hot in that run. The worst over all corners is in the last column.
+Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone with ../shared beside it, which took 1600 s on 8 cores and ended in SIGNOFF OPEN for signoff/hrd.toml and SIGNOFF PASS for signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.978 | | met |
-| function, demodulated gain | 1.679 to 2.371 V/V | 1.978 | 1.944 (ff_hot) | met |
-| settling | at most 1 % | 1.5e-8 % | 4.8e-8 % (ss_cold) | met |
-| hr3, under mismatch | at least 34 dB | 50.9 dB | 50.7 dB (ss_cold) | met |
-| hr5, under mismatch | at least 34 dB | 55.3 dB | 55.2 dB (ff_hot) | met |
-| gain | 4.5 to 7.5 dB | 5.93 dB | 5.77 dB (ff_hot) | met |
-| psrr, under mismatch | at least 45 dB | 84.1 dB | 70.2 dB (ss_cold) | met |
-| cmfb_pm | at least 50 deg | 64.4 deg | 63.7 deg (ff_hot) | met |
-| test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.397 | tt only | met |
-| vocm | 0.88 to 0.92 V | 0.8998 V | 0.8960 V (ff_hot) | met |
-| power | at most 1.2 mW | 0.353 mW | tt only | met |
-| loops_pm (differential loop, servo) | at least 50 deg | 86.8, 75.2 deg | 74.4 deg (ss_cold) | met |
-| startup | at most 1 % | 1.2e-8 % | 1.2e-8 % (tt) | met |
+| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.977 | tt only | met |
+| function, demodulated gain | 1.679 to 2.371 V/V | 1.977 | 1.943 (ff_hot) | met |
+| settling | at most 1 % | 1.0e-7 % | 2.0e-5 % (ff_hot) | met |
+| hr3, under mismatch | at least 34 dB | 52.8 dB | 52.3 dB (ss_cold) | met |
+| hr5, under mismatch | at least 34 dB | 57.1 dB | 56.9 dB (ss_cold) | met |
+| gain | 4.5 to 7.5 dB | 5.92 dB | 5.77 dB (ff_hot) | met |
+| psrr, under mismatch | at least 45 dB | 74.8 dB | 69.5 dB (ss_cold) | met |
+| cmfb_pm, by double injection | at least 50 deg | 67.9 deg | 66.5 deg (ff_hot) | met |
+| test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3975 | tt only | met |
+| vocm | 0.88 to 0.92 V | 0.8997 V | 0.8955 V (ff_hot) | met |
+| power | at most 1.2 mW | 0.362 mW | tt only | met |
+| loops_pm (differential loop, servo) | at least 50 deg | 75.2 deg | 74.4 deg (ss_cold) | met |
+| startup | at most 1 % | 3.1e-6 % | 5.0e-5 % (ss_cold) | met |
 | model_agreement | at most 0.3 dB | | | not built |
 | seq_bench, seq_reset | 0 | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | | | not built |
-| hr3_stretch, hr5_stretch | at least 45 dB | 50.9, 55.3 dB | 50.7 dB (ss_cold), 55.2 dB (ff_hot) | met (stretch) |
-| noise_stretch | at most 80 nV/rtHz | 1421 nV/rtHz | 1625 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
+| hr3_stretch, hr5_stretch | at least 45 dB | 52.8, 57.1 dB | 52.3, 56.9 dB (ss_cold) | met (stretch) |
+| noise_stretch | at most 80 nV/rtHz | 1422 nV/rtHz | 1626 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
 | gm_outer_pair (project) | 0.9 to 1.1 | 1.021 | 1.025 (ss_cold) | met |
-| vsum_window (project) | 0.15 to 0.45 V | 0.281 to 0.302 V | 0.263 V (ff_hot) | met |
-| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.221 V, 0.592 V | 1.222 V, 0.583 V (ff_hot) | met |
-| test_polarity (project) | above 0 | 1.212 V/V | tt only | met |
+| vsum_window (project) | 0.15 to 0.45 V | 0.279 to 0.305 V | 0.262 V (ff_hot) | met |
+| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.213 V, 0.592 V | 1.215 V, 0.583 V (ff_hot) | met |
+| test_polarity (project) | above 0 | 1.206 V/V | tt only | met |
+| saturation (project) | at least 50 mV | 101 mV | 65 mV (ff_hot) | met |
+| saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
+| core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3972 (ff_hot) | met, core alone |
 
-The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that is not built yet and stands in signoff/pending, with the drawn core, its extracted configuration, the model, the datasheet and the planted faults.
+gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). Both planted faults are caught: the servo capacitor entered at 0.2 pF fails loops_pm, and a unit's gate left unconnected in the layout fails LVS.
+
+The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the core_dc bench at tt (`signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 10`, eight-finger layout) gave 1.3778 to 1.4166 on the extracted core, a sigma of 0.0118, and 1.3737 to 1.4267 on the schematic, so some parts fall outside 1.414 within 2 %. A production tester's limits must allow for that spread.
+
+The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that is not built yet and stands in signoff/pending, with the model, the sequencer's bench and flow, the datasheet and their planted faults. The crossed corners, run once outside CI, are in doc/corners.rst.
 
 ## Blocks
 
