@@ -49,7 +49,7 @@ Figures from the latest whole run of `signoff run` on both configurations, made 
 
 gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). Both planted faults are caught: the servo capacitor entered at 0.2 pF fails loops_pm, and a unit's gate left unconnected in the layout fails LVS.
 
-The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the core_dc bench at tt (`signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 10`, eight-finger layout) gave 1.3778 to 1.4166 on the extracted core, a sigma of 0.0118, and 1.3737 to 1.4267 on the schematic, so some parts fall outside 1.414 within 2 %. A production tester's limits must allow for that spread.
+The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the core_dc bench at tt (`signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 10`) gave 1.3838 to 1.4118 on the extracted core, a sigma of 0.0082, and 1.3747 to 1.4267 on the schematic, a sigma of 0.0117, so some parts fall outside 1.414 within 2 %. A production tester's limits must allow for that spread.
 
 The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that is not built yet and stands in signoff/pending, with the model, the sequencer's bench and flow, the datasheet and their planted faults. The crossed corners, run once outside CI, are in doc/corners.rst.
 
