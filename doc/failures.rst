@@ -61,3 +61,8 @@ Four problems were met while drawing hrd_core (layout/hrd_core.tcl, `signoff run
 - Tails, diodes and later the 40 um tall input units lay more than 15 um from an n-tap (LU.3). An n-tap strip runs above the tail row, and an n-tap column stands in every gap of the unit row, so every unit sees the same taps.
 - Magic extracts every finger as its own device. With the input units drawn as eight fingers of 10 um the extracted core held 294 MOS devices where the schematic has 97 units, and the gain bench on the extracted core ran 2.3 times as long as on the schematic (85 s against 37 s, co-simulated sequencer, same number of time points). The units are now two fingers of 40 um, in the schematic and the layout, so the core extracts to 134 MOS devices and the ratio fell to 1.18. The outer pair's transconductance moved from 1.0212 to 1.0205 of its limit (gm_pair bench, tt).
 - The first core_dc deck lost the first operating point's vector when the second opened a new plot, and failed with a divide error. The results are now carried in control-language variables.
+
+Servo capacitor larger than a MIM unit
+--------------------------------------
+
+The first cut drew the servo's 20 pF integrating capacitor in hrd_bias as one cap_mim_m3_1 of 100 by 100 um. ngspice simulates it, but the kit's MIM device is at most 30 by 30 um, so the part could not be drawn. It is now an array of eleven 30 by 30 um units (C2[10:0], 20.05 pF against 20.08 pF), and the servo's margin moved by less than 0.1 degree (75.2, 74.4 and 76.6 degrees at tt, ss_cold and ff_hot, schematic, loops bench). Every other MIM in the schematics is within the unit size.

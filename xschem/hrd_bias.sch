@@ -250,10 +250,10 @@ C {devices/lab_pin.sym} 4470 230 0 1 {name=l273 lab=vss}
 C {devices/lab_pin.sym} 4430 200 0 0 {name=l274 lab=sense_drain}
 C {devices/lab_pin.sym} 4470 200 0 1 {name=l275 lab=vss}
 T {6 units: divides the servo gm by 6} 4510 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4325 850 0 0 {name=C2 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4325 850 0 0 {name=C2[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4325 820 0 1 {name=l316 lab=servo_out}
 C {devices/lab_pin.sym} 4325 880 0 1 {name=l317 lab=vss}
-T {20 pF: crossover near 3 kHz} 4365 840 0 0 0.2 0.2 {}
+T {11 units of the largest MIM, 20 pF: crossover near 3 kHz} 4365 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M74 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

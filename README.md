@@ -47,7 +47,7 @@ Figures from the latest whole run of `signoff run` on both configurations, made 
 | saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
 | core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3972 (ff_hot) | met, core alone |
 
-gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). Both planted faults are caught: the servo capacitor entered at 0.2 pF fails loops_pm, and a unit's gate left unconnected in the layout fails LVS.
+gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). Both planted faults are caught: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, and a unit's gate left unconnected in the layout fails LVS.
 
 The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the core_dc bench at tt (`signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 10`) gave 1.3838 to 1.4118 on the extracted core, a sigma of 0.0082, and 1.3747 to 1.4267 on the schematic, a sigma of 0.0117, so some parts fall outside 1.414 within 2 %. A production tester's limits must allow for that spread.
 
