@@ -44,41 +44,41 @@ The figures below come from one whole run of .ci/run in a fresh clone of the pro
      - transistors
      - 2.57 ms
      - 3
-     - 898 to 993 s
+     - 938 to 967 s
    * - startup
      - transistors
      - 0.41 ms and 1.01 ms
      - 3
-     - 384 to 395 s
+     - 378 to 392 s
    * - hr
      - co-simulated
      - 1.67 ms
      - 30
-     - 75 to 117 s, 107 s mean
+     - 98 to 126 s, 111 s mean
    * - psrr
      - co-simulated
      - 2 x 0.37 ms
      - 30
-     - 68 to 95 s, 84 s mean
+     - 74 to 99 s, 86 s mean
    * - gain
      - co-simulated
      - 1.07 ms
      - 3
-     - 62 to 67 s
+     - 65 to 70 s
    * - loops, testmode, noise, sat
      - transistors or none
      - AC, operating points, .noise
      - 11
-     - 25 to 39 s
+     - 27 to 40 s
    * - gm_pair
      - none
      - DC
      - 3
      - 1 s
 
-The whole of .ci/run took 1600 s: about 20 s to build, 1506 s for the rows of signoff/hrd.toml, 46 s for its planted fault and about 65 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, and the startup runs only after every psrr sample, at 1093 s, so the last startup run set the end of the spec check at 1496 s. The function and startup runs are longer than the 5 minutes aimed at for a single run. Both must simulate the whole sequencer as transistors, and the function run at about 15 minutes is the longest single piece of CI.
+The whole of .ci/run took 1612 s: about 20 s to build, 1532 s for the rows of signoff/hrd.toml, 35 s for its planted fault and about 60 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, and the startup runs only after every psrr sample, at 1114 s, so the last startup run set the end of the spec check at 1522 s. The function and startup runs are longer than the 5 minutes aimed at for a single run. Both must simulate the whole sequencer as transistors, and the function run at about 15 minutes is the longest single piece of CI.
 
-Three changes brought the CI time from 56 minutes to under 27:
+Three changes brought the CI time from 56 minutes to 27:
 
 - gain, hr and psrr co-simulate the sequencer's logic, about 5 times faster than with the transistor sequencer (hr at tt, 94 s against 495 s on the schematic at the same load).
 - The input units of the drawn core are two fingers of 40 um instead of eight of 10 um. Magic extracts each finger as its own device, so the eight-finger core doubled the channel's MOS count and made the gain bench 2.3 times slower than on the schematic. With two fingers the extracted core costs 1.18 times the schematic's run time (gain bench at tt, transistor sequencer, 343 s against 291 s one after the other).

@@ -17,31 +17,31 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone with ../shared beside it, which took 1600 s on 8 cores and ended in SIGNOFF OPEN for signoff/hrd.toml and SIGNOFF PASS for signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot.
+Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone with ../shared beside it, which took 1612 s on 8 cores and ended in SIGNOFF OPEN for signoff/hrd.toml and SIGNOFF PASS for signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.977 | tt only | met |
 | function, demodulated gain | 1.679 to 2.371 V/V | 1.977 | 1.943 (ff_hot) | met |
-| settling | at most 1 % | 1.0e-7 % | 2.0e-5 % (ff_hot) | met |
-| hr3, under mismatch | at least 34 dB | 52.8 dB | 52.3 dB (ss_cold) | met |
-| hr5, under mismatch | at least 34 dB | 57.1 dB | 56.9 dB (ss_cold) | met |
+| settling | at most 1 % | 1.5e-7 % | 1.7e-5 % (ff_hot) | met |
+| hr3, under mismatch | at least 34 dB | 52.8 dB | 52.4 dB (ss_cold) | met |
+| hr5, under mismatch | at least 34 dB | 57.2 dB | 56.8 dB (ss_cold) | met |
 | gain | 4.5 to 7.5 dB | 5.92 dB | 5.77 dB (ff_hot) | met |
-| psrr, under mismatch | at least 45 dB | 74.8 dB | 69.5 dB (ss_cold) | met |
+| psrr, under mismatch | at least 45 dB | 74.9 dB | 69.6 dB (ss_cold) | met |
 | cmfb_pm, by double injection | at least 50 deg | 67.9 deg | 66.5 deg (ff_hot) | met |
 | test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3975 | tt only | met |
 | vocm | 0.88 to 0.92 V | 0.8997 V | 0.8955 V (ff_hot) | met |
 | power | at most 1.2 mW | 0.362 mW | tt only | met |
 | loops_pm (differential loop, servo) | at least 50 deg | 75.2 deg | 74.4 deg (ss_cold) | met |
-| startup | at most 1 % | 3.1e-6 % | 5.0e-5 % (ss_cold) | met |
+| startup | at most 1 % | 3.1e-6 % | 5.3e-5 % (ff_hot) | met |
 | model_agreement | at most 0.3 dB | | | not built |
 | seq_bench, seq_reset | 0 | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | | | not built |
-| hr3_stretch, hr5_stretch | at least 45 dB | 52.8, 57.1 dB | 52.3, 56.9 dB (ss_cold) | met (stretch) |
+| hr3_stretch, hr5_stretch | at least 45 dB | 52.8, 57.2 dB | 52.4, 56.8 dB (ss_cold) | met (stretch) |
 | noise_stretch | at most 80 nV/rtHz | 1422 nV/rtHz | 1626 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
 | gm_outer_pair (project) | 0.9 to 1.1 | 1.021 | 1.025 (ss_cold) | met |
 | vsum_window (project) | 0.15 to 0.45 V | 0.279 to 0.305 V | 0.262 V (ff_hot) | met |
-| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.213 V, 0.592 V | 1.215 V, 0.583 V (ff_hot) | met |
+| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.205 V, 0.586 V | 1.207 V, 0.577 V (ff_hot) | met |
 | test_polarity (project) | above 0 | 1.206 V/V | tt only | met |
 | saturation (project) | at least 50 mV | 101 mV | 65 mV (ff_hot) | met |
 | saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
