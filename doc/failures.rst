@@ -66,3 +66,12 @@ Servo capacitor larger than a MIM unit
 --------------------------------------
 
 The first cut drew the servo's 20 pF integrating capacitor in hrd_bias as one cap_mim_m3_1 of 100 by 100 um. ngspice simulates it, but the kit's MIM device is at most 30 by 30 um, so the part could not be drawn. It is now an array of eleven 30 by 30 um units (C2[10:0], 20.05 pF against 20.08 pF), and the servo's margin moved by less than 0.1 degree (75.2, 74.4 and 76.6 degrees at tt, ss_cold and ff_hot, schematic, loops bench). Every other MIM in the schematics is within the unit size.
+
+Measurement faults found on the way
+-----------------------------------
+
+Three faults of the new measurements were found before their rows were trusted.
+
+- The loop-gain phase was unwrapped from 1 Hz, and a sharp resonance below crossover put it a whole turn away, so one run printed a margin of 408.9 degrees for a true 48.9. The margin is now folded into -180 to 180 degrees, and tests/test_measure.py holds a case with a whole turn below crossover.
+- The first saturation bench held a +-0.2 V DC input in the frozen reset state, where all three paths add. That drove one output to 1.278 V at ss_cold, past the 1.25 V range and above the real full-scale peaks (1.184 V, scratch transient), and the row read a miss of 48.5 mV on a device that the real signal never pushes so far. The input is now scaled until the outputs reach 0.55 and 1.25 V, the range that rows out_high and out_low hold the peaks to.
+- On the drawn core the saturation measurement found no transconductor devices, because the extraction's names are flat, and show cuts model names to 21 characters, so the polarity of a long schematic name cannot be read. The core's switches are now told apart by name in the schematic and by polarity in the extraction, a device whose polarity cannot be read stops the measurement, and the layout's dummies (every terminal on vdd) are counted apart.

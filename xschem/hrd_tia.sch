@@ -102,12 +102,12 @@ C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R3 W=0.35 L=40 model=res_high
 C {devices/lab_pin.sym} 600 170 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l40 lab=pcasm}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l41 lab=vss}
-T {2 units: 0.18 V across MP8, MP9, the rest to MP10 at 1.25 V out} 640 240 0 0 0.15 0.15 {}
+T {2 units: about 0.2 V across MP8, MP9, the rest to MP10 at 1.25 V out} 640 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 1 {name=l42 lab=pcasm}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l43 lab=pcasr}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l44 lab=vss}
-T {2 units: 0.18 V across MP8, MP9, the rest to MP10 at 1.25 V out} 940 240 0 0 0.15 0.15 {}
+T {2 units: about 0.2 V across MP8, MP9, the rest to MP10 at 1.25 V out} 940 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP6 L=0.35 W=500 nf=50 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

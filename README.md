@@ -61,7 +61,7 @@ The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that i
 | hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches, Ron about 22 kOhm |
 | hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks, trim leg and integrating servo to 0.30 V |
-| hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half |
+| hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
 | hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
