@@ -23,6 +23,8 @@ vinn inn_s 0 0.4
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * states in carrier order from the rise of lo1: (lo0 lo1 lo2)
 let st0 = vector(8)
 let st1 = vector(8)
@@ -39,13 +41,22 @@ while k < 8
   alterparam s1 = $&b
   alterparam s2 = $&c
   reset
-  noise v(outp,outn) vin lin 1 1k 1k
-  let density = onoise_spectrum
-  echo "onoise$&k = $&density"
+  set tag = "$&k"
+  * every device's share at the carrier's harmonics to the 15th, and at 1 kHz; each noise run
+  * leaves its integrated plot current, so the spectral plot before it is written
+  noise v(outp,outn) vin lin 15 10k 150k 1
+  setplot previous
+  wrdata noise_hf$tag all
+  setplot const
+  noise v(outp,outn) vin lin 2 1k 2k 1
+  setplot previous
+  wrdata noise_lf$tag all
+  let density = onoise_spectrum[0]
+  echo "onoise$tag = $&density"
   setplot const
   ac lin 1 1k 1k
   let gain = real(v(outp) - v(outn))
-  echo "gain$&k = $&gain"
+  echo "gain$tag = $&gain"
   setplot const
   let k = k + 1
 end

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""The channel's real-number model against its transistors at one corner.
+
+Usage: model_run.py, from the project root, as a signoff command bench.  The
+summing-stage and core decks give the model's parameters, the model runs the
+gain and hr stimuli with the sequencer's RTL in Icarus, and the transistor
+channel's gain deck runs here again, so the comparison uses no other bench's
+results.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from spicerun import inline, simulate, with_cells  # noqa: E402
+
+MODEL_SOURCES = ["model/hrd_channel.sv", "model/hrd_channel_run.sv", "rtl/hrd_seq_logic.sv"]
+CORE_PARAMS = re.compile(r"^\.param\s+ibgm\s*=\s*\S+\s+vsum\s*=\s*\S+\s*$", re.IGNORECASE)
+STEP_DB = 3.0103
+
+
+def transimpedance(vectors):
+    """DC transimpedance and -3 dB frequency of the summing stage's ac run."""
+    freq = measure.column(vectors, "frequency")
+    real = measure.column(vectors, "real(zt)")
+    imag = measure.column(vectors, "imag(zt)")
+    magnitude = np.hypot(real, imag)
+    if len(freq) < 10 or freq[0] > 10:
+        raise measure.MeasureError("the ac run must start at or below 10 Hz")
+    rt = float(real[0])
+    if rt <= 0:
+        raise measure.MeasureError("summing-stage transimpedance is not positive")
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise measure.MeasureError("no -3 dB point in the ac run")
+    high = below[0]
+    if high == 0:
+        raise measure.MeasureError("the ac run starts above the pole")
+    # log-linear between the two points about -3 dB
+    level = 20 * np.log10(magnitude[high - 1:high + 1] / magnitude[0])
+    fraction = (-STEP_DB - level[0]) / (level[1] - level[0])
+    pole = math.exp(math.log(freq[high - 1]) + fraction * (math.log(freq[high]) - math.log(freq[high - 1])))
+    return rt, pole
+
+
+def required(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasureError("%s printed no %s" % (deck, ", ".join(missing)))
+    return [values[name] for name in names]
+
+
+def block_parameters(root, folder, header, netlist):
+    """Model parameters from the summing-stage and core decks of this corner."""
+    lines = inline(os.path.join(root, "benches", "model_tia.sp"), root)
+    simulate(folder, "model_tia", with_cells(lines, header, netlist))
+    values = measure.read_values(os.path.join(folder, "model_tia.log"))
+    vos, vocm, vsum, ibgm = required(values, ["vos", "vocm", "vsum", "ibgm"], "model_tia")
+    rt, pole = transimpedance(measure.load(os.path.join(folder, "model_tia.dat")))
+
+    lines = inline(os.path.join(root, "benches", "model_core.sp"), root)
+    found = [index for index, line in enumerate(lines) if CORE_PARAMS.match(line)]
+    if len(found) != 1:
+        raise measure.MeasureError("model_core.sp must hold exactly one line .param ibgm=... vsum=...")
+    lines[found[0]] = ".param ibgm=%.6g vsum=%.6g\n" % (ibgm, vsum)
+    simulate(folder, "model_core", with_cells(lines, header, netlist))
+    values = measure.read_values(os.path.join(folder, "model_core.log"))
+    gm_a, gm_b, gm_c = required(values, ["gm_a", "gm_b", "gm_c"], "model_core")
+    return {"GM_A": gm_a, "GM_B": gm_b, "GM_C": gm_c, "RT": rt, "FP": pole, "VOCM": vocm, "VOS": vos}
+
+
+def compile_model(root, folder, parameters):
+    """The model with these parameters, compiled by Icarus into FOLDER."""
+    target = os.path.join(folder, "model.vvp")
+    command = ["iverilog", "-g2012", "-s", "hrd_channel_run", "-o", target]
+    command += ["-Phrd_channel_run.%s=%.9g" % item for item in parameters.items()]
+    command += [os.path.join(root, source) for source in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError("iverilog failed: " + (result.stderr.strip() or result.stdout.strip()))
+    return target
+
+
+def run_model(compiled, folder, stimulus, *plusargs):
+    """One model run; returns the vectors that it wrote."""
+    data = os.path.join(folder, "model_%s.dat" % stimulus)
+    command = ["vvp", "-n", compiled, "+stimulus=" + stimulus, "+out=" + data] + list(plusargs)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or "$finish called" not in result.stdout:
+        raise measure.MeasureError("model run %s failed: %s" % (stimulus, result.stdout.strip()[-400:]))
+    return measure.load(data)
+
+
+def model_figures(compiled, folder):
+    vectors = run_model(compiled, folder, "gain")
+    time, diff = measure.differential(vectors)
+    common = (measure.column(vectors, "v(outp)") + measure.column(vectors, "v(outn)")) / 2
+    gain = measure.gain_figures(time, diff, common, np.zeros_like(time))
+    vectors = run_model(compiled, folder, "hr")
+    time, diff = measure.differential(vectors)
+    outp, outn = measure.column(vectors, "v(outp)"), measure.column(vectors, "v(outn)")
+    rejection = measure.hr_figures(time, diff, outp, outn, np.zeros_like(time))
+    if "gain_db" not in gain:
+        raise measure.MeasureError("the model's gain is not positive")
+    return {"gain_db": gain["gain_db"], "hr3_db": rejection["hr3_db"], "hr5_db": rejection["hr5_db"]}
+
+
+def transistor_gain(root, folder, header, netlist):
+    lines = inline(os.path.join(root, "benches", "gain.sp"), root)
+    simulate(folder, "gain", with_cells(lines, header, netlist))
+    vectors = measure.load(os.path.join(folder, "gain.dat"))
+    time, diff = measure.differential(vectors)
+    common = (measure.column(vectors, "v(outp)") + measure.column(vectors, "v(outn)")) / 2
+    figures = measure.gain_figures(time, diff, common, measure.column(vectors, "psup"))
+    if "gain_db" not in figures:
+        raise measure.MeasureError("the transistor channel's gain is not positive")
+    return figures["gain_db"]
+
+
+def run(root, folder, header, netlist):
+    parameters = block_parameters(root, folder, header, netlist)
+    with open(os.path.join(folder, "model_params.txt"), "w") as handle:
+        handle.write("".join("%s = %.9g\n" % item for item in parameters.items()))
+    figures = model_figures(compile_model(root, folder, parameters), folder)
+    transistors = transistor_gain(root, folder, header, netlist)
+    error = figures["gain_db"] - transistors
+    figures.update({"gain_err_db": abs(error), "gain_err_signed_db": error, "transistor_gain_db": transistors,
+                    "gm_a_us": 1e6 * parameters["GM_A"], "gm_b_us": 1e6 * parameters["GM_B"],
+                    "gm_c_us": 1e6 * parameters["GM_C"], "rt_kohm": 1e-3 * parameters["RT"],
+                    "pole_khz": 1e-3 * parameters["FP"]})
+    return figures
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print("model_run.py: %s is not set" % missing, file=sys.stderr)
+        return 2
+    try:
+        figures = run(os.getcwd(), folder, header, netlist)
+    except (measure.MeasureError, OSError) as error:
+        print("model_run.py: %s" % error, file=sys.stderr)
+        return 1
+    print("\n".join("%s = %.6g" % item for item in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
