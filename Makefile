@@ -6,7 +6,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists seq layout png tt test clean
+.PHONY: all netlists seq layout png tt records plots test clean
 all: netlists seq layout
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -43,6 +43,23 @@ png: doc/hrd_core_layout.png
 
 doc/hrd_core_layout.png: build/layout/hrd_core.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@
+
+# long records of the model at tt, and the test-mode ratio over mismatch samples, for the
+# datasheet; results and misses are written to doc/records and committed
+RECORDS := doc/records
+
+records: all
+	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
+	$(PYTHON) scripts/model_records.py build/records/model/spec/model/tt/model_params.txt $(RECORDS) build/records/work
+	signoff sim scripts/testmode_samples.toml testmode --corner tt --samples 10 --out build/records/testmode
+	$(PYTHON) scripts/datasheet_plots.py --copy build/records/testmode/spec/values.csv $(RECORDS)/testmode_samples.csv
+
+# datasheet plots from the records and from the spec values of a whole signoff run, which
+# `make plots VALUES=build/signoff/hrd/spec/values.csv` copies into doc/records first
+VALUES ?=
+plots:
+	$(if $(VALUES),$(PYTHON) scripts/datasheet_plots.py --copy $(VALUES) $(RECORDS)/signoff_values.csv)
+	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) doc/plots
 
 # the channel demodulating at the typical corner
 tt: all

@@ -272,25 +272,132 @@ def startup_figures(ramp, reference, log_text):
 NOISE_STATES = [(1, 1, 0), (1, 1, 1), (1, 1, 1), (0, 1, 1), (0, 0, 1), (0, 0, 0), (0, 0, 0), (1, 0, 0)]
 
 
-def noise_figures(states):
-    """Input noise from frozen states: mean output density over the demodulated gain.
-
-    states: list of (gain, output noise density) in the order of NOISE_STATES.
-    The demodulated gain is the carrier-weighted mean of the frozen gains,
-    (1/2 pi) * sum of gain_k * (cos(phi_k) - cos(phi_k+1)).
-    """
-    if len(states) != len(NOISE_STATES):
-        raise MeasureError("expected %d states, got %d" % (len(NOISE_STATES), len(states)))
+def demodulated_gain(gains):
+    """Carrier-weighted mean of the frozen gains, (1/2 pi) sum gain_k (cos phi_k - cos phi_k+1)."""
+    if len(gains) != len(NOISE_STATES):
+        raise MeasureError("expected %d states, got %d" % (len(NOISE_STATES), len(gains)))
     demod = 0.0
-    power = 0.0
-    for index, (gain, density) in enumerate(states):
+    for index, gain in enumerate(gains):
         low = math.radians(45 * index)
         high = math.radians(45 * (index + 1))
         demod += gain * (math.cos(low) - math.cos(high)) / (2 * math.pi)
-        power += density ** 2 / len(states)
     if demod <= 0:
         raise MeasureError("demodulated gain from the frozen states is not positive")
+    return demod
+
+
+def noise_figures(states):
+    """Input noise from frozen states with every source at 1 kHz.
+
+    states: list of (gain, output noise density) in the order of NOISE_STATES.
+    """
+    demod = demodulated_gain([gain for gain, _ in states])
+    power = sum(density ** 2 for _, density in states) / len(states)
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
+
+
+# a source ahead of the quads reaches the output through its path's square wave, whose n-th
+# harmonic folds the source's density at n fc to baseband with weight 8 / (n pi)^2 (both sidebands);
+# the weights to the 15th sum to 0.975, and the rest is taken at the 15th's density
+NOISE_ORDERS = (1, 3, 5, 7, 9, 11, 13, 15)
+NOISE_WEIGHTS = {order: 8 / (order * math.pi) ** 2 for order in NOISE_ORDERS}
+NOISE_TAIL = 1 - sum(NOISE_WEIGHTS.values())
+NOISE_HF_START = 1e4
+NOISE_HF_STEP = 1e4
+NOISE_LF = 1e3
+# a device's total, as against one of its generators (.1overf, .id, _thermal, ...)
+NOISE_DEVICE = re.compile(r"^onoise(?:\.m\.(.+)\.m(sky130_fd_pr__[np]fet_01v8)|_r\.(.+)\.(rbody|rhead))$")
+
+
+def noise_sources(vectors):
+    """Each device's output density in one spectral plot: {name: (kind, densities)}."""
+    sources = {}
+    for key, values in vectors.items():
+        match = NOISE_DEVICE.match(key)
+        if not match:
+            continue
+        if match.group(1):
+            name, kind = match.group(1), match.group(2)
+        else:
+            name, kind = match.group(3) + "." + match.group(4), "res_high_po"
+        sources[name] = (kind, values)
+    if not sources:
+        raise MeasureError("no device noise in the spectral plot")
+    total = column(vectors, "onoise_spectrum")
+    summed = np.sqrt(sum(values ** 2 for _, values in sources.values()))
+    if not np.allclose(summed, total, rtol=0.02):
+        raise MeasureError("device noise sums to %.4g, not the total %.4g" % (summed[0], total[0]))
+    return sources
+
+
+def ahead_of_quads(name, kind):
+    """The core's pmos and strings; its only nmos are the quads' switches."""
+    return ".xcore." in "." + name and kind != "sky130_fd_pr__nfet_01v8"
+
+
+def harmonic_rows(frequency):
+    rows = {}
+    for order in NOISE_ORDERS:
+        row = int(np.argmin(abs(frequency - order * 1e4)))
+        if abs(frequency[row] - order * 1e4) > 1:
+            raise MeasureError("no noise point at %g Hz" % (order * 1e4))
+        rows[order] = row
+    return rows
+
+
+def folded_state(low, high):
+    """One frozen state's output density at 1 kHz, sources ahead of the quads folded from the
+    carrier's odd harmonics and the rest taken at 1 kHz; returns {name: (ahead, power)}."""
+    low_frequency = column(low, "frequency")
+    if abs(low_frequency[0] - NOISE_LF) > 1:
+        raise MeasureError("the low-frequency noise run must start at 1 kHz")
+    rows = harmonic_rows(column(high, "frequency"))
+    gain_low = column(low, "onoise_spectrum")[0] / column(low, "inoise_spectrum")[0]
+    gain_high = column(high, "onoise_spectrum") / column(high, "inoise_spectrum")
+    low_sources = noise_sources(low)
+    high_sources = noise_sources(high)
+    if set(low_sources) != set(high_sources):
+        raise MeasureError("the two noise runs list different devices")
+    powers = {}
+    for name, (kind, densities) in low_sources.items():
+        if not ahead_of_quads(name, kind):
+            powers[name] = (False, densities[0] ** 2)
+            continue
+        # output density at n fc back through the summing stage's own gain at 1 kHz
+        folded = high_sources[name][1] ** 2 * (gain_low / gain_high) ** 2
+        power = sum(NOISE_WEIGHTS[order] * folded[rows[order]] for order in NOISE_ORDERS)
+        powers[name] = (True, power + NOISE_TAIL * folded[rows[NOISE_ORDERS[-1]]])
+    return powers
+
+
+def noise_group(name):
+    """Array elements and numbered devices of one block under one name."""
+    return re.sub(r"\[\d+\]", "[]", re.sub(r"\.x\d+(?=\.|$)", ".x#", name))
+
+
+def folded_noise_figures(gains, spectra):
+    """Input noise at 1 kHz with the quads' folding of the sources ahead of them.
+
+    gains: the frozen states' signed gains at 1 kHz; spectra: (low, high) spectral plots a state.
+    Returns the figures and the groups of sources with their share of the output power.
+    """
+    demod = demodulated_gain(gains)
+    if len(spectra) != len(gains):
+        raise MeasureError("%d noise states for %d gains" % (len(spectra), len(gains)))
+    totals = {}
+    ahead = 0.0
+    for low, high in spectra:
+        for name, (folded, power) in folded_state(low, high).items():
+            totals[name] = totals.get(name, 0.0) + power / len(spectra)
+            ahead += folded * power / len(spectra)
+    total = sum(totals.values())
+    groups = {}
+    for name, power in totals.items():
+        groups[noise_group(name)] = groups.get(noise_group(name), 0.0) + power
+    shares = sorted(((100 * power / total, group) for group, power in groups.items()), reverse=True)
+    figures = {"vn_nv": 1e9 * math.sqrt(total) / demod, "ahead_share_pct": 100 * ahead / total,
+               "demod_gain_frozen": demod}
+    return figures, shares
 
 
 # devices that must stay saturated, by the start of the names that show prints (the sat deck
@@ -448,13 +555,17 @@ def run(bench, folder):
         figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
     elif bench == "noise":
         values = read_values(path("run.log"))
-        states = []
+        states, spectra = [], []
         for index in range(len(NOISE_STATES)):
             try:
                 states.append((values["gain%d" % index], values["onoise%d" % index]))
             except KeyError:
                 raise MeasureError("state %d is missing" % index)
-        figures = noise_figures(states)
+            spectra.append((load(path("noise_lf%d" % index)), load(path("noise_hf%d" % index))))
+        figures, shares = folded_noise_figures([gain for gain, _ in states], spectra)
+        figures["vn_all_1k_nv"] = noise_figures(states)["vn_nv"]
+        with open(path("noise_breakdown.txt"), "w") as handle:
+            handle.write("".join("%6.2f %%  %s\n" % share for share in shares))
     else:
         raise MeasureError("unknown bench " + bench)
     items = figures.items() if isinstance(figures, dict) else figures

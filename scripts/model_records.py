@@ -2,8 +2,9 @@
 """Long records of the channel model: rejection against harmonic order, one
 electrical turn of the resolver, and the settling after an envelope reversal.
 
-Usage: model_records.py PARAMS OUTDIR, where PARAMS is the model_params.txt that
-the model bench wrote at one corner.  Writes CSV files and a summary to OUTDIR.
+Usage: model_records.py PARAMS OUTDIR WORK, where PARAMS is the model_params.txt
+that the model bench wrote at one corner.  Writes CSV files and a summary to
+OUTDIR, and the model's runs to WORK.
 """
 import math
 import os
@@ -25,6 +26,7 @@ WINDING_H5 = 0.03
 SEGMENT = 2e-4
 SEGMENT_START = measure.TLO1 + 2e-4
 FLOOR_DB = 120.0
+GENERATED = "# written by scripts/model_records.py (make records); do not edit\n"
 
 
 def read_parameters(path):
@@ -92,18 +94,18 @@ def step(compiled, folder):
 
 def write_csv(path, header, rows):
     with open(path, "w") as handle:
+        handle.write(GENERATED)
         handle.write(",".join(header) + "\n")
         for row in rows:
             handle.write(",".join("%.6g" % value for value in row) + "\n")
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: model_records.py PARAMS OUTDIR", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: model_records.py PARAMS OUTDIR WORK", file=sys.stderr)
         return 2
-    params_path, outdir = argv[1], argv[2]
+    params_path, outdir, work = argv[1:]
     os.makedirs(outdir, exist_ok=True)
-    work = os.path.join(outdir, "work")
     os.makedirs(work, exist_ok=True)
     try:
         parameters = read_parameters(params_path)
@@ -124,7 +126,7 @@ def main(argv):
     write_csv(os.path.join(outdir, "model_rotation.csv"), ["angle_deg", "output_v", "fitted_v", "residual_pct_fs"], turn)
     write_csv(os.path.join(outdir, "model_step.csv"), ["time_us", "output_v", "period_mean_v"], settling)
 
-    lines = ["parameters from %s" % params_path]
+    lines = [GENERATED.strip(), "parameters from the model bench at tt (%s)" % params_path]
     lines += ["%s = %.6g" % item for item in parameters.items()]
     lines.append("fundamental gain = %.5f V/V" % gains[1])
     for order, _, rejection in order_rows[1:]:

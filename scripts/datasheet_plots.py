@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet from the model's records and signoff's spec values.
+
+Usage: datasheet_plots.py RECORDS OUTDIR
+       datasheet_plots.py --copy SOURCE TARGET   (a values file into the records, marked as copied)
+"""
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+GAIN_LIMITS = (4.5, 7.5)
+REJECTION_LIMIT = 34.0
+RATIO_LIMITS = (1.38572, 1.44228)
+SIZE = (5.0, 3.2)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def rows(path):
+    """CSV rows as dictionaries, with the leading comment lines left out."""
+    if not os.path.exists(path):
+        raise PlotError("missing record " + path)
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    table = list(csv.DictReader(lines))
+    if not table:
+        raise PlotError("no rows in " + path)
+    return table
+
+
+def number(row, name, path):
+    try:
+        return float(row[name])
+    except (KeyError, TypeError, ValueError):
+        raise PlotError("%s: %s is not a number in %s" % (path, name, row))
+
+
+def spec_values(path, name):
+    """{corner: [values]} of one row, samples under their corner."""
+    values = {}
+    for row in rows(path):
+        if row["row"] != name:
+            continue
+        corner = row["where"].split()[0]
+        values.setdefault(corner, []).append(number(row, "value", path))
+    if not values:
+        raise PlotError("row %s is not in %s" % (name, path))
+    return values
+
+
+def netlists(path, name):
+    return sorted({row["netlist"] for row in rows(path) if row["row"] == name})
+
+
+def finish(figure, axes, target):
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
+
+
+def gain_plot(values_path, target):
+    gains = spec_values(values_path, "gain")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        if corner not in gains:
+            raise PlotError("gain has no value at " + corner)
+        axes.plot([index] * len(gains[corner]), gains[corner], "o", color="C0")
+    for limit in GAIN_LIMITS:
+        axes.axhline(limit, color="C3", linestyle="--")
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_xlim(-0.5, len(CORNERS) - 0.5)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Conversion gain over corners (%s)" % ", ".join(netlists(values_path, "gain")))
+    finish(figure, axes, target)
+
+
+def rejection_plot(orders_path, values_path, target):
+    orders = rows(orders_path)
+    figure, axes = plt.subplots(figsize=SIZE)
+    order = [number(row, "order", orders_path) for row in orders[1:]]
+    rejection = [number(row, "rejection_db", orders_path) for row in orders[1:]]
+    axes.bar(order, rejection, color="C0", label="model, tt")
+    for harmonic in (3, 5):
+        measured = spec_values(values_path, "hr%d" % harmonic)
+        points = [value for corner in CORNERS for value in measured.get(corner, [])]
+        axes.plot([harmonic] * len(points), points, "o", color="C1", markersize=4,
+                  label="transistors, corners and samples" if harmonic == 3 else None)
+    axes.axhline(REJECTION_LIMIT, color="C3", linestyle="--", label="34 dB")
+    axes.set_xticks(range(2, 16))
+    axes.set_xlabel("harmonic order")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_ylim(0, 125)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("Rejection against harmonic order")
+    finish(figure, axes, target)
+
+
+def settling_plot(step_path, target):
+    table = rows(step_path)
+    time = [number(row, "time_us", step_path) for row in table]
+    raw = [number(row, "output_v", step_path) for row in table]
+    mean = [number(row, "period_mean_v", step_path) for row in table]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(time, raw, color="C0", linewidth=0.6, label="outp - outn")
+    axes.plot(time, mean, color="C1", label="carrier-period mean")
+    axes.set_xlabel("time after the envelope reverses (us)")
+    axes.set_ylabel("differential output (V)")
+    axes.legend(fontsize=7)
+    axes.set_title("Envelope reversal, model at tt")
+    finish(figure, axes, target)
+
+
+def ratio_plot(samples_path, target):
+    ratios = spec_values(samples_path, "test_ratio_samples").get("tt", [])
+    if len(ratios) < 2:
+        raise PlotError("fewer than two test-mode samples in " + samples_path)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.hist(ratios, bins=12, color="C0")
+    for limit in RATIO_LIMITS:
+        axes.axvline(limit, color="C3", linestyle="--")
+    axes.set_xlabel("middle-to-outer gain ratio")
+    axes.set_ylabel("count (both outer paths)")
+    axes.set_title("Test-mode ratio, %d values over mismatch at tt" % len(ratios))
+    finish(figure, axes, target)
+
+
+def copy(source, target):
+    if not os.path.exists(source):
+        raise PlotError("missing " + source)
+    with open(source) as handle:
+        text = handle.read()
+    if not re.match(r"^row,where,value", text):
+        raise PlotError("%s is not a spec values file" % source)
+    with open(target, "w") as handle:
+        handle.write("# copied from %s by scripts/datasheet_plots.py; do not edit\n" % source)
+        handle.write(text)
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[1] == "--copy":
+            copy(argv[2], argv[3])
+            return 0
+        if len(argv) != 3:
+            print(__doc__.strip(), file=sys.stderr)
+            return 2
+        records, outdir = argv[1:]
+        os.makedirs(outdir, exist_ok=True)
+        values = os.path.join(records, "signoff_values.csv")
+        gain_plot(values, os.path.join(outdir, "gain_corners.png"))
+        rejection_plot(os.path.join(records, "model_orders.csv"), values, os.path.join(outdir, "rejection_orders.png"))
+        settling_plot(os.path.join(records, "model_step.csv"), os.path.join(outdir, "settling.png"))
+        ratio_plot(os.path.join(records, "testmode_samples.csv"), os.path.join(outdir, "testmode_ratio.png"))
+    except PlotError as error:
+        print("datasheet_plots.py: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
