@@ -59,7 +59,7 @@ records: all
 VALUES ?=
 plots:
 	$(if $(VALUES),$(PYTHON) scripts/datasheet_plots.py --copy $(VALUES) $(RECORDS)/signoff_values.csv)
-	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) doc/plots
+	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) doc/plots doc/characteristics.rst
 
 # the channel demodulating at the typical corner
 tt: all

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """Plots of the datasheet from the model's records and signoff's spec values.
 
-Usage: datasheet_plots.py RECORDS OUTDIR
+Usage: datasheet_plots.py RECORDS OUTDIR TABLE
        datasheet_plots.py --copy SOURCE TARGET   (a values file into the records, marked as copied)
+
+TABLE is the reStructuredText table of characteristics that the datasheet includes.
 """
 import csv
 import os
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -135,6 +138,61 @@ def ratio_plot(samples_path, target):
     finish(figure, axes, target)
 
 
+CONFIGS = ("signoff/hrd.limits.toml", "signoff/hrd.toml")
+# rows whose figures do not come from the channel's netlists
+ROW_SOURCES = {"model_agreement": "model against schematic blocks and extracted core",
+               "model_": "model, parameters from schematic blocks and extracted core",
+               "seq_": "RTL and synthesised gates", "flow_": "routed layout"}
+NETLIST_WORDS = {"schematic": "schematic blocks, extracted core", "layout": "extracted", "model": "model"}
+
+
+def limits(root):
+    """Every row of the channel's configuration: {name: spec table}, in file order."""
+    table = {}
+    for name in CONFIGS:
+        path = os.path.join(root, name)
+        if not os.path.exists(path):
+            raise PlotError("missing configuration " + path)
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                table[spec["name"]] = spec
+    return table
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append("at least %g" % spec["min"])
+    if "max" in spec:
+        parts.append("at most %g" % spec["max"])
+    return ", ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+
+
+def characteristics(values_path, root, target):
+    """Least, typical (tt, no mismatch) and greatest value of every row that the run printed."""
+    table = rows(values_path)
+    specs = limits(root)
+    lines = [".. written by scripts/datasheet_plots.py from %s; do not edit" % os.path.basename(values_path), "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    header = ("Characteristic", "Least", "Typical", "Greatest", "Unit", "Limit", "Netlist")
+    lines.append("   * - " + "\n     - ".join(header))
+    for name, spec in specs.items():
+        found = [row for row in table if row["row"] == name]
+        if not found:
+            continue
+        numbers = [number(row, "value", values_path) for row in found]
+        typical = [number(row, "value", values_path) for row in found if row["where"] == "tt"]
+        kinds = sorted({NETLIST_WORDS.get(row["netlist"], row["netlist"]) for row in found})
+        for prefix, words in ROW_SOURCES.items():
+            if name.startswith(prefix):
+                kinds = [words]
+        cells = (spec.get("about", name), "%.4g" % min(numbers), "%.4g" % typical[0] if typical else "",
+                 "%.4g" % max(numbers), spec.get("unit", ""), limit_text(spec), ", ".join(kinds))
+        lines.append("   * - " + "\n     - ".join(cells))
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def copy(source, target):
     if not os.path.exists(source):
         raise PlotError("missing " + source)
@@ -152,16 +210,17 @@ def main(argv):
         if len(argv) == 4 and argv[1] == "--copy":
             copy(argv[2], argv[3])
             return 0
-        if len(argv) != 3:
+        if len(argv) != 4:
             print(__doc__.strip(), file=sys.stderr)
             return 2
-        records, outdir = argv[1:]
+        records, outdir, table = argv[1:]
         os.makedirs(outdir, exist_ok=True)
         values = os.path.join(records, "signoff_values.csv")
         gain_plot(values, os.path.join(outdir, "gain_corners.png"))
         rejection_plot(os.path.join(records, "model_orders.csv"), values, os.path.join(outdir, "rejection_orders.png"))
         settling_plot(os.path.join(records, "model_step.csv"), os.path.join(outdir, "settling.png"))
         ratio_plot(os.path.join(records, "testmode_samples.csv"), os.path.join(outdir, "testmode_ratio.png"))
+        characteristics(values, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."), table)
     except PlotError as error:
         print("datasheet_plots.py: %s" % error, file=sys.stderr)
         return 1

@@ -87,9 +87,14 @@ def step(compiled, folder):
         rows.append((1e6 * (moment - reversal), raw, mean))
     final = measure.period_mean(time, diff, reversal + 2e-3)
     plus = measure.period_mean(time, diff, reversal)
+    # ripple over the last two carrier periods before the reversal, settled at +1
+    window = (time > reversal - 2 * measure.PERIOD) & (time <= reversal)
+    second = np.exp(-2j * math.pi * 2e4 * (time[window] - measure.TLO1))
+    ripple = {"peak_to_peak": float(np.ptp(diff[window])),
+              "second_harmonic": float(2 * abs(np.mean((diff[window] - plus) * second))), "mean": plus}
     one_ms = measure.period_mean(time, diff, reversal + 1e-3)
     settle = 100 * (one_ms - final) / ((plus - final) / 2)
-    return rows, settle
+    return rows, settle, ripple
 
 
 def write_csv(path, header, rows):
@@ -112,7 +117,7 @@ def main(argv):
         compiled = model_run.compile_model(ROOT, work, parameters)
         gains = order_gains(compiled, work)
         turn, lag, turn_scale = rotation(compiled, work, gains[1])
-        settling, settle_pct = step(compiled, work)
+        settling, settle_pct, ripple = step(compiled, work)
     except (measure.MeasureError, OSError) as error:
         print("model_records.py: %s" % error, file=sys.stderr)
         return 1
@@ -138,6 +143,8 @@ def main(argv):
     lines.append("turn at %g Hz with %.0f %% 3rd and %.0f %% 5th in the winding: lag %.3f deg, amplitude %.5f of "
                  "the fundamental gain, worst residual %.4f %% of full scale"
                  % (ROTATION_HZ, 100 * WINDING_H3, 100 * WINDING_H5, lag, turn_scale, worst))
+    lines.append("ripple at full scale: %.4f V peak to peak about a mean of %.4f V, %.4f V amplitude at twice "
+                 "the carrier" % (ripple["peak_to_peak"], ripple["mean"], ripple["second_harmonic"]))
     lines.append("settling 1 ms after a full-scale reversal = %.4f %% (at most 1 %%: %s)"
                  % (settle_pct, "met" if abs(settle_pct) <= 1 else "MISSED"))
     with open(os.path.join(outdir, "model_records.txt"), "w") as handle:
