@@ -4,330 +4,404 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=24.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=iref}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=mirror_gate}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {about 0.25 V: unit drains near 0.2 V} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N -200 -100 6550 -100 {}
+N -200 480 7120 480 {}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=0.35 L=24.5 model=res_high_po spiceprefix=X mult=1}
+N -120 40 0 40 {}
+N 0 40 0 70 {}
+N 0 40 120 40 {}
+N 120 40 120 260 {}
+N 0 130 0 150 {}
+N 0 150 0 170 {}
+N 0 150 80 150 {}
+N 80 150 80 410 {}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l1 lab=vss}
+T {about 0.25 V: unit drains near 0.2 V} -15 120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20 200 0 1 {name=M1 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l5 lab=mirror_drain}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=iref}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=vss}
-T {wide: low vgs keeps the unit drains at 0.2 V} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M[11:2] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 40 200 40 260 {}
+N 40 260 120 260 {}
+N 120 260 310 260 {}
+N 310 260 660 260 {}
+N 660 260 1010 260 {}
+N 0 230 0 310 {}
+N 0 200 -40 200 {}
+C {devices/lab_pin.sym} -40 200 0 0 {name=l2 lab=vss}
+T {wide: low vgs keeps the unit drains at 0.2 V} -10 232 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20 340 0 1 {name=M[11:2] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l8 lab=mirror_drain}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l10 lab=mirror_gate}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l11 lab=vss}
-T {10 units of 1 uA, W/L 1 for vdsat near 0.1 V} 260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M12 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 40 340 40 410 {}
+N 40 410 80 410 {}
+N 80 410 310 410 {}
+N 310 410 660 410 {}
+N 660 410 1010 410 {}
+N 1010 410 1360 410 {}
+N 1360 410 1710 410 {}
+N 0 370 0 480 {}
+N 0 340 -40 340 {}
+C {devices/lab_pin.sym} -40 340 0 0 {name=l3 lab=vss}
+T {10 units of 1 uA, W/L 1 for vdsat near 0.1 V} -10 372 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 200 0 0 {name=M12 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l48 lab=ibgm}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l49 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=iref}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l51 lab=vss}
-T {same density as the input cascode} 760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M[17:13] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 310 200 310 260 {}
+N 350 170 350 60 {}
+N 350 230 350 310 {}
+N 350 200 390 200 {}
+C {devices/lab_pin.sym} 390 200 0 1 {name=l4 lab=vss}
+T {same density as the input cascode} 360 232 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 340 0 0 {name=M[17:13] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l52 lab=ibgm_cascode}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l54 lab=mirror_gate}
-C {devices/lab_pin.sym} 720 100 0 1 {name=l55 lab=vss}
-T {5 units: 5 uA} 760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M18 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 310 340 310 410 {}
+N 350 370 350 480 {}
+N 350 340 390 340 {}
+C {devices/lab_pin.sym} 390 340 0 1 {name=l5 lab=vss}
+T {5 units: 5 uA} 360 372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 200 0 0 {name=M18 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l72 lab=ibtia}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l73 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l74 lab=iref}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l75 lab=vss}
-T {same density as the input cascode} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M[28:19] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 660 200 660 260 {}
+N 700 170 700 60 {}
+N 700 230 700 310 {}
+N 700 200 740 200 {}
+C {devices/lab_pin.sym} 740 200 0 1 {name=l6 lab=vss}
+T {same density as the input cascode} 710 232 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 340 0 0 {name=M[28:19] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l76 lab=ibtia_cascode}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l78 lab=mirror_gate}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l79 lab=vss}
-T {10 units: 10 uA} 1260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M29 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 660 340 660 410 {}
+N 700 370 700 480 {}
+N 700 340 740 340 {}
+C {devices/lab_pin.sym} 740 340 0 1 {name=l7 lab=vss}
+T {10 units: 10 uA} 710 372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 200 0 0 {name=M29 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l116 lab=pbias}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l117 lab=pbias_cascode}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l118 lab=iref}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l119 lab=vss}
-T {same density as the input cascode} 1760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M[31:30] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1010 200 1010 260 {}
+N 1050 170 1050 60 {}
+N 1050 230 1050 310 {}
+N 1050 200 1090 200 {}
+C {devices/lab_pin.sym} 1090 200 0 1 {name=l8 lab=vss}
+T {same density as the input cascode} 1060 232 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 340 0 0 {name=M[31:30] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l120 lab=pbias_cascode}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l122 lab=mirror_gate}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l123 lab=vss}
-T {2 units: 2 uA} 1760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M[40:32] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1010 340 1010 410 {}
+N 1050 370 1050 480 {}
+N 1050 340 1090 340 {}
+C {devices/lab_pin.sym} 1090 340 0 1 {name=l9 lab=vss}
+T {2 units: 2 uA} 1060 372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 340 0 0 {name=M[40:32] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l128 lab=sump}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l129 lab=vss}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l130 lab=mirror_gate}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l131 lab=vss}
-T {9 units: Gm current plus Ix less the trim centre} 2260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M[49:41] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1360 340 1360 410 {}
+N 1400 310 1400 60 {}
+N 1400 370 1400 480 {}
+N 1400 340 1440 340 {}
+C {devices/lab_pin.sym} 1440 340 0 1 {name=l10 lab=vss}
+T {9 units: Gm current plus Ix less the trim centre} 1410 372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 340 0 0 {name=M[49:41] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l164 lab=sumn}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l166 lab=mirror_gate}
-C {devices/lab_pin.sym} 2720 0 0 1 {name=l167 lab=vss}
-T {9 units: Gm current plus Ix less the trim centre} 2760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M50 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 1710 340 1710 410 {}
+N 1750 310 1750 60 {}
+N 1750 370 1750 480 {}
+N 1750 340 1790 340 {}
+C {devices/lab_pin.sym} 1790 340 0 1 {name=l11 lab=vss}
+T {9 units: Gm current plus Ix less the trim centre} 1760 372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1070 0 0 1 {name=M50 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 -30 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 3220 30 0 1 {name=l201 lab=pbias}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l202 lab=pbias}
-C {devices/lab_pin.sym} 3220 0 0 1 {name=l203 lab=vdd}
-T {W/L 8: low vsg leaves room for the cascoded leg} 3260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=M51 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 1050 -30 1050 -100 {}
+N 1050 60 1050 30 {}
+N 1090 0 1090 60 {}
+N 1090 60 1050 60 {}
+N 1050 0 1010 0 {}
+C {devices/lab_pin.sym} 1010 0 0 0 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 1090 0 0 1 {name=l13 lab=pbias}
+T {W/L 8: low vsg leaves room for the cascoded leg} 1040 32 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 0 0 0 {name=M51 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 70 0 1 {name=l204 lab=vdd}
-C {devices/lab_pin.sym} 3220 130 0 1 {name=l205 lab=trim_ref}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l206 lab=pbias}
-C {devices/lab_pin.sym} 3220 100 0 1 {name=l207 lab=vdd}
-T {1:1 copy into the reference resistor} 3260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=R2 W=0.35 L=24.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3200 170 0 1 {name=l208 lab=trim_ref}
-C {devices/lab_pin.sym} 3200 230 0 1 {name=l209 lab=vref}
-C {devices/lab_pin.sym} 3180 200 0 0 {name=l210 lab=vss}
-T {lifts the trim centre 50 mV above vref} 3240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 300 0 0 {name=R3 W=0.35 L=150.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3200 270 0 1 {name=l211 lab=vref}
-C {devices/lab_pin.sym} 3200 330 0 1 {name=l212 lab=vss}
-C {devices/lab_pin.sym} 3180 300 0 0 {name=l213 lab=vss}
-T {2 uA in 150 kOhm gives 0.30 V} 3240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 370 0 1 {name=l214 lab=vref}
-C {devices/lab_pin.sym} 3200 430 0 1 {name=l215 lab=vss}
-T {filters the reference} 3240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=M52 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 2350 -30 2350 -100 {}
+N 2350 30 2350 70 {}
+N 2350 70 2350 90 {}
+N 2350 70 2430 70 {}
+N 2350 0 2390 0 {}
+C {devices/lab_pin.sym} 2390 0 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 2310 0 0 0 {name=l15 lab=pbias}
+C {devices/lab_pin.sym} 2430 70 0 1 {name=l16 lab=trim_ref}
+T {1:1 copy into the reference resistor} 2380 32 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2350 120 0 0 {name=R2 W=0.35 L=24.4 model=res_high_po spiceprefix=X mult=1}
+N 2350 150 2350 190 {}
+N 2350 190 2350 230 {}
+N 2350 190 2150 190 {}
+N 2350 190 3200 190 {}
+C {devices/lab_pin.sym} 2330 120 0 0 {name=l17 lab=vss}
+T {lifts the trim centre 50 mV above vref} 2465 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2350 260 0 0 {name=R3 W=0.35 L=150.9 model=res_high_po spiceprefix=X mult=1}
+N 2350 290 2350 480 {}
+C {devices/lab_pin.sym} 2330 260 0 0 {name=l18 lab=vss}
+T {2 uA in 150 kOhm gives 0.30 V} 2465 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 260 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 2150 190 2150 230 {}
+N 2150 290 2150 480 {}
+T {filters the reference} 2135 300 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4820 0 0 1 {name=M52 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3720 -30 0 1 {name=l216 lab=vdd}
-C {devices/lab_pin.sym} 3720 30 0 1 {name=l217 lab=sense_tail}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l218 lab=pbias}
-C {devices/lab_pin.sym} 3720 0 0 1 {name=l219 lab=vdd}
-T {quarter of pbias: 0.5 uA split tail} 3760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 0 0 0 {name=M53 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 4800 -30 4800 -100 {}
+N 4800 30 4800 80 {}
+N 4800 0 4760 0 {}
+C {devices/lab_pin.sym} 4760 0 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 4840 0 0 1 {name=l20 lab=pbias}
+T {quarter of pbias: 0.5 uA split tail} 4770 32 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 0 0 0 {name=M53 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3970 -30 0 1 {name=l220 lab=vdd}
-C {devices/lab_pin.sym} 3970 30 0 1 {name=l221 lab=ref_tail}
-C {devices/lab_pin.sym} 3930 0 0 0 {name=l222 lab=pbias}
-C {devices/lab_pin.sym} 3970 0 0 1 {name=l223 lab=vdd}
-T {quarter of pbias: 0.5 uA split tail} 4010 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 100 0 0 {name=M54 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 3400 -30 3400 -100 {}
+N 3400 30 3400 60 {}
+N 3400 0 3440 0 {}
+C {devices/lab_pin.sym} 3440 0 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 3360 0 0 0 {name=l22 lab=pbias}
+T {quarter of pbias: 0.5 uA split tail} 3410 32 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4820 140 0 1 {name=M54 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3720 70 0 1 {name=l224 lab=sense_tail}
-C {devices/lab_pin.sym} 3720 130 0 1 {name=l225 lab=sense_drain}
-C {devices/lab_pin.sym} 3680 100 0 0 {name=l226 lab=sensep}
-C {devices/lab_pin.sym} 3720 100 0 1 {name=l227 lab=sense_tail}
-T {wide, well at source: low vsg at ss_cold} 3760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 100 0 0 {name=Mvref[1:0] L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 4800 80 4800 110 {}
+N 4800 140 4670 140 {}
+N 4670 140 4670 80 {}
+N 4800 170 4800 200 {}
+N 4800 200 4800 230 {}
+N 4800 230 4800 270 {}
+T {wide, well at source: low vsg at ss_cold} 4770 172 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3380 140 0 0 {name=Mvref[1:0] L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3970 70 0 1 {name=l228 lab=ref_tail}
-C {devices/lab_pin.sym} 3970 130 0 1 {name=l229 lab=ref_drain}
-C {devices/lab_pin.sym} 3930 100 0 0 {name=l230 lab=vref}
-C {devices/lab_pin.sym} 3970 100 0 1 {name=l231 lab=ref_tail}
-T {same as the sense devices} 4010 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 200 0 0 {name=M56 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 3200 190 3200 140 {}
+N 3200 140 3360 140 {}
+N 3400 60 3400 110 {}
+N 3400 60 3530 60 {}
+N 3530 60 3900 60 {}
+N 3400 140 3530 140 {}
+N 3530 140 3530 60 {}
+N 3400 170 3400 230 {}
+N 3400 230 3400 270 {}
+T {same as the sense devices} 3410 172 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 140 0 1 {name=M56 L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3720 170 0 1 {name=l232 lab=sense_tail}
-C {devices/lab_pin.sym} 3720 230 0 1 {name=l233 lab=sense_drain}
-C {devices/lab_pin.sym} 3680 200 0 0 {name=l234 lab=sensen}
-C {devices/lab_pin.sym} 3720 200 0 1 {name=l235 lab=sense_tail}
-T {wide, well at source: low vsg at ss_cold} 3760 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3825 300 0 0 {name=R4 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3825 270 0 1 {name=l240 lab=sense_tail}
-C {devices/lab_pin.sym} 3825 330 0 1 {name=l241 lab=degeneration1}
-C {devices/lab_pin.sym} 3805 300 0 0 {name=l242 lab=vss}
-T {0.86 MOhm in all: sets the servo gm} 3865 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3825 400 0 0 {name=R5 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3825 370 0 1 {name=l243 lab=degeneration1}
-C {devices/lab_pin.sym} 3825 430 0 1 {name=l244 lab=degeneration2}
-C {devices/lab_pin.sym} 3805 400 0 0 {name=l245 lab=vss}
-T {degeneration segment} 3865 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3825 500 0 0 {name=R6 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3825 470 0 1 {name=l246 lab=degeneration2}
-C {devices/lab_pin.sym} 3825 530 0 1 {name=l247 lab=degeneration3}
-C {devices/lab_pin.sym} 3805 500 0 0 {name=l248 lab=vss}
-T {degeneration segment} 3865 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3825 600 0 0 {name=R7 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3825 570 0 1 {name=l249 lab=degeneration3}
-C {devices/lab_pin.sym} 3825 630 0 1 {name=l250 lab=ref_tail}
-C {devices/lab_pin.sym} 3805 600 0 0 {name=l251 lab=vss}
-T {degeneration segment} 3865 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=M58 L=20 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 5100 80 5100 110 {}
+N 5100 140 4970 140 {}
+N 4970 140 4970 80 {}
+N 5100 170 5100 200 {}
+N 4800 200 5100 200 {}
+T {wide, well at source: low vsg at ss_cold} 5070 172 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 140 0 0 {name=R4 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
+N 4100 80 4100 110 {}
+N 4100 80 4670 80 {}
+N 4670 80 4800 80 {}
+N 4800 80 4970 80 {}
+N 4970 80 5100 80 {}
+N 4100 170 4100 190 {}
+N 4080 140 4080 220 {}
+C {devices/lab_pin.sym} 4080 140 0 0 {name=l23 lab=vss}
+T {0.86 MOhm in all: sets the servo gm} 4220 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 220 0 0 {name=R5 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
+N 4100 250 4100 270 {}
+N 4080 220 4080 300 {}
+T {degeneration segment} 4220 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 300 0 0 {name=R6 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
+N 4100 330 4100 350 {}
+N 4080 300 4080 380 {}
+T {degeneration segment} 4220 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 380 0 0 {name=R7 W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
+N 4100 410 4100 440 {}
+N 4100 440 3900 440 {}
+N 3900 440 3900 60 {}
+T {degeneration segment} 4220 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 1 {name=M58 L=20 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 -30 0 1 {name=l252 lab=vdd}
-C {devices/lab_pin.sym} 4220 30 0 1 {name=l253 lab=return_gate}
-C {devices/lab_pin.sym} 4180 0 0 0 {name=l254 lab=return_gate}
-C {devices/lab_pin.sym} 4220 0 0 1 {name=l255 lab=vdd}
-T {long: offset of the servo} 4260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4450 0 0 0 {name=M59 L=20 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 2880 -30 2880 -100 {}
+N 2920 0 2920 60 {}
+N 2920 60 2880 60 {}
+N 2880 30 2880 60 {}
+N 2880 60 2880 270 {}
+N 2880 0 2840 0 {}
+C {devices/lab_pin.sym} 2840 0 0 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=l25 lab=return_gate}
+T {long: offset of the servo} 2850 32 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5330 0 0 0 {name=M59 L=20 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 -30 0 1 {name=l256 lab=vdd}
-C {devices/lab_pin.sym} 4470 30 0 1 {name=l257 lab=servo_out}
-C {devices/lab_pin.sym} 4430 0 0 0 {name=l258 lab=return_gate}
-C {devices/lab_pin.sym} 4470 0 0 1 {name=l259 lab=vdd}
-T {long: offset of the servo} 4510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 100 0 0 {name=M60 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 5350 -30 5350 -100 {}
+N 5350 30 5350 140 {}
+N 5350 140 5350 270 {}
+N 5350 140 5550 140 {}
+N 5350 0 5390 0 {}
+C {devices/lab_pin.sym} 5390 0 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 5310 0 0 0 {name=l27 lab=return_gate}
+T {long: offset of the servo} 5360 32 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 1 {name=M60 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 70 0 1 {name=l260 lab=return_gate}
-C {devices/lab_pin.sym} 4220 130 0 1 {name=l261 lab=vss}
-C {devices/lab_pin.sym} 4180 100 0 0 {name=l262 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 100 0 1 {name=l263 lab=vss}
-T {unit of the 1:6 divider} 4260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 100 0 0 {name=M61 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 2920 300 3300 300 {}
+N 2880 330 2880 480 {}
+N 2880 300 2840 300 {}
+C {devices/lab_pin.sym} 2840 300 0 0 {name=l28 lab=vss}
+T {unit of the 1:6 divider} 2850 332 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5330 300 0 0 {name=M61 L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 70 0 1 {name=l264 lab=servo_out}
-C {devices/lab_pin.sym} 4470 130 0 1 {name=l265 lab=vss}
-C {devices/lab_pin.sym} 4430 100 0 0 {name=l266 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 100 0 1 {name=l267 lab=vss}
-T {unit of the 1:6 divider} 4510 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=Mref[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 5350 330 5350 480 {}
+N 5350 300 5390 300 {}
+C {devices/lab_pin.sym} 5390 300 0 1 {name=l29 lab=vss}
+T {unit of the 1:6 divider} 5360 332 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 300 0 0 {name=Mref[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4220 170 0 1 {name=l268 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 230 0 1 {name=l269 lab=vss}
-C {devices/lab_pin.sym} 4180 200 0 0 {name=l270 lab=ref_drain}
-C {devices/lab_pin.sym} 4220 200 0 1 {name=l271 lab=vss}
-T {6 units: divides the servo gm by 6} 4260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 200 0 0 {name=Msense[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 3400 230 3300 230 {}
+N 3300 230 3300 300 {}
+N 3300 300 3360 300 {}
+N 3400 330 3400 480 {}
+N 3400 300 3440 300 {}
+C {devices/lab_pin.sym} 3440 300 0 1 {name=l30 lab=vss}
+T {6 units: divides the servo gm by 6} 3350 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4820 300 0 1 {name=Msense[5:0] L=20 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4470 170 0 1 {name=l272 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 230 0 1 {name=l273 lab=vss}
-C {devices/lab_pin.sym} 4430 200 0 0 {name=l274 lab=sense_drain}
-C {devices/lab_pin.sym} 4470 200 0 1 {name=l275 lab=vss}
-T {6 units: divides the servo gm by 6} 4510 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4325 850 0 0 {name=C2[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4325 820 0 1 {name=l316 lab=servo_out}
-C {devices/lab_pin.sym} 4325 880 0 1 {name=l317 lab=vss}
-T {11 units of the largest MIM, 20 pF: crossover near 3 kHz} 4365 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M74 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 4800 230 4900 230 {}
+N 4900 230 4900 300 {}
+N 4840 300 4900 300 {}
+N 4900 300 5310 300 {}
+N 4800 330 4800 480 {}
+N 4800 300 4760 300 {}
+C {devices/lab_pin.sym} 4760 300 0 0 {name=l31 lab=vss}
+T {6 units: divides the servo gm by 6} 4850 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5550 260 0 0 {name=C2[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 5550 140 5550 230 {}
+N 5550 140 6010 140 {}
+N 5550 290 5550 480 {}
+T {11 units of the largest MIM, 20 pF: crossover near 3 kHz} 5565 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6030 0 0 0 {name=M74 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5220 -30 0 1 {name=l318 lab=vdd}
-C {devices/lab_pin.sym} 5220 30 0 1 {name=l319 lab=trim_tail}
-C {devices/lab_pin.sym} 5180 0 0 0 {name=l320 lab=pbias}
-C {devices/lab_pin.sym} 5220 0 0 1 {name=l321 lab=vdd}
-T {pbias copy, 2 uA: half the trim range} 5260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5450 0 0 0 {name=M75 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 6050 -30 6050 -100 {}
+N 6050 30 6050 80 {}
+N 6050 0 6090 0 {}
+C {devices/lab_pin.sym} 6090 0 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 6010 0 0 0 {name=l33 lab=pbias}
+T {pbias copy, 2 uA: half the trim range} 6060 32 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6570 0 0 1 {name=M75 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5470 -30 0 1 {name=l322 lab=vdd}
-C {devices/lab_pin.sym} 5470 30 0 1 {name=l323 lab=trim_centre}
-C {devices/lab_pin.sym} 5430 0 0 0 {name=l324 lab=pbias}
-C {devices/lab_pin.sym} 5470 0 0 1 {name=l325 lab=vdd}
-T {pbias copy, 2 uA: half the trim range} 5510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 100 0 0 {name=M76 L=0.5 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+N 6550 -30 6550 -100 {}
+N 6550 30 6550 80 {}
+N 6550 0 6510 0 {}
+C {devices/lab_pin.sym} 6510 0 0 0 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 6590 0 0 1 {name=l35 lab=pbias}
+T {pbias copy, 2 uA: half the trim range} 6540 32 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6030 140 0 0 {name=M76 L=0.5 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5220 70 0 1 {name=l326 lab=trim_tail}
-C {devices/lab_pin.sym} 5220 130 0 1 {name=l327 lab=vss}
-C {devices/lab_pin.sym} 5180 100 0 0 {name=l328 lab=servo_out}
-C {devices/lab_pin.sym} 5220 100 0 1 {name=l329 lab=trim_tail}
-T {short, well at source: low vsg at ss_cold} 5260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5450 100 0 0 {name=M77 L=0.5 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+N 6050 80 6050 110 {}
+N 6050 80 6170 80 {}
+N 6170 80 6300 80 {}
+N 6050 140 6170 140 {}
+N 6170 140 6170 80 {}
+N 6050 170 6050 480 {}
+T {short, well at source: low vsg at ss_cold} 6000 160 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6570 140 0 1 {name=M77 L=0.5 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5470 70 0 1 {name=l330 lab=trim_centre}
-C {devices/lab_pin.sym} 5470 130 0 1 {name=l331 lab=trim_ngate}
-C {devices/lab_pin.sym} 5430 100 0 0 {name=l332 lab=trim_ref}
-C {devices/lab_pin.sym} 5470 100 0 1 {name=l333 lab=trim_centre}
-T {short, well at source: low vsg at ss_cold} 5510 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5325 230 0 0 {name=R8 W=0.35 L=97.8 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5325 200 0 1 {name=l334 lab=trim_tail}
-C {devices/lab_pin.sym} 5325 260 0 1 {name=l335 lab=trim_centre}
-C {devices/lab_pin.sym} 5305 230 0 0 {name=l336 lab=vss}
-T {100 kOhm: gm_trim rf about 2} 5365 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5450 300 0 0 {name=M[79:78] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 6550 80 6550 110 {}
+N 6430 80 6550 80 {}
+N 6550 140 6430 140 {}
+N 6430 140 6430 80 {}
+N 6550 170 6550 220 {}
+N 6550 220 6550 270 {}
+N 6550 220 6650 220 {}
+N 6650 220 6650 410 {}
+C {devices/lab_pin.sym} 6590 140 0 1 {name=l36 lab=trim_ref}
+T {short, well at source: low vsg at ss_cold} 6600 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6300 140 0 0 {name=R8 W=0.35 L=97.8 model=res_high_po spiceprefix=X mult=1}
+N 6300 80 6300 110 {}
+N 6300 170 6300 200 {}
+N 6300 200 6430 200 {}
+N 6430 200 6430 140 {}
+C {devices/lab_pin.sym} 6280 140 0 0 {name=l37 lab=vss}
+T {100 kOhm: gm_trim rf about 2} 6315 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6570 300 0 1 {name=M[79:78] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5470 270 0 1 {name=l337 lab=trim_ngate}
-C {devices/lab_pin.sym} 5470 330 0 1 {name=l338 lab=vss}
-C {devices/lab_pin.sym} 5430 300 0 0 {name=l339 lab=trim_ngate}
-C {devices/lab_pin.sym} 5470 300 0 1 {name=l340 lab=vss}
-T {2 sink units, trim diode} 5510 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 0 0 0 {name=M[81:80] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 6590 300 6590 410 {}
+N 6590 410 6650 410 {}
+N 6650 410 6780 410 {}
+N 6780 410 7080 410 {}
+N 6550 330 6550 480 {}
+N 6550 300 6510 300 {}
+C {devices/lab_pin.sym} 6510 300 0 0 {name=l38 lab=vss}
+T {2 sink units, trim diode} 6520 332 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 300 0 0 {name=M[81:80] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5720 -30 0 1 {name=l345 lab=sump}
-C {devices/lab_pin.sym} 5720 30 0 1 {name=l346 lab=vss}
-C {devices/lab_pin.sym} 5680 0 0 0 {name=l347 lab=trim_ngate}
-C {devices/lab_pin.sym} 5720 0 0 1 {name=l348 lab=vss}
-T {2 sink units per node} 5760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5700 200 0 0 {name=M[83:82] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 6780 300 6780 410 {}
+N 6820 270 6820 200 {}
+N 6820 330 6820 480 {}
+N 6820 300 6860 300 {}
+C {devices/lab_pin.sym} 6860 300 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 6820 200 0 1 {name=l40 lab=sump}
+T {2 sink units per node} 6830 332 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7100 300 0 0 {name=M[83:82] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 5720 170 0 1 {name=l353 lab=sumn}
-C {devices/lab_pin.sym} 5720 230 0 1 {name=l354 lab=vss}
-C {devices/lab_pin.sym} 5680 200 0 0 {name=l355 lab=trim_ngate}
-C {devices/lab_pin.sym} 5720 200 0 1 {name=l356 lab=vss}
-T {2 sink units per node} 5760 190 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=iref}
-C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=ibgm}
-C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=ibtia}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=sump}
-C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=sumn}
-C {devices/ipin.sym} -400 -160 0 0 {name=p8 lab=sensep}
-C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=sensen}
+N 7080 300 7080 410 {}
+N 7120 270 7120 200 {}
+N 7120 330 7120 480 {}
+N 7120 300 7160 300 {}
+C {devices/lab_pin.sym} 7160 300 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 7120 200 0 1 {name=l42 lab=sumn}
+T {2 sink units per node} 7130 332 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -100 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 480 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -120 40 0 0 {name=p3 lab=iref}
+C {devices/iopin.sym} 350 60 0 0 {name=p4 lab=ibgm}
+C {devices/iopin.sym} 700 60 0 0 {name=p5 lab=ibtia}
+C {devices/iopin.sym} 1400 60 0 0 {name=p6 lab=sump}
+C {devices/iopin.sym} 1750 60 0 0 {name=p7 lab=sumn}
+C {devices/ipin.sym} 4840 140 0 1 {name=p8 lab=sensep}
+C {devices/ipin.sym} 5140 140 0 1 {name=p9 lab=sensen}
