@@ -102,7 +102,7 @@ N 1050 370 1050 480 {}
 N 1050 340 1090 340 {}
 C {devices/lab_pin.sym} 1090 340 0 1 {name=l9 lab=vss}
 T {2 units: 2 uA} 1060 372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 340 0 0 {name=M[40:32] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1380 340 0 0 {name=M[40:32] L=16 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,8 @@ N 1400 370 1400 480 {}
 N 1400 340 1440 340 {}
 C {devices/lab_pin.sym} 1440 340 0 1 {name=l10 lab=vss}
 T {9 units: Gm current plus Ix less the trim centre} 1410 372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1730 340 0 0 {name=M[49:41] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {16/16 for low flicker, the ruling noise} 1410 392 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 340 0 0 {name=M[49:41] L=16 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,6 +123,7 @@ N 1750 370 1750 480 {}
 N 1750 340 1790 340 {}
 C {devices/lab_pin.sym} 1790 340 0 1 {name=l11 lab=vss}
 T {9 units: Gm current plus Ix less the trim centre} 1760 372 0 0 0.2 0.2 {}
+T {16/16 for low flicker, the ruling noise} 1760 392 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1070 0 0 1 {name=M50 L=4 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
