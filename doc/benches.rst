@@ -34,8 +34,11 @@ The function, startup, testmode and loops benches run the whole synthesised sequ
      - settle_err_pct
      - The same deck runs a reference from a converged operating point and then a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the ramped run's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled (within 3 ppm of its 1 ms period at ff_hot). No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when the reference's operating point fell back to a transient.
    * - noise
-     - vn_nv
-     - .noise at 1 kHz with the eight states of the counter each frozen by DC lo levels. The mean output density over the eight states is divided by the demodulated gain that the frozen gains give. This is an estimate, because ngspice has no periodic noise analysis.
+     - vn_nv, ahead_share_pct, vn_all_1k_nv
+     - .noise with the eight states of the counter each frozen by DC lo levels, at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources after the quads (hrd_bias, hrd_tia, the quad switches) are taken at 1 kHz. Sources ahead of them (the core's PMOS and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, ahead_share_pct the share of the sources ahead of the quads in the estimate, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
+   * - model
+     - gain_db, hr3_db, hr5_db, gain_err_db, gain_err_signed_db, transistor_gain_db, the model's parameters
+     - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating point gives the output common mode, offset, summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the gain and hr stimuli, measured as in those benches, and the gain deck runs again on the transistors. gain_err_db is the magnitude of the model's gain less the transistors' in dB.
    * - sat
      - vds_margin, one figure for each block, devices, tied_devices
      - Operating points in reset, where every quad crosses. The input of each sign is scaled, from a small step and two corrections, until the differential output is 0.7 V, which puts the outputs at 0.55 and 1.25 V. That range is the one that rows out_high and out_low hold the full-scale peaks to, so it bounds the real extremes. show lists Vds, Vdsat and Vgs of every MOSFET, and the figure is the least abs(Vds) - Vdsat over hrd_gm, hrd_bias and hrd_tia at either sign. The quad switches work in triode and are left out, by their instance names in the schematic and by polarity in a drawn core, whose names are flat. hrd_decap's gate capacitors and the sequencer are left out too, and so are a drawn core's dummies, whose terminals are all on one net (tied_devices counts them).

@@ -1,0 +1,146 @@
+arowana-demod datasheet
+=======================
+
+arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
+
+Block diagram
+-------------
+
+::
+
+                 +------------------------------ hrd_core ------------------------+
+  inp, inn ----->| hrd_gm  5 | 7 | 5 units --> hrd_quad x3 ------------------------|--> sump, sumn
+                 +------------------------------------------^---------------------+       |
+  clk, rst_n,                                               | lo[2:0], lob[2:0]          v
+  test_en, ----> hrd_seq (Johnson counter, test mode)                        +--------------------+
+  test_sel[1:0]                                                              | hrd_tia            |
+                                                                             | FC OTA, CMFB,      |--> outp, outn
+  iref --------> hrd_bias (mirrors, summing-node sinks, trim servo) -------->| Rf || Cf per half  |
+  vcm ---------------------------------------------------------------------->|                    |
+  vdd, vss ----> hrd_decap (200 pF)                                          +--------------------+
+
+hrd_gm is a source-degenerated PMOS transconductor array, whose input common mode sits near 0.4 V. Each of its three pairs drives one NMOS switching quad (hrd_quad), and the quads' outputs meet at the summing nodes sump and sumn. hrd_bias sinks the transconductors' DC current at the summing nodes and holds their common mode at 0.30 V with a slow servo, so the quads stay fully on and every device saturated. hrd_tia is a fully differential folded-cascode OTA with resistive-sense common-mode feedback, which acts as the summing transimpedance stage with Rf of 270 kOhm and Cf of 56 pF in each half.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - analog blocks and sequencer
+   * - inp, inn
+     - input
+     - 0.4 V common mode, 200 mV peak differential
+     - resolver winding
+   * - outp, outn
+     - output
+     - 0.9 V common mode
+     - differential baseband output, for a load of up to 5 pF each
+   * - vcm
+     - input
+     - 0.9 V through up to 10 kOhm
+     - output common-mode reference
+   * - iref
+     - input
+     - 10 uA into the pin
+     - bias reference current
+   * - clk
+     - input
+     - 80 kHz, CMOS levels, edges of 5 ns or faster
+     - sequencer clock, eight periods a carrier period
+   * - rst_n
+     - input
+     - CMOS levels, active low, asynchronous
+     - sequencer reset
+   * - test_en
+     - input
+     - CMOS levels, active high
+     - test mode
+   * - test_sel0, test_sel1
+     - input
+     - CMOS levels
+     - path selected in test mode
+
+Operating conditions
+--------------------
+
+The characteristics below hold at the three corners of the sign-off, typical (tt, 1.8 V, 27 C), slow and cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast and hot (ff, 1.98 V, 125 C, low resistance and capacitance), with the resolver model of the benches: 100 Ohm and 1.5 mH in each leg, 4.7 kOhm of loss and 100 pF of winding capacitance. Eight crossed corners were run once outside CI and are described in the corner report.
+
+Electrical characteristics
+--------------------------
+
+The table below is written from the spec values of the whole sign-off run named in the README. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
+
+.. include:: characteristics.rst
+
+Conversion gain is the differential DC output over the input's peak amplitude. Rejection is the ratio of the demodulated output for the fundamental to that for the harmonic, each taken as the magnitude over two input phases 90 degrees apart.
+
+.. image:: plots/gain_corners.png
+
+Rejection against harmonic order
+--------------------------------
+
+The staircase passes the 7th, 9th and 15th harmonics with the gain of a square wave at that order (about 1/7, 1/9 and 1/15 of the fundamental) and rejects the 3rd, 5th, 11th and 13th. Even harmonics are rejected by the quads' symmetry. The bars come from the real-number model at tt, with its transconductances, transimpedance and pole taken from the block decks of the model bench (`make records`). The points are the transistor channel's 3rd and 5th harmonic rejection over the corners and mismatch samples of the sign-off run.
+
+.. image:: plots/rejection_orders.png
+
+The model's records are kept in doc/records. model_records.txt gives the rejection at each order, a full electrical turn of the resolver at 50 Hz with 5 % third and 3 % fifth harmonic in the winding, the output ripple and the settling.
+
+Output ripple and settling
+--------------------------
+
+The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean settles within about 0.15 ms, and the error 1 ms after the step is the settling row of the table (transistors).
+
+.. image:: plots/settling.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen. Sources after the quads (summing-node sinks, servo, TIA) are taken at 1 kHz. Sources ahead of the quads (transconductor units, tails and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. The summing-node sinks set it, at about nine tenths of the output noise power at tt, and their flicker noise is the larger part. The figure is far above the 80 nV/rtHz stretch row.
+
+Test mode
+---------
+
+With test_en high the counter's phases are replaced by static levels. Every lo line is high, and lob is low for the selected path and high for the others, so the selected quad passes its currents straight and the two others conduct both ways and cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test_sel1, test_sel0
+     - Path
+     - Output for a DC input
+   * - 0, 0
+     - a (0 degrees, 5 units)
+     - outer path's gain
+   * - 0, 1
+     - b (45 degrees, 7 units)
+     - middle path's gain, 1.414 times the outer one
+   * - 1, 0
+     - c (90 degrees, 5 units)
+     - outer path's gain
+   * - 1, 1
+     - none
+     - output offset only
+
+A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical. Under mismatch the ratio spreads. Ten fixed-seed samples at tt of the channel's test-mode bench (`make records`, extracted core) gave the distribution below for both outer paths, and some values fall below the lower limit, so the tester's limits must allow for that spread or accept the yield loss.
+
+.. image:: plots/testmode_ratio.png
+
+Sequencer
+---------
+
+A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo line has a sky130_fd_sc_hd__buf_2 driver, and a clkbuf_2 sharpens the clock ahead of the counter.
+
+Layout
+------
+
+The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the quads are mirrored about the summing buses. The core measures 184.5 by 95 um, passes the kit's KLayout DRC deck and Magic's full rules, and matches its schematic in LVS.
+
+.. image:: hrd_core_layout.png
