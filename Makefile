@@ -3,10 +3,13 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_SIM := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+CHANNEL_MODEL ?= model/hrd_channel.sv
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists seq layout png tt test clean
+.PHONY: all netlists seq seq-tb flow layout png tt test clean
 all: netlists seq layout
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -19,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 
 seq: build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice build/seq/hrd_seq_cosim.vvp
 
-build/seq/hrd_seq.json: rtl/hrd_seq.sv rtl/hrd_seq_logic.sv scripts/synth_seq.tcl
+build/seq/hrd_seq.json build/seq/hrd_seq.v &: rtl/hrd_seq.sv rtl/hrd_seq_logic.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
 
@@ -30,6 +33,24 @@ build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice &: build/seq/hrd_seq.json 
 build/seq/hrd_seq_cosim.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -s hrd_seq_cosim -o $@ $^
+
+# the logic's own bench around the channel model, and the reset test on the RTL and on the gates
+seq-tb: build/seq/hrd_seq_tb.vvp build/seq/hrd_seq_reset_rtl.vvp build/seq/hrd_seq_reset_gates.vvp
+
+build/seq/hrd_seq_tb.vvp: rtl/hrd_seq_logic.sv $(CHANNEL_MODEL) tb/hrd_seq_tb.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -s hrd_seq_tb -o $@ $^
+
+build/seq/hrd_seq_reset_rtl.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq.sv tb/hrd_seq_reset_tb.sv
+	@mkdir -p build/seq
+	$(GATE_SIM) -s hrd_seq_reset_tb -o $@ $^
+
+build/seq/hrd_seq_reset_gates.vvp: build/seq/hrd_seq.v tb/hrd_seq_reset_tb.sv
+	$(GATE_SIM) -s hrd_seq_reset_tb -o $@ $^
+
+# the sequencer through the stock OpenROAD flow in build/flow, with its slack and violations
+flow:
+	bash scripts/flow_seq.sh
 
 layout: build/layout/hrd_core.gds
 

@@ -1,0 +1,20 @@
+current_design hrd_seq
+
+create_clock -name clk -period 12500 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# rst_n is timed as if logic on clk released it. Released at any other phase, only q[0] has
+# new data at the first edge, and either of its outcomes is a Johnson state.
+set control_inputs [get_ports {rst_n test_en test_sel[*]}]
+set_input_delay -clock clk -max 2.0 $control_inputs
+set_input_delay -clock clk -min 0.1 $control_inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# the lo lines go to switch gates, not to registers, so the output delay only bounds clk to lo
+set_output_delay -clock clk -max 0.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+set_load 0.062 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
