@@ -547,10 +547,6 @@ def run(bench, folder):
                                 for name in ("dm", "cm", "servo")})
     elif bench == "testmode":
         figures = testmode_figures(read_values(path("run.log")))
-    elif bench == "startup":
-        with open(path("run.log")) as handle:
-            log_text = handle.read()
-        figures = startup_figures(load(path("startup_ramp.dat")), load(path("startup_ref.dat")), log_text)
     elif bench == "sat":
         figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
     elif bench == "noise":
