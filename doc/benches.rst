@@ -3,7 +3,7 @@ Benches
 
 Every channel bench includes benches/stimulus.spice, which places the channel's surroundings: the supply through 1 Ohm and 1 nH onto the die, the 80 kHz clock and the reset through 1 kOhm with 5 ns edges, a resolver winding model on each input leg (100 Ohm and 1.5 mH with 4.7 kOhm of loss across the inductance and 100 pF of winding capacitance), iref as 10 uA in parallel with 10 MOhm, vcm as 0.9 V through 10 kOhm, and 5 pF on each output. Reset is held through the operating point and released at 50 us, between two clock edges, so lo1 first rises at 68.75 us and every carrier is started in phase with it. The figures are computed by benches/measure.py from the vectors that each deck writes, and every mean is taken over whole carrier periods.
 
-The function, startup, testmode and loops benches run the whole synthesised sequencer as kit transistors (build/seq/hrd_seq.spice). The transient ones include benches/clock_points.spice, which forces time points across each clock edge and sets chgtol=1e-16, because the step control otherwise lets a flip-flop switch inside one step. The gain, hr and psrr benches run the co-simulated form (spice/hrd_channel_cosim.spice), in which the sequencer's logic runs in Icarus through d_cosim between the same kit clock buffer and six lo drivers as transistors, so the quads see the same drivers and edges. The core is Magic's extraction of layout/hrd_core.tcl in every channel bench.
+The function, testmode and loops benches run the whole synthesised sequencer as kit transistors (build/seq/hrd_seq.spice). The transient ones include benches/clock_points.spice, which forces time points across each clock edge and sets chgtol=1e-16, because the step control otherwise lets a flip-flop switch inside one step. The gain, hr, psrr, startup and model benches run the co-simulated form (spice/hrd_channel_cosim.spice), in which the sequencer's logic runs in Icarus through d_cosim between the same kit clock buffer and six lo drivers as transistors, so the quads see the same drivers and edges. The core is Magic's extraction of layout/hrd_core.tcl in every channel bench.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The function, startup, testmode and loops benches run the whole synthesised sequ
      - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
    * - startup
      - settle_err_pct
-     - The same deck runs a reference from a converged operating point and then a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the ramped run's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled (within 3 ppm of its 1 ms period at ff_hot). No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when the reference's operating point fell back to a transient.
+     - Two runs of one deck as two ngspice processes (benches/startup_pair.py): a reference from a converged operating point, and a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the power-up's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled. No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when an operating point fell back to a transient.
    * - noise
      - vn_nv, ahead_share_pct, vn_all_1k_nv
      - .noise with the eight states of the counter each frozen by DC lo levels, at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources after the quads (hrd_bias, hrd_tia, the quad switches) are taken at 1 kHz. Sources ahead of them (the core's PMOS and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, ahead_share_pct the share of the sources ahead of the quads in the estimate, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
@@ -48,5 +48,11 @@ The function, startup, testmode and loops benches run the whole synthesised sequ
    * - gm_pair
      - gm_ratio
      - .dc of hrd_gm alone with its drains held at 0.3 V. The outer pair's transconductance over 2/(1.35 x 7 Ru), with Ru read from a unit resistor in the same deck.
+   * - seq
+     - failures, unknown_outputs
+     - A command (scripts/seq_bench.py) that runs two Icarus benches. tb/hrd_seq_tb.sv drives rtl/hrd_seq_logic.sv and the channel model and checks the Johnson sequence and its 45 degree spacing, recovery from each of the eight illegal states within four clocks, every test-mode select with the unused code, and the sign of the demodulated output. tb/hrd_seq_reset_tb.sv releases rst_n at twelve phases of the clock, a few ps from each edge among them, and counts x or z on lo and lob while reset is held and after it, on the RTL with the kit cells' models and on the synthesised gate netlist.
+   * - flow
+     - slack_slow_ns, slack_fast_ns, violations
+     - A command (scripts/flow_seq.sh) that takes the synthesised hrd_seq through the stock OpenROAD flow for sky130hd in build/flow, runs the kit's KLayout DRC deck on its GDS, and times the routed design with its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/timing.tcl). The slack is the worst of setup and hold at each corner, and violations counts routing DRC, KLayout DRC, antenna, slew and capacitance violations. A do-not-touch hook keeps the kit clock buffer and the six buf_2 lo drivers of the RTL.
 
 Measured by voltage injection alone at tt, the CMFB loop read 64.4 degrees where double injection gives 48.9 degrees for the same circuit, because near the 5 MHz crossover the impedance of the diode-connected CMFB output and that of the gates it drives were within a factor of about one. The differential loop read 86.8 degrees against 79.5, and the servo 75.2 degrees by both methods (schematic, before the CMFB was recompensated).

@@ -14,10 +14,10 @@ The channel benches run the sequencer in one of two forms. Both have the kit clo
      - Benches
    * - transistors
      - build/seq/hrd_seq.spice, the whole synthesised sequencer
-     - function, startup, testmode, loops
+     - function, testmode, loops
    * - co-simulated
      - build/seq/hrd_seq_cosim.spice, the kit buffers around rtl/hrd_seq_logic.sv compiled by Icarus and run in d_cosim
-     - gain, hr, psrr
+     - gain, hr, psrr, startup, model
 
 The flip-flops' internal nodes set the step count of a run with the transistor sequencer. Its transient decks include benches/clock_points.spice, which puts a time point every 0.5 ns across each clock edge and for 2 ns after it, and sets chgtol=1e-16, for the reasons given in Design failures, under Sequencer miscounted in the channel. The co-simulated form needs neither. testmode and loops run only operating points and AC analyses, where the sequencer costs little, and d_cosim gives no output at an operating point, so they keep the transistor form. The noise bench drives the quads from DC sources and has no sequencer.
 
@@ -25,7 +25,9 @@ Three details of the co-simulated form matter for its speed and its results:
 
 - ngspice lowers trtol from 7 to 1 wherever an XSPICE device is present. spice/hrd_channel_cosim.spice sets xtrtol=7, which keeps the truncation control of the transistor-level runs. A copy of the gain bench took 115 s at tt with trtol=1 and 65 s with xtrtol=7, for the same figures to four digits.
 - d_cosim holds its outputs at 0 through the operating point, before Icarus has run. rtl/hrd_seq_cosim.sv therefore sends lob out inverted and its bridge inverts it back, so lob is high at the operating point, as in reset.
-- Icarus cannot start a second simulation in the ngspice process that ran the first, and a deck that resets and runs again hangs. The psrr bench is therefore a command, benches/psrr_pair.py, which runs the quiet and the rippled deck of one sample as two ngspice processes on the same header, netlist and seed. For tt sample 1 the two operating points agreed in all 217 node voltages.
+- Icarus cannot start a second simulation in the ngspice process that ran the first, and a deck that resets and runs again hangs. The psrr bench is therefore a command, benches/psrr_pair.py, which runs the quiet and the rippled deck of one sample as two ngspice processes on the same header, netlist and seed. For tt sample 1 the two operating points agreed in all 217 node voltages. The startup bench (benches/startup_pair.py) runs its reference and its power-up the same way.
+
+The startup bench ran the transistor sequencer until its three runs, which signoff starts only after every psrr sample, set the end of CI (about 385 s each). It now co-simulates the logic, and takes about 75 s at tt. At tt the transistor form gave settle_err_pct = 3.0e-6 % and the co-simulated form 1.6e-3 %, with the same reference gain (1.9775) and output and summing-node levels at 1 ms (schematic blocks, extracted core, `signoff sim` at tt). The difference is a step of 16 ppm in the co-simulated output between 0.4 and 0.5 ms, which a reference run extended to 1 ms shows too, so the reference that ends at 0.4 ms misses it. Against the 1 % limit it is negligible. The power-up of the sequencer as transistors is no longer simulated in CI. The transistor sequencer still runs in the function, testmode and loops benches, and the reset test in Icarus covers its outputs after reset, on the RTL and on the synthesised gates.
 
 Measured run times
 ------------------
