@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S2
      - Signed settling and agreement errors held only to a maximum pass any negative error.
      - serious
-     - settle_err_pct is the magnitude in both benches, and the signed value is printed beside it for information. The model's gain_err_db will follow the same rule.
+     - settle_err_pct is the magnitude in both benches, and the signed value is printed beside it for information. The model's gain_err_db follows the same rule, with gain_err_signed_db beside it.
      - tests/test_measure.py (errors of both signs)
    * - S3
      - Rows required on extracted transistors are judged only on the schematic, so a layout fault in the core passes.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R11
      - With the sequencer as kit transistors the channel deck took 17.5 s per 0.3 ms at tt, and the whole sign-off 56 minutes before the drawn core was added.
      - serious
-     - gain, hr and psrr co-simulate the sequencer's RTL (d_cosim with Icarus) between the same kit clock and output buffers as transistors. function and startup keep the whole synthesised sequencer, and both forms give the same figures.
+     - gain, hr, psrr and later startup and model co-simulate the sequencer's RTL (d_cosim with Icarus) between the same kit clock and output buffers as transistors. function, testmode and loops keep the whole synthesised sequencer, and both forms give the same figures.
      - doc/timing.rst (bench times, both forms compared at tt, CI time)
    * - R12
      - Loops broken by a voltage source at a gate read high where the driving side's impedance is close to the gates'. The CMFB loop read 64 degrees this way and had 48.9 degrees.
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R13
      - The frozen-state noise estimate takes the flicker noise ahead of the quads at baseband.
      - moderate
-     - Not built yet. The per-device breakdown with the sources ahead of the quads taken at the carrier's odd harmonics belongs to the model step, and the stretch row prints the present estimate until then.
-     - benches/noise.sp (stretch row only)
+     - The noise bench writes every device's share at 1 kHz and at the carrier's harmonics, and takes the sources ahead of the quads at the odd harmonics with the square wave's weights. The breakdown showed the summing-node sinks, which lie after the quads, at over 80 % of the output noise, so the fix mattered little (1.42 to 1.32 uV/rtHz at tt). The sinks were made four times larger in area, which quartered their flicker noise (0.89 uV/rtHz at tt).
+     - benches/noise.sp and its noise_breakdown.txt (stretch row only), tests/test_model_noise.py (known answers for white and 1/f sources on either side of the quads)
    * - R14
      - The output carries about 0.35 V peak to peak at 20 kHz for a full-scale input, so the peaks and not the mean set the swing.
      - moderate

@@ -79,3 +79,17 @@ Three faults of the new measurements were found before their rows were trusted.
 - The loop-gain phase was unwrapped from 1 Hz, and a sharp resonance below crossover put it a whole turn away, so one run printed a margin of 408.9 degrees for a true 48.9. The margin is now folded into -180 to 180 degrees, and tests/test_measure.py holds a case with a whole turn below crossover.
 - The first saturation bench held a +-0.2 V DC input in the frozen reset state, where all three paths add. That drove one output to 1.278 V at ss_cold, past the 1.25 V range and above the real full-scale peaks (1.184 V, scratch transient), and the row read a miss of 48.5 mV on a device that the real signal never pushes so far. The input is now scaled until the outputs reach 0.55 and 1.25 V, the range that rows out_high and out_low hold the peaks to.
 - On the drawn core the saturation measurement found no transconductor devices, because the extraction's names are flat, and show cuts model names to 21 characters, so the polarity of a long schematic name cannot be read. The core's switches are now told apart by name in the schematic and by polarity in the extraction, a device whose polarity cannot be read stops the measurement, and the layout's dummies (every terminal on vdd) are counted apart.
+
+Sequencer through the stock flow
+--------------------------------
+
+Three problems were met while taking hrd_seq through the stock OpenROAD flow (scripts/flow_seq.sh, sky130hd).
+
+- Global placement removed the kit's clkbuf_2 and all six buf_2 lo drivers as redundant buffers (RSZ-0026) and then buffered the ports with delay cells, so the routed block would not have had the drivers that the channel benches simulate. A hook before the floorplan (flow/keep_drivers.tcl) marks those instances do-not-touch, and port buffering is limited to the inputs, with buf_2.
+- The reset test counted six unknown outputs on the RTL while reset was held. An rst_n declared with an initial value of 0 gives Icarus no falling edge, so the asynchronous reset waited for the first clock edge and lo and lob were x for 6.25 us. The gate models reset on the level and were clean. The testbench now drives rst_n from x to 0 at time zero, as at power-up.
+- OpenROAD crashed (signal 11) counting fanout violations where no fanout limit is set, and the kit's Liberty sets none. The flow's violation count takes slew and capacitance violations only, with routing DRC, the KLayout DRC deck and antennas.
+
+Schematic redraw and the planted faults
+---------------------------------------
+
+Redrawing hrd_bias with wires moved the lines that circuit_servo_cap.patch changes, so the patch no longer applied. It was rebased onto the new sheet with the same one-line change, and its faulted netlist equals the old faulted netlist apart from internal net names. A patch that a fault entry applies must be rebased whenever its sheet is redrawn.
