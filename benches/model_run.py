@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from spicerun import inline, simulate, with_cells  # noqa: E402
+from spicerun import command_main, inline, simulate, with_cells  # noqa: E402
 
 MODEL_SOURCES = ["model/hrd_channel.sv", "model/hrd_channel_run.sv", "rtl/hrd_seq_logic.sv"]
 CORE_PARAMS = re.compile(r"^\.param\s+ibgm\s*=\s*\S+\s+vsum\s*=\s*\S+\s*$", re.IGNORECASE)
@@ -136,22 +136,5 @@ def run(root, folder, header, netlist):
     return figures
 
 
-def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print("model_run.py: %s is not set" % missing, file=sys.stderr)
-        return 2
-    try:
-        figures = run(os.getcwd(), folder, header, netlist)
-    except (measure.MeasureError, OSError) as error:
-        print("model_run.py: %s" % error, file=sys.stderr)
-        return 1
-    print("\n".join("%s = %.6g" % item for item in figures.items()))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("model_run.py", run))

@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from spicerun import check_log, inline, simulate, with_cells  # noqa: E402,F401
+from spicerun import check_log, command_main, inline, simulate, with_cells  # noqa: E402,F401
 
 DECK = os.path.join("benches", "psrr.sp")
 RIPPLE_LINE = re.compile(r"^\.param\s+ripple\s*=\s*0\s*$", re.IGNORECASE)
@@ -39,22 +39,5 @@ def run(root, folder, header, netlist):
     return measure.psrr_figures(vectors["quiet"], vectors["ripple"])
 
 
-def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print("psrr_pair.py: %s is not set" % missing, file=sys.stderr)
-        return 2
-    try:
-        figures = run(os.getcwd(), folder, header, netlist)
-    except (measure.MeasureError, OSError) as error:
-        print("psrr_pair.py: %s" % error, file=sys.stderr)
-        return 1
-    print("\n".join("%s = %.6g" % item for item in figures.items()))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("psrr_pair.py", run))

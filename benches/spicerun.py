@@ -1,6 +1,7 @@
 """ngspice runs of the command benches: decks with their includes in place, one process a run."""
 import os
 import subprocess
+import sys
 
 import measure
 
@@ -60,3 +61,21 @@ def simulate(folder, name, text):
         raise measure.MeasureError("ngspice exited with %d in %s" % (result.returncode, name))
     check_log(log)
     return log
+
+
+def command_main(name, run):
+    """A signoff command bench: run(root, folder, header, netlist) gives its figures."""
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print("%s: %s is not set" % (name, missing), file=sys.stderr)
+        return 2
+    try:
+        figures = run(os.getcwd(), folder, header, netlist)
+    except (measure.MeasureError, OSError) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        return 1
+    print("\n".join("%s = %.6g" % item for item in figures.items()))
+    return 0

@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from spicerun import inline, simulate, with_cells  # noqa: E402
+from spicerun import command_main, inline, simulate, with_cells  # noqa: E402
 
 DECK = os.path.join("benches", "startup.sp")
 SWITCHES = (re.compile(r"^\.param\s+ramp\s*=\s*0\s*$", re.IGNORECASE),
@@ -40,22 +40,5 @@ def run(root, folder, header, netlist):
     return measure.startup_figures(ramp, reference, "".join(logs))
 
 
-def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print("startup_pair.py: %s is not set" % missing, file=sys.stderr)
-        return 2
-    try:
-        figures = run(os.getcwd(), folder, header, netlist)
-    except (measure.MeasureError, OSError) as error:
-        print("startup_pair.py: %s" % error, file=sys.stderr)
-        return 1
-    print("\n".join("%s = %.6g" % item for item in figures.items()))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("startup_pair.py", run))

@@ -98,7 +98,7 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, startup, testmode and loops benches run the whole sequencer as transistors, and the gain, hr and psrr benches run the co-simulated form.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
 
 There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
