@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
 .PHONY: all netlists seq seq-tb flow layout png tt records plots test clean
-all: netlists seq layout
+all: netlists seq seq-tb layout
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
 
