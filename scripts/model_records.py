@@ -64,12 +64,19 @@ def rotation(compiled, folder, fundamental):
         end = measure.TLO1 + index * measure.PERIOD
         means.append(measure.period_mean(time, diff, end))
         angles.append(360 * ROTATION_HZ * (end - measure.PERIOD / 2 - measure.TLO1))
+    return fit_turn(angles, means, fundamental * measure.AMP)
+
+
+def fit_turn(angles, means, full_scale):
+    """The period means fitted to a sine of the angle with a lag: (rows, lag in degrees,
+    amplitude over full scale), each row (angle, mean, fit, residual in % of full scale)."""
+    if len(angles) != len(means) or len(angles) < 8:
+        raise measure.MeasureError("too few periods in the turn")
     radians = np.radians(angles)
     basis = np.column_stack([np.sin(radians), np.cos(radians)])
     (sine, cosine), *_ = np.linalg.lstsq(basis, np.array(means), rcond=None)
     lag = -math.degrees(math.atan2(cosine, sine))
     fitted = basis @ np.array([sine, cosine])
-    full_scale = fundamental * measure.AMP
     rows = [(angle, mean, fit, 100 * (mean - fit) / full_scale)
             for angle, mean, fit in zip(angles, means, fitted)]
     return rows, lag, math.hypot(sine, cosine) / full_scale
@@ -97,6 +104,15 @@ def step(compiled, folder):
     return rows, settle, ripple
 
 
+def rejection_db(fundamental, gain):
+    """Fundamental over harmonic gain in dB, at most FLOOR_DB where the harmonic vanishes."""
+    if fundamental <= 0:
+        raise measure.MeasureError("no fundamental gain")
+    if gain <= fundamental * 10 ** (-FLOOR_DB / 20):
+        return FLOOR_DB
+    return 20 * math.log10(fundamental / gain)
+
+
 def write_csv(path, header, rows):
     with open(path, "w") as handle:
         handle.write(GENERATED)
@@ -122,11 +138,7 @@ def main(argv):
         print("model_records.py: %s" % error, file=sys.stderr)
         return 1
 
-    order_rows = []
-    for order in ORDERS:
-        rejection = FLOOR_DB if gains[order] <= gains[1] * 10 ** (-FLOOR_DB / 20) else \
-            20 * math.log10(gains[1] / gains[order])
-        order_rows.append((order, gains[order], rejection))
+    order_rows = [(order, gains[order], rejection_db(gains[1], gains[order])) for order in ORDERS]
     write_csv(os.path.join(outdir, "model_orders.csv"), ["order", "gain_vv", "rejection_db"], order_rows)
     write_csv(os.path.join(outdir, "model_rotation.csv"), ["angle_deg", "output_v", "fitted_v", "residual_pct_fs"], turn)
     write_csv(os.path.join(outdir, "model_step.csv"), ["time_us", "output_v", "period_mean_v"], settling)
