@@ -60,17 +60,28 @@ The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that i
 | hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors |
 | hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches, Ron about 22 kOhm |
 | hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
-| hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks, trim leg and integrating servo to 0.30 V |
+| hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um), trim leg and integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
 | hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
+| hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
 
 The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 95 um.
 
 ![hrd_core layout](doc/hrd_core_layout.png)
 
-The xschem schematics are the sources and are edited in xschem. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
+The xschem schematics are the sources and are edited in xschem. Each sheet is drawn with wires in signal-flow order, supply at the top and the signal from left to right, with labels only on ports and on nets that would cross the sheet. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
+
+## Model
+
+model/hrd_channel.sv reads as the channel's equations. The summing current is the sum over the three paths of each path's transconductance times its quad's sign (+1 through the lo switches, -1 through the lob switches, 0 with both on) times the input voltage, and the differential output follows it through a first-order low-pass of the summing stage's transimpedance and pole, about the output common mode plus the offset. The model bench (benches/model_run.py) takes those parameters at each corner from two block decks: the analog part with the quads frozen gives the transimpedance, its pole, the output common mode and offset (benches/model_tia.sp), and the core alone gives each path's transconductance (benches/model_core.sp). It then runs the model with the sequencer's RTL in Icarus under the gain and hr benches' stimuli, runs the transistor channel's gain deck again, and prints the model's gain and rejection with its gain error against the transistors.
+
+`make records` runs the model bench at tt and then the records too long for CI on the model (scripts/model_records.py): rejection against harmonic order to the 15th, a full electrical turn of the resolver with harmonics in the winding, the output ripple and the settling after an envelope reversal. It also runs the test-mode bench over ten mismatch samples at tt. The results, misses included, are written to doc/records.
+
+## Sequencer
+
+rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer and the six lo drivers. The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
 
 ## Ports of hrd_channel
 
@@ -89,7 +100,7 @@ The output is positive for an input in phase with lo1, which first rises on the 
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice (with d_cosim and its Icarus shim), Icarus Verilog, xschem, Magic, KLayout, Netgen, Yosys (with read_slang) and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice (with d_cosim and its Icarus shim), Icarus Verilog, xschem, Magic, KLayout, Netgen, Yosys (with read_slang), OpenROAD with its flow scripts in $FLOW_HOME, and Python 3 with NumPy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
 On a fresh machine, from the project root:
 
@@ -98,10 +109,10 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses) and the compiled RTL. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
 
 There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
-doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, doc/benches.rst the benches and their methods, doc/corners.rst the runs at crossed corners, and doc/timing.rst the measured run times.
+doc/datasheet.rst is the IP's datasheet, with its plots in doc/plots and its table of characteristics in doc/characteristics.rst. `make plots VALUES=build/signoff/hrd/spec/values.csv` copies the spec values of a whole sign-off run into doc/records and writes both (scripts/datasheet_plots.py, which needs matplotlib: `python3 -m pip install matplotlib`). doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, doc/benches.rst the benches and their methods, doc/corners.rst the runs at crossed corners, and doc/timing.rst the measured run times.
