@@ -76,7 +76,7 @@ The characteristics below hold at the three corners of the sign-off, typical (tt
 Electrical characteristics
 --------------------------
 
-The table below is written from the spec values of the whole sign-off run named in the README. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
+The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit 3a19feb (1199 s on 8 cores, SIGNOFF PASS), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
 
 .. include:: characteristics.rst
 
@@ -96,14 +96,14 @@ The model's records are kept in doc/records. model_records.txt gives the rejecti
 Output ripple and settling
 --------------------------
 
-The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean settles within about 0.15 ms, and the error 1 ms after the step is the settling row of the table (transistors).
+The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. On the transistors the output peaks over the fundamental segments of the hr bench stay between 0.580 and 1.205 V over the corners and samples (rows out_high and out_low). The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean settles within about 0.15 ms, and the error 1 ms after the step is the settling row of the table (transistors).
 
 .. image:: plots/settling.png
 
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen. Sources after the quads (summing-node sinks, servo, TIA) are taken at 1 kHz. Sources ahead of the quads (transconductor units, tails and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. The summing-node sinks set it, at about nine tenths of the output noise power at tt, and their flicker noise is the larger part. The figure is far above the 80 nV/rtHz stretch row.
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen. Sources after the quads (summing-node sinks, servo, TIA) are taken at 1 kHz. Sources ahead of the quads (transconductor units, tails and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 887 nV/rtHz at tt, 951 at ss_cold and 829 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. With every source taken at 1 kHz, the older method, the same runs give 1027, 1106 and 953 nV/rtHz. The summing-node sinks in hrd_bias set the noise, with 88 % of the output noise power at tt, against 10 % for the core's transconductor units and 1 % for its strings. Their flicker and thermal noise are about equal, because the sinks' gm is many times the core's transconductance.
 
 Test mode
 ---------
@@ -129,7 +129,7 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
      - none
      - output offset only
 
-A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical. Under mismatch the ratio spreads. Ten fixed-seed samples at tt of the channel's test-mode bench (`make records`, extracted core) gave the distribution below for both outer paths, and some values fall below the lower limit, so the tester's limits must allow for that spread or accept the yield loss.
+A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical. Under mismatch the ratio spreads. Without mismatch the ratio is 1.3975 at tt (transistors, sign-off run). Ten fixed-seed samples at tt of the channel's test-mode bench (`make records`, schematic blocks and extracted core, doc/records/testmode_samples.csv) gave 1.3833 to 1.4121 over both outer paths, and 2 of the 20 values fall below the lower limit of 1.38572. The tester's limits must allow for that spread, or the yield loss must be accepted.
 
 .. image:: plots/testmode_ratio.png
 
@@ -137,6 +137,30 @@ Sequencer
 ---------
 
 A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo line has a sky130_fd_sc_hd__buf_2 driver, and a clkbuf_2 sharpens the clock ahead of the counter.
+
+The sequencer was taken through the stock OpenROAD flow for sky130hd and timed on the routed layout with a 5 % derate (flow bench, in the sign-off run named above). Its timing to the lo lines does not limit the channel, because the carrier phase moves by only 0.01 degree for each 2.8 ns of delay, and the same delay reaches all three paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Clock to lo, ss_n40C_1v60, 62 fF load
+     - 2.92 ns
+   * - Clock to lo, ff_n40C_1v95
+     - 0.67 ns
+   * - Worst slack at the slow corner (hold)
+     - 0.80 ns
+   * - Worst slack at the fast corner (hold)
+     - 0.26 ns
+   * - Setup slack at 80 kHz
+     - above 12 us at both corners
+   * - Routing, DRC and antenna violations
+     - 0
+   * - Cells, excluding taps
+     - 41 (330 um2) on a 50 x 50 um die
+
+The self-checking testbench checked the Johnson sequence, its 45 degree spacing, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output.
 
 Layout
 ------

@@ -2,7 +2,8 @@
 """Plots of the datasheet from the model's records and signoff's spec values.
 
 Usage: datasheet_plots.py RECORDS OUTDIR TABLE
-       datasheet_plots.py --copy SOURCE TARGET   (a values file into the records, marked as copied)
+       datasheet_plots.py --copy SOURCE TARGET [RUN]   (a values file into the records, marked as
+                                                        copied, with the run that made it)
 
 TABLE is the reStructuredText table of characteristics that the datasheet includes.
 """
@@ -84,7 +85,8 @@ def gain_plot(values_path, target):
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_xlim(-0.5, len(CORNERS) - 0.5)
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain over corners (%s)" % ", ".join(netlists(values_path, "gain")))
+    kinds = ", ".join(NETLIST_WORDS.get(kind, kind) for kind in netlists(values_path, "gain"))
+    axes.set_title("Conversion gain over corners (%s)" % kinds, fontsize=10)
     finish(figure, axes, target)
 
 
@@ -142,7 +144,8 @@ CONFIGS = ("signoff/hrd.limits.toml", "signoff/hrd.toml")
 # rows whose figures do not come from the channel's netlists
 ROW_SOURCES = {"model_agreement": "model against schematic blocks and extracted core",
                "model_": "model, parameters from schematic blocks and extracted core",
-               "seq_": "RTL and synthesised gates", "flow_": "routed layout"}
+               "seq_": "RTL and synthesised gates", "flow_": "routed layout",
+               "gm_outer_pair": "schematic of hrd_gm alone"}
 NETLIST_WORDS = {"schematic": "schematic blocks, extracted core", "layout": "extracted", "model": "model"}
 
 
@@ -193,7 +196,7 @@ def characteristics(values_path, root, target):
         handle.write("\n".join(lines) + "\n")
 
 
-def copy(source, target):
+def copy(source, target, run=None):
     if not os.path.exists(source):
         raise PlotError("missing " + source)
     with open(source) as handle:
@@ -202,13 +205,15 @@ def copy(source, target):
         raise PlotError("%s is not a spec values file" % source)
     with open(target, "w") as handle:
         handle.write("# copied from %s by scripts/datasheet_plots.py; do not edit\n" % source)
+        if run:
+            handle.write("# %s\n" % run)
         handle.write(text)
 
 
 def main(argv):
     try:
-        if len(argv) == 4 and argv[1] == "--copy":
-            copy(argv[2], argv[3])
+        if len(argv) in (4, 5) and argv[1] == "--copy":
+            copy(*argv[2:])
             return 0
         if len(argv) != 4:
             print(__doc__.strip(), file=sys.stderr)

@@ -17,41 +17,44 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone with ../shared beside it, which took 1612 s on 8 cores and ended in SIGNOFF OPEN for signoff/hrd.toml and SIGNOFF PASS for signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot.
+Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone of commit 3a19feb with ../shared beside it, which took 1199 s on 8 cores and ended in SIGNOFF PASS for both signoff/hrd.toml and signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every channel row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot. doc/datasheet.rst gives the least, typical and greatest value of every row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.977 | tt only | met |
-| function, demodulated gain | 1.679 to 2.371 V/V | 1.977 | 1.943 (ff_hot) | met |
-| settling | at most 1 % | 1.5e-7 % | 1.7e-5 % (ff_hot) | met |
+| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.978 | tt only | met |
+| function, demodulated gain | 1.679 to 2.371 V/V | 1.978 | 1.943 (ff_hot) | met |
+| settling | at most 1 % | 3.2e-8 % | 5.7e-5 % (ff_hot) | met |
 | hr3, under mismatch | at least 34 dB | 52.8 dB | 52.4 dB (ss_cold) | met |
 | hr5, under mismatch | at least 34 dB | 57.2 dB | 56.8 dB (ss_cold) | met |
 | gain | 4.5 to 7.5 dB | 5.92 dB | 5.77 dB (ff_hot) | met |
-| psrr, under mismatch | at least 45 dB | 74.9 dB | 69.6 dB (ss_cold) | met |
-| cmfb_pm, by double injection | at least 50 deg | 67.9 deg | 66.5 deg (ff_hot) | met |
+| psrr, under mismatch | at least 45 dB | 74.9 dB | 69.1 dB (ss_cold) | met |
+| cmfb_pm, by double injection | at least 50 deg | 67.3 deg | 65.3 deg (ff_hot) | met |
 | test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3975 | tt only | met |
 | vocm | 0.88 to 0.92 V | 0.8997 V | 0.8955 V (ff_hot) | met |
 | power | at most 1.2 mW | 0.362 mW | tt only | met |
-| loops_pm (differential loop, servo) | at least 50 deg | 75.2 deg | 74.4 deg (ss_cold) | met |
-| startup | at most 1 % | 3.1e-6 % | 5.3e-5 % (ff_hot) | met |
-| model_agreement | at most 0.3 dB | | | not built |
-| seq_bench, seq_reset | 0 | | | not built |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | | | not built |
+| loops_pm (differential loop, servo) | at least 50 deg | 75.9 deg | 75.9 deg (tt) | met |
+| startup | at most 1 % | 1.6e-3 % | 1.6e-3 % (tt) | met |
+| model_agreement (model against transistors) | at most 0.3 dB | 0.0001 dB | 0.0095 dB (ss_cold) | met |
+| seq_bench, seq_reset | 0 | 0, 0 | logic, no corners | met |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns, at most 0 | 0.80 ns, 0.26 ns, 0 | the flow's own corners | met |
 | hr3_stretch, hr5_stretch | at least 45 dB | 52.8, 57.2 dB | 52.4, 56.8 dB (ss_cold) | met (stretch) |
-| noise_stretch | at most 80 nV/rtHz | 1422 nV/rtHz | 1626 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
+| noise_stretch | at most 80 nV/rtHz | 887 nV/rtHz | 951 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
+| model_hr3 (project, model) | at least 34 dB | 54.1 dB | 54.0 dB (ff_hot) | met |
 | gm_outer_pair (project) | 0.9 to 1.1 | 1.021 | 1.025 (ss_cold) | met |
-| vsum_window (project) | 0.15 to 0.45 V | 0.279 to 0.305 V | 0.262 V (ff_hot) | met |
-| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.205 V, 0.586 V | 1.207 V, 0.577 V (ff_hot) | met |
-| test_polarity (project) | above 0 | 1.206 V/V | tt only | met |
+| vsum_window (project) | 0.15 to 0.45 V | 0.277 to 0.304 V | 0.261 V (ff_hot) | met |
+| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.203 V, 0.590 V | 1.205 V, 0.580 V (ff_hot) | met |
+| test_polarity (project) | above 0 | 1.205 V/V | tt only | met |
 | saturation (project) | at least 50 mV | 101 mV | 65 mV (ff_hot) | met |
 | saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
 | core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3972 (ff_hot) | met, core alone |
 
-gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). Both planted faults are caught: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, and a unit's gate left unconnected in the layout fails LVS.
+gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The model rows come from the real-number model with its parameters from block decks of the same corner. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). All four planted faults are caught: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at about 25.5 dB, the Johnson feedback taken without its inversion fails seq_bench, and a unit's gate left unconnected in the layout fails LVS.
 
-The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the core_dc bench at tt (`signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 10`) gave 1.3838 to 1.4118 on the extracted core, a sigma of 0.0082, and 1.3747 to 1.4267 on the schematic, a sigma of 0.0117, so some parts fall outside 1.414 within 2 %. A production tester's limits must allow for that spread.
+The noise row is an estimate from .noise with each switch state frozen, in which the sources ahead of the quads are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks set it, and it stays far above the stretch row, which gates nothing.
 
-The run ends in SIGNOFF OPEN: every row that is not met belongs to a part that is not built yet and stands in signoff/pending, with the model, the sequencer's bench and flow, the datasheet and their planted faults. The crossed corners, run once outside CI, are in doc/corners.rst.
+The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the channel's test-mode bench at tt (`make records`) gave 1.3833 to 1.4121 over both outer paths, with 2 of the 20 values below 1.38572, so a production tester's limits must allow for that spread (doc/datasheet.rst, Test mode).
+
+signoff/pending is empty. The crossed corners, run once outside CI, are in doc/corners.rst.
 
 ## Blocks
 
