@@ -32,7 +32,7 @@ The startup bench ran the transistor sequencer until its three runs, which signo
 Measured run times
 ------------------
 
-The figures below come from one whole run of .ci/run in a fresh clone of the project, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder.
+The figures below come from one whole run of .ci/run in a fresh clone of commit 3a19feb, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder, from its command line to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -46,44 +46,55 @@ The figures below come from one whole run of .ci/run in a fresh clone of the pro
      - transistors
      - 2.57 ms
      - 3
-     - 938 to 967 s
-   * - startup
-     - transistors
-     - 0.41 ms and 1.01 ms
-     - 3
-     - 378 to 392 s
+     - 762 to 819 s
    * - hr
      - co-simulated
      - 1.67 ms
      - 30
-     - 98 to 126 s, 111 s mean
+     - 54 to 107 s, 76 s mean
    * - psrr
      - co-simulated
      - 2 x 0.37 ms
      - 30
-     - 74 to 99 s, 86 s mean
+     - 52 to 73 s, 61 s mean
+   * - startup
+     - co-simulated
+     - 0.41 ms and 1.01 ms
+     - 3
+     - 72 to 76 s
+   * - model
+     - co-simulated, and the model in Icarus
+     - block decks, 1.07 ms
+     - 3
+     - 59 to 67 s
    * - gain
      - co-simulated
      - 1.07 ms
      - 3
-     - 65 to 70 s
+     - 41 to 46 s
+   * - flow
+     - the gate netlist in OpenROAD
+     - place, route, DRC and timing
+     - 1
+     - 120 s
    * - loops, testmode, noise, sat
      - transistors or none
      - AC, operating points, .noise
      - 11
-     - 27 to 40 s
-   * - gm_pair
-     - none
-     - DC
-     - 3
-     - 1 s
+     - 22 to 38 s
+   * - seq, gm_pair
+     - RTL and gates in Icarus, none
+     - logic, DC
+     - 4
+     - 1 to 4 s
 
-The whole of .ci/run took 1612 s: about 20 s to build, 1532 s for the rows of signoff/hrd.toml, 35 s for its planted fault and about 60 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, and the startup runs only after every psrr sample, at 1114 s, so the last startup run set the end of the spec check at 1522 s. The function and startup runs are longer than the 5 minutes aimed at for a single run. Both must simulate the whole sequencer as transistors, and the function run at about 15 minutes is the longest single piece of CI.
+The whole of .ci/run took 1199 s: about 20 s to build, 1003 s for the rows of signoff/hrd.toml, 146 s for its three planted faults and about 37 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr, and the short benches from 805 s on. The function runs ended at 819 s and the flow, which started at 868 s, set the end of the spec check at 987 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. On a machine with 2 cores the same work, about 7,700 CPU seconds for the spec check and 300 for the faults, would take a little over an hour.
 
-Three changes brought the CI time from 56 minutes to 27:
+Four changes brought the CI time from 56 minutes to 20:
 
 - gain, hr and psrr co-simulate the sequencer's logic, about 5 times faster than with the transistor sequencer (hr at tt, 94 s against 495 s on the schematic at the same load).
 - The input units of the drawn core are two fingers of 40 um instead of eight of 10 um. Magic extracts each finger as its own device, so the eight-finger core doubled the channel's MOS count and made the gain bench 2.3 times slower than on the schematic. With two fingers the extracted core costs 1.18 times the schematic's run time (gain bench at tt, transistor sequencer, 343 s against 291 s one after the other).
+- The startup bench co-simulates the sequencer's logic (above), and takes 74 s a corner instead of about 385 s. Its three runs had started only after every psrr sample and set the end of CI.
 - The function bench holds the +1 envelope for 0.5 ms instead of 1 ms, and the startup reference ends at 0.41 ms instead of 1.01 ms. On the extracted core the function run at tt took 16.7 minutes with the 3.07 ms record and 12.0 minutes with 2.57 ms (`signoff sim` at a load of 3 to 6).
 
 Without chgtol=1e-16 the function run at tt took 12.1 minutes against 16.7 with it and gave the same gain to six digits, so the charge tolerance costs about a third of each transistor-sequencer run. It is kept, because the sequencer once miscounted without it.
