@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. Each block's shortest bench was also run once, outside CI, at eight crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNERS`, where build/crossed.toml includes signoff/hrd.toml and adds the eight corners (core_dc from the same corners added to signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made on the design as it now stands, after the two repairs that the crossings called for.
+The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. Each block's shortest bench was also run once, outside CI, at eight crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNERS`, where build/crossed.toml includes signoff/hrd.toml and adds the eight corners (core_dc from the same corners added to signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made after the two repairs that the crossings called for, and before the summing-node sinks in hrd_bias were made 16 x 16 um for their flicker noise. That change keeps the sinks' W/L, and so their Vdsat, and it left the loop margins and saturation margins at tt unchanged, but the crossings were not run again after it.
 
 .. list-table::
    :header-rows: 1

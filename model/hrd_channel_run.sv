@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// the model driven by the sequencer's RTL, with the channel benches' clock, reset and stimuli;
-// +stimulus= picks the input and +out= names the file of sampled outputs
 module hrd_channel_run #(
     parameter real GM_A = 4.12e-6,
     parameter real GM_B = 5.76e-6,
@@ -121,6 +119,7 @@ module hrd_channel_run #(
     string  path;
     int     steps;
 
+    // +stimulus= picks the input, +out= names the file of sampled outputs
     initial begin
         if (!$value$plusargs("stimulus=%s", name) || !$value$plusargs("out=%s", path)) begin
             $display("+stimulus= and +out= are needed");
