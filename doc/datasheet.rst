@@ -1,7 +1,7 @@
 arowana-demod datasheet
 =======================
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
+arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 52.4 and 56.8 dB over the corners and mismatch samples of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
 
 Block diagram
 -------------
@@ -96,7 +96,7 @@ The model's records are kept in doc/records. model_records.txt gives the rejecti
 Output ripple and settling
 --------------------------
 
-The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. On the transistors the output peaks over the fundamental segments of the hr bench stay between 0.580 and 1.205 V over the corners and samples (rows out_high and out_low). The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean settles within about 0.15 ms, and the error 1 ms after the step is the settling row of the table (transistors).
+The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. On the transistors the output peaks over the fundamental segments of the hr bench stay between 0.580 and 1.205 V over the corners and samples (rows out_high and out_low). The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean of the model at tt settles within about 0.15 ms (doc/records/model_step.csv, `make records`). The error 1 ms after the step on the transistors is the settling row of the table.
 
 .. image:: plots/settling.png
 
@@ -165,6 +165,6 @@ The self-checking testbench checked the Johnson sequence, its 45 degree spacing,
 Layout
 ------
 
-The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the quads are mirrored about the summing buses. The core measures 184.5 by 95 um, passes the kit's KLayout DRC deck and Magic's full rules, and matches its schematic in LVS.
+The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the quads are mirrored about the summing buses. The core measures 184.5 by 95 um. In `signoff run signoff/hrd_core.toml` of the same CI run it passed the kit's KLayout DRC deck and Magic's full rules, and matched its schematic in LVS.
 
 .. image:: hrd_core_layout.png

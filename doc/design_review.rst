@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R13
      - The frozen-state noise estimate takes the flicker noise ahead of the quads at baseband.
      - moderate
-     - The noise bench writes every device's share at 1 kHz and at the carrier's harmonics, and takes the sources ahead of the quads at the odd harmonics with the square wave's weights. The breakdown showed the summing-node sinks, which lie after the quads, at over 80 % of the output noise, so the fix mattered little (1.42 to 1.32 uV/rtHz at tt). The sinks were made four times larger in area, which quartered their flicker noise (0.89 uV/rtHz at tt).
+     - The noise bench writes every device's share at 1 kHz and at the carrier's harmonics, and takes the sources ahead of the quads at the odd harmonics with the square wave's weights. The breakdown showed the summing-node sinks, which lie after the quads, at over 80 % of the output noise, so the fix mattered little (1.42 to 1.32 uV/rtHz at tt, noise bench by `signoff sim` at tt, schematic blocks and extracted core). The sinks were made four times larger in area, which quartered their flicker noise (0.89 uV/rtHz in the same kind of run, and 0.83 to 0.95 uV/rtHz over the corners in the CI run of 3a19feb).
      - benches/noise.sp and its noise_breakdown.txt (stretch row only), tests/test_model_noise.py (known answers for white and 1/f sources on either side of the quads)
    * - R14
      - The output carries about 0.35 V peak to peak at 20 kHz for a full-scale input, so the peaks and not the mean set the swing.

@@ -27,9 +27,9 @@ Input noise far above the plan's estimate
 
 The first noise bench estimated 1.42 uV/rtHz at 1 kHz at tt, 1.63 at ss_cold and 1.25 at ff_hot (schematic, `signoff sim` at each corner), against the plan's 0.24 uV/rtHz thermal figure and the 80 nV/rtHz stretch row. It took every source at 1 kHz, and the largest term was expected from hand analysis to be the flicker noise of the transconductor's unit tails.
 
-A per-device breakdown (extracted core, noise bench at tt) showed otherwise. The 18 summing-node sinks in hrd_bias (nfet_01v8, 8 x 8 um at 1 uA each) gave 82 % of the output noise power at 1 kHz, the core 17 % and the TIA under 1 %. Each sink's flicker noise was 2.5 times its thermal noise at the output. The sinks' gm is many times the core's transconductance, so their current noise, referred to the input, is large. The bench now takes the sources ahead of the quads at the carrier's odd harmonics (doc/benches.rst), which brings the estimate to 1.32 uV/rtHz with the sinks at 95 % of it.
+A per-device breakdown (schematic blocks and extracted core, noise bench by `signoff sim` at tt) showed otherwise. The 18 summing-node sinks in hrd_bias (nfet_01v8, 8 x 8 um at 1 uA each) gave 82 % of the output noise power at 1 kHz, the core 17 % and the TIA under 1 %. Each sink's flicker noise was 2.5 times its thermal noise at the output. The sinks' gm is many times the core's transconductance, so their current noise, referred to the input, is large. The bench now takes the sources ahead of the quads at the carrier's odd harmonics (doc/benches.rst), which brings the estimate to 1.32 uV/rtHz with the sinks at 95 % of it.
 
-The sinks are now 16 x 16 um at the same W/L, so their Vdsat and the saturation margins are unchanged while their flicker noise power is a quarter. The estimate fell to 0.89 uV/rtHz at tt, and loops_pm, cmfb_pm and the saturation margins at tt did not move (schematic blocks, extracted core, noise, loops and sat benches at tt). The sinks' thermal noise now equals their flicker noise. Lower sink gm needs more Vdsat than the 0.30 V summing nodes leave at ss_cold, so the stretch row stays far out of reach with this architecture, and it gates nothing.
+The sinks are now 16 x 16 um at the same W/L, so their Vdsat and the saturation margins are unchanged while their flicker noise power is a quarter. The estimate fell to 0.89 uV/rtHz at tt, and loops_pm, cmfb_pm and the saturation margins at tt did not move (schematic blocks, extracted core, noise, loops and sat benches by `signoff sim` at tt). In the CI run of 3a19feb the least saturation margin in hrd_bias was 119 mV at ss_cold and 65 mV at ff_hot, the latter in a mirror unit and not in a sink. The sinks' thermal noise now equals their flicker noise. Lower sink gm needs more Vdsat than the 0.30 V summing nodes leave at ss_cold, so the stretch row stays far out of reach with this architecture, and it gates nothing.
 
 CMFB margin below the limit once the loading was kept
 -----------------------------------------------------

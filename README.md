@@ -48,7 +48,7 @@ Figures from the latest whole run of `signoff run` on both configurations, made 
 | saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
 | core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3972 (ff_hot) | met, core alone |
 
-gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The model rows come from the real-number model with its parameters from block decks of the same corner. The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and measures 184.5 by 95 um (17524 um2). All four planted faults are caught: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at about 25.5 dB, the Johnson feedback taken without its inversion fails seq_bench, and a unit's gate left unconnected in the layout fails LVS.
+gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched its schematic in LVS, and it measures 184.5 by 95 um (17524 um2). All four planted faults were caught in that run: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.50 to 25.57 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench, and a unit's gate left unconnected in the layout fails LVS.
 
 The noise row is an estimate from .noise with each switch state frozen, in which the sources ahead of the quads are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks set it, and it stays far above the stretch row, which gates nothing.
 
@@ -74,7 +74,7 @@ The layout of hrd_core places the 34 transconductor units of 2 fingers in one co
 
 ![hrd_core layout](doc/hrd_core_layout.png)
 
-The xschem schematics are the sources and are edited in xschem. Each sheet is drawn with wires in signal-flow order, supply at the top and the signal from left to right, with labels only on ports and on nets that would cross the sheet. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
+The xschem schematics are the sources, written in xschem's file format with no script and netlisted by xschem. Each sheet is drawn with wires in signal-flow order, supply at the top and the signal from left to right, with labels only on ports and on nets that would cross the sheet. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
 
 ## Model
 
