@@ -3,9 +3,9 @@ loops: loop gains of the differential, common-mode and servo loops by double inj
 .include stimulus.spice
 
 * the channel as its analog part and sequencer, with each loop broken at a gate
-xseq vdd 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq
-xwseq 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
-xana vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+xseq vdd 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb hrd_seq
+xwseq 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb wires_hrd_seq
+xana vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sensep sensen osump osumn cmo cmi hrd_analog
 
 * every break has a 0 V source from the driving side to the gates and a current source into the

@@ -134,7 +134,7 @@ def hr_figures(time, diff, outp, outn, vsum):
     first = magnitude(1)
     if first <= 0:
         raise MeasureError("no fundamental response")
-    figures = {"g1_vv": first / AMP}
+    figures = {"g1_vv": first / AMP, "offset_mv": 1e3 * abs(zero), "offset_signed_mv": 1e3 * zero}
     for order in (3, 5):
         residual = max(magnitude(order), 1e-12)
         figures["hr%d_db" % order] = 20 * math.log10(first / residual)
@@ -296,7 +296,7 @@ def noise_figures(states):
     return {"vn_nv": 1e9 * math.sqrt(power) / demod, "demod_gain_frozen": demod}
 
 
-# a source ahead of the quads reaches the output through its path's square wave, whose n-th
+# a source ahead of the quads, or commutated like them, reaches the output through a square wave, whose n-th
 # harmonic folds the source's density at n fc to baseband with weight 8 / (n pi)^2 (both sidebands);
 # the weights to the 15th sum to 0.975, and the rest is taken at the 15th's density
 NOISE_ORDERS = (1, 3, 5, 7, 9, 11, 13, 15)
@@ -330,9 +330,16 @@ def noise_sources(vectors):
     return sources
 
 
-def ahead_of_quads(name, kind):
-    """The core's pmos and strings; its only nmos are the quads' switches."""
-    return ".xcore." in "." + name and kind != "sky130_fd_pr__nfet_01v8"
+# the summing-node sinks and trim units of hrd_bias, which its commutator swaps between sump and
+# sumn with lo1
+COMMUTATED_SINKS = re.compile(r"\.xbias\.xm\[(3[2-9]|4[0-9]|8[0-3])\]$")
+
+
+def commutated(name, kind):
+    """The core's pmos and strings (its only nmos are the quads' switches), and the sinks."""
+    if ".xcore." in "." + name:
+        return kind != "sky130_fd_pr__nfet_01v8"
+    return COMMUTATED_SINKS.search("." + name) is not None
 
 
 def harmonic_rows(frequency):
@@ -346,8 +353,8 @@ def harmonic_rows(frequency):
 
 
 def folded_state(low, high):
-    """One frozen state's output density at 1 kHz, sources ahead of the quads folded from the
-    carrier's odd harmonics and the rest taken at 1 kHz; returns {name: (ahead, power)}."""
+    """One frozen state's output density at 1 kHz, commutated sources folded from the
+    carrier's odd harmonics and the rest taken at 1 kHz; returns {name: (commutated, power)}."""
     low_frequency = column(low, "frequency")
     if abs(low_frequency[0] - NOISE_LF) > 1:
         raise MeasureError("the low-frequency noise run must start at 1 kHz")
@@ -360,7 +367,7 @@ def folded_state(low, high):
         raise MeasureError("the two noise runs list different devices")
     powers = {}
     for name, (kind, densities) in low_sources.items():
-        if not ahead_of_quads(name, kind):
+        if not commutated(name, kind):
             powers[name] = (False, densities[0] ** 2)
             continue
         # output density at n fc back through the summing stage's own gain at 1 kHz
@@ -376,7 +383,7 @@ def noise_group(name):
 
 
 def folded_noise_figures(gains, spectra):
-    """Input noise at 1 kHz with the quads' folding of the sources ahead of them.
+    """Input noise at 1 kHz with the folding of the commutated sources.
 
     gains: the frozen states' signed gains at 1 kHz; spectra: (low, high) spectral plots a state.
     Returns the figures and the groups of sources with their share of the output power.
@@ -385,17 +392,17 @@ def folded_noise_figures(gains, spectra):
     if len(spectra) != len(gains):
         raise MeasureError("%d noise states for %d gains" % (len(spectra), len(gains)))
     totals = {}
-    ahead = 0.0
+    folded_total = 0.0
     for low, high in spectra:
         for name, (folded, power) in folded_state(low, high).items():
             totals[name] = totals.get(name, 0.0) + power / len(spectra)
-            ahead += folded * power / len(spectra)
+            folded_total += folded * power / len(spectra)
     total = sum(totals.values())
     groups = {}
     for name, power in totals.items():
         groups[noise_group(name)] = groups.get(noise_group(name), 0.0) + power
     shares = sorted(((100 * power / total, group) for group, power in groups.items()), reverse=True)
-    figures = {"vn_nv": 1e9 * math.sqrt(total) / demod, "ahead_share_pct": 100 * ahead / total,
+    figures = {"vn_nv": 1e9 * math.sqrt(total) / demod, "commutated_share_pct": 100 * folded_total / total,
                "demod_gain_frozen": demod}
     return figures, shares
 
@@ -410,6 +417,9 @@ SAT_ROWS = ("model", "vds", "vdsat", "vgs")
 # drawn core, whose names are flat, they are its only nmos
 CORE_GM = "m.xa.xcore.xgm."
 CORE_SWITCHES = ("m.xa.xcore.xqa.", "m.xa.xcore.xqb.", "m.xa.xcore.xqc.")
+
+# the sink commutator's switches in hrd_bias work in triode too
+BIAS_SWITCHES = "m.xa.xbias.xmchop"
 
 # a drawn core holds dummies with every terminal on one net, which are no amplifiers
 TIED_V = 1e-9
@@ -455,7 +465,7 @@ def sat_chosen(devices, prefix):
     chosen = []
     for device in devices:
         name = device["name"]
-        if not name.startswith(prefix):
+        if not name.startswith(prefix) or name.startswith(BIAS_SWITCHES):
             continue
         if prefix == "m.xa.xcore.":
             if name.startswith(CORE_SWITCHES):

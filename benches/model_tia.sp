@@ -6,7 +6,7 @@ model_tia: transimpedance, pole, common mode and offset of the summing stage, qu
 * a 0 V source carries the core's bias current, which the core deck then copies
 xcore vdd 0 inp inn ibgm_core lo0 lo1 lo2 lob0 lob1 lob2 sump sumn hrd_core
 vibgm ibgm_core ibgm 0
-xbias vdd 0 iref ibgm ibtia sump sumn sump sumn hrd_bias
+xbias vdd 0 iref ibgm ibtia sump sumn sump sumn chop chopb hrd_bias
 xtia vdd 0 sump sumn sump sumn outp outn vcm ibtia cm cm hrd_tia
 xdecap vdd 0 hrd_decap
 xwbias 0 iref ibgm ibtia sump sumn wires_hrd_bias
@@ -17,6 +17,9 @@ vlo2 lo2 0 0
 vlob0 lob0 0 {vdd}
 vlob1 lob1 0 {vdd}
 vlob2 lob2 0 {vdd}
+.param chopped=0
+vchop chop 0 {vdd*chopped}
+vchopb chopb 0 {vdd*(1-chopped)}
 
 vsup vdd_s 0 {vdd}
 vrst rst_s 0 0
@@ -34,8 +37,14 @@ iinn 0 sumn dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the channel's mean offset, with the sinks on each summing node for half the time
 op
-let vos = v(outp) - v(outn)
+let vos_straight = v(outp) - v(outn)
+set straight = "$&vos_straight"
+alterparam chopped=1
+reset
+op
+let vos = ($straight + v(outp) - v(outn)) / 2
 let vocm = (v(outp) + v(outn)) / 2
 let vsum = (v(sump) + v(sumn)) / 2
 echo "vos = $&vos"

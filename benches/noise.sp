@@ -3,7 +3,7 @@ noise: input noise estimate at 1 kHz from the eight switch states, each frozen
 .include stimulus.spice
 
 * ngspice has no periodic noise analysis, so each state of the counter is held by dc lo levels
-xana vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+xana vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sump sumn sump sumn cm cm hrd_analog
 .param s0=0 s1=0 s2=0
 vlo0 lo0 0 {vdd*s0}
@@ -12,6 +12,9 @@ vlo2 lo2 0 {vdd*s2}
 vlob0 lob0 0 {vdd*(1-s0)}
 vlob1 lob1 0 {vdd*(1-s1)}
 vlob2 lob2 0 {vdd*(1-s2)}
+* the sink commutator follows lo1
+vchop chop 0 {vdd*s1}
+vchopb chopb 0 {vdd*(1-s1)}
 
 vsup vdd_s 0 {vdd}
 vrst rst_s 0 0

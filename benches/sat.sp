@@ -4,9 +4,9 @@ sat: drain-source margin of the saturated analog devices at both output extremes
 
 * the channel as in hrd_channel, with its analog part under a short instance name because
 * show prints only the first 21 characters of a device name
-xseq vdd 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq
-xwseq 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
-xa vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+xseq vdd 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb hrd_seq
+xwseq 0 clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb wires_hrd_seq
+xa vdd 0 inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sump sumn sump sumn cm cm hrd_analog
 
 * reset held, so the sequencer's own drivers hold lo low and lob high and every quad crosses

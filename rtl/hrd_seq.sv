@@ -6,12 +6,16 @@ module hrd_seq (
     input  logic       test_en,
     input  logic [1:0] test_sel,
     output logic [2:0] lo,
-    output logic [2:0] lob
+    output logic [2:0] lob,
+    output logic       chop,
+    output logic       chopb
 );
 
     logic       clk_buffered;
     logic [2:0] lo_logic;
     logic [2:0] lob_logic;
+    logic       chop_logic;
+    logic       chopb_logic;
 
     // the clock pin has 5 ns edges, slow enough for data to race through a flip-flop,
     // so a kit clock buffer sharpens them ahead of the counter
@@ -23,7 +27,9 @@ module hrd_seq (
         .test_en  (test_en),
         .test_sel (test_sel),
         .lo       (lo_logic),
-        .lob      (lob_logic)
+        .lob      (lob_logic),
+        .chop     (chop_logic),
+        .chopb    (chopb_logic)
     );
 
     // a lo line carries two switch gates and about 50 fF of wire, some 62 fF in all,
@@ -32,5 +38,9 @@ module hrd_seq (
         sky130_fd_sc_hd__buf_2 lo_driver  (.A(lo_logic[k]),  .X(lo[k]));
         sky130_fd_sc_hd__buf_2 lob_driver (.A(lob_logic[k]), .X(lob[k]));
     end
+
+    // the sink commutator's own drivers leave lo1 with the load of lo0 and lo2
+    sky130_fd_sc_hd__buf_2 chop_driver  (.A(chop_logic),  .X(chop));
+    sky130_fd_sc_hd__buf_2 chopb_driver (.A(chopb_logic), .X(chopb));
 
 endmodule

@@ -6,7 +6,9 @@ module hrd_seq_logic (
     input  logic       test_en,
     input  logic [1:0] test_sel,
     output logic [2:0] lo,
-    output logic [2:0] lob
+    output logic [2:0] lob,
+    output logic       chop,
+    output logic       chopb
 );
 
     logic [3:0] q;
@@ -42,5 +44,10 @@ module hrd_seq_logic (
             end
         end
     end
+
+    // sink commutator at lo1's timing; held in the reset state in test mode, where the
+    // tester's two opposite inputs cancel the sinks' offset
+    assign chop  = !test_en && q[1];
+    assign chopb = !chop;
 
 endmodule

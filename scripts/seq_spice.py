@@ -19,7 +19,7 @@ import re
 import sys
 
 PORTS = ["vdd", "vss", "clk", "rst_n", "test_en", "test_sel[0]", "test_sel[1]",
-         "lo[0]", "lo[1]", "lo[2]", "lob[0]", "lob[1]", "lob[2]"]
+         "lo[0]", "lo[1]", "lo[2]", "lob[0]", "lob[1]", "lob[2]", "chop", "chopb"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -133,8 +133,8 @@ def convert(netlist, kit, top="hrd_seq"):
 
 # boundary of the co-simulated logic, in the port order of rtl/hrd_seq_cosim.sv
 LOGIC_INPUTS = ["clk_buffered", "rst_n", "test_en", "test_sel[0]", "test_sel[1]"]
-LOGIC_OUTPUTS = ["lo_logic[0]", "lo_logic[1]", "lo_logic[2]"]
-LOGIC_OUTPUTS_INVERTED = ["lob_logic[0]", "lob_logic[1]", "lob_logic[2]"]
+LOGIC_OUTPUTS = ["lo_logic[0]", "lo_logic[1]", "lo_logic[2]", "chop_logic"]
+LOGIC_OUTPUTS_INVERTED = ["lob_logic[0]", "lob_logic[1]", "lob_logic[2]", "chopb_logic"]
 
 COSIM_MODELS = """\
 .model threshold adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -7,7 +7,7 @@ if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
     apt-get update -qq
     apt-get install -y -qq --no-install-recommends make >/dev/null
 fi
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # xschem exits without a netlist where HOME has no .xschem
 mkdir -p "${HOME:-/tmp}/.xschem"

@@ -6,10 +6,10 @@
 
 * analog part with the loop-break nets brought out
 * sense*: servo sense gates, osum*: ota input gates, cmo/cmi: cmfb output and control
-.subckt hrd_analog vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+.subckt hrd_analog vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sensep sensen osump osumn cmo cmi
 xcore vdd vss inp inn ibgm lo0 lo1 lo2 lob0 lob1 lob2 sump sumn hrd_core
-xbias vdd vss iref ibgm ibtia sump sumn sensep sensen hrd_bias
+xbias vdd vss iref ibgm ibtia sump sumn sensep sensen chop chopb hrd_bias
 xtia vdd vss osump osumn sump sumn outp outn vcm ibtia cmo cmi hrd_tia
 xdecap vdd vss hrd_decap
 
@@ -20,8 +20,8 @@ xwtia vss sump sumn outp outn vcm ibtia wires_hrd_tia
 .subckt hrd_channel vdd vss inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1
 * the analog part comes first, so that a mismatch seed draws the same devices in either form
 * of the sequencer
-xana vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+xana vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sump sumn sump sumn cm cm hrd_analog
-xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq
-xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
+xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb hrd_seq
+xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb wires_hrd_seq
 .ends hrd_channel

@@ -12,8 +12,8 @@
 .model hrd_seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/seq/hrd_seq_cosim.vvp"] delay=0.5n)
 
 .subckt hrd_channel_cosim vdd vss inp inn outp outn vcm iref clk rst_n test_en test_sel0 test_sel1
-xana vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2
+xana vdd vss inp inn outp outn vcm iref lo0 lo1 lo2 lob0 lob1 lob2 chop chopb
 + sump sumn sump sumn sump sumn cm cm hrd_analog
-xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 hrd_seq_cosim
-xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 wires_hrd_seq
+xseq vdd vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb hrd_seq_cosim
+xwseq vss clk rst_n test_en test_sel0 test_sel1 lo0 lo1 lo2 lob0 lob1 lob2 chop chopb wires_hrd_seq
 .ends hrd_channel_cosim

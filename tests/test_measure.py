@@ -111,6 +111,8 @@ def test_hr_quadrature_residual_with_offset(offset):
     assert figures["hr3_db"] == pytest.approx(46.02, abs=0.01)
     assert figures["hr5_db"] == pytest.approx(52.04, abs=0.01)
     assert figures["vsum"] == pytest.approx(0.3)
+    assert figures["offset_signed_mv"] == pytest.approx(1e3 * offset, rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(1e3 * abs(offset), rel=1e-3)
 
 
 def test_hr_peaks_pick_highest_and_lowest_either_side():
@@ -316,6 +318,7 @@ def channel_devices(tia_vds=0.3):
     """name, vds, vdsat, polarity, vgs"""
     return [("m.xa.xtia.xmp11.msky1", tia_vds, 0.09, "p", 0.8), ("m.xa.xcore.xgm.xma[1", 0.5, 0.1, "p", 0.7),
             ("m.xa.xcore.xqa.xm1.ms", 0.01, 0.2, "n", 1.3), ("m.xa.xbias.xm[30].msk", 0.2, 0.094, "n", 0.6),
+            ("m.xa.xbias.xmchop1.ms", 0.005, 0.3, "n", 1.5),
             ("m.xa.xdecap.xm1.msky1", 0, 1.05, "n", 1.8), ("m.xseq.x1.x0.msky130_", 0.05, 0.3, "n", 1.8)]
 
 
@@ -334,7 +337,7 @@ def write_show(folder, name, devices):
 
 def test_sat_margin_leaves_out_switches_decap_and_logic(tmp_path):
     devices = write_show(tmp_path, "a.txt", channel_devices())
-    assert len(devices) == 6
+    assert len(devices) == 7
     figures, note = measure.sat_figures({"+0.2 V": devices, "-0.2 V": devices})
     figures = dict(figures)
     assert figures["vds_margin"] == pytest.approx(0.106)

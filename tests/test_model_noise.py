@@ -11,6 +11,9 @@ import model_run  # noqa: E402
 
 CORE_UNIT = "xana.xcore.x7"
 SINK = "xana.xbias.xm[32]"
+TRIM_UNIT = "xana.xbias.xm[81]"
+SERVO = "xana.xbias.xm76"
+OTA_PAIR = "xana.xtia.xmp6"
 STRING = "xana.xcore.x30.x0"
 
 
@@ -42,17 +45,32 @@ def plots(densities, gain=lambda f: 1.0):
     return [(low, high)] * 8
 
 
-def test_white_source_ahead_keeps_its_density_and_flicker_after_stays_at_1khz():
-    white = {(CORE_UNIT, "sky130_fd_pr__pfet_01v8"): lambda f: 1e-6}
+@pytest.mark.parametrize("source", [(CORE_UNIT, "sky130_fd_pr__pfet_01v8"), (SINK, "sky130_fd_pr__nfet_01v8"),
+                                    (TRIM_UNIT, "sky130_fd_pr__nfet_01v8")])
+def test_white_commutated_source_keeps_its_density(source):
+    white = {source: lambda f: 1e-6}
     figures, _ = measure.folded_noise_figures(ideal_gains(), plots(white))
     demod = 2 / math.pi * (7 + 5 * math.sqrt(2))
     assert figures["vn_nv"] == pytest.approx(1e3 / demod, rel=1e-9)
-    assert figures["ahead_share_pct"] == pytest.approx(100)
+    assert figures["commutated_share_pct"] == pytest.approx(100)
 
+
+@pytest.mark.parametrize("source", [OTA_PAIR, SERVO])
+def test_flicker_after_the_commutators_stays_at_1khz(source):
+    flicker = {(source, "sky130_fd_pr__pfet_01v8"): lambda f: 1e-6 * math.sqrt(1e3 / f)}
+    figures, shares = measure.folded_noise_figures(ideal_gains(), plots(flicker))
+    demod = 2 / math.pi * (7 + 5 * math.sqrt(2))
+    assert figures["vn_nv"] == pytest.approx(1e3 / demod, rel=1e-9)
+    assert figures["commutated_share_pct"] == pytest.approx(0)
+    assert shares[0][1] == source
+
+
+def test_flicker_of_a_sink_folds_like_a_source_ahead_of_the_quads():
     flicker = {(SINK, "sky130_fd_pr__nfet_01v8"): lambda f: 1e-6 * math.sqrt(1e3 / f)}
     figures, shares = measure.folded_noise_figures(ideal_gains(), plots(flicker))
-    assert figures["vn_nv"] == pytest.approx(1e3 / demod, rel=1e-9)
-    assert figures["ahead_share_pct"] == pytest.approx(0)
+    demod = 2 / math.pi * (7 + 5 * math.sqrt(2))
+    assert figures["vn_nv"] < 0.5 * 1e3 / demod
+    assert figures["commutated_share_pct"] == pytest.approx(100)
     assert shares[0][1] == "xana.xbias.xm[]"
 
 
@@ -72,7 +90,7 @@ def test_flicker_ahead_folds_from_the_harmonics_through_the_stage_gain():
 def test_quad_switch_counts_after_the_quads():
     switch = {("xana.xcore.x101", "sky130_fd_pr__nfet_01v8"): lambda f: 1e-6 * math.sqrt(1e3 / f)}
     figures, _ = measure.folded_noise_figures(ideal_gains(), plots(switch))
-    assert figures["ahead_share_pct"] == pytest.approx(0)
+    assert figures["commutated_share_pct"] == pytest.approx(0)
 
 
 def test_noise_missing_device_harmonic_or_state_fails():

@@ -54,12 +54,14 @@ BUFFER_KIT["sky130_fd_sc_hd__buf_2"] = {
 def split_netlist(boundary=True):
     """A top with one named kit buffer on lo[0] and one synthesised inverter inside the logic."""
     ports = {"clk": {"bits": [2]}, "rst_n": {"bits": [3]}, "test_en": {"bits": [4]},
-             "test_sel": {"bits": [5, 6]}, "lo": {"bits": [7, 8, 9]}, "lob": {"bits": [10, 11, 12]}}
+             "test_sel": {"bits": [5, 6]}, "lo": {"bits": [7, 8, 9]}, "lob": {"bits": [10, 11, 12]},
+             "chop": {"bits": [13]}, "chopb": {"bits": [14]}}
     netnames = {"logic.test_en": {"bits": [4]}, "logic.q": {"bits": [20, 21, 22, 23]}}
     netnames.update(ports)
     if boundary:
         netnames.update({"clk_buffered": {"bits": [40]}, "lo_logic": {"bits": [30, 31, 32]},
-                         "lob_logic": {"bits": [33, 34, 35]}})
+                         "lob_logic": {"bits": [33, 34, 35]}, "chop_logic": {"bits": [36]},
+                         "chopb_logic": {"bits": [37]}})
     cells = {
         "$abc$1": {"type": "sky130_fd_sc_hd__inv_1", "hide_name": 1, "connections": {"A": [4], "Y": [30]}},
         "drivers[0].lo_driver": {"type": "sky130_fd_sc_hd__buf_2", "hide_name": 0,
@@ -83,7 +85,10 @@ def test_cosim_keeps_the_named_buffers_and_bridges_the_logic():
     logic = [line for line in lines if line.startswith("alogic")][0]
     assert logic.startswith("alogic [d_clk_buffered d_rst_n d_test_en d_test_sel0 d_test_sel1]")
     assert logic.endswith("null hrd_seq_logic")
-    assert "ainverted [d_lob_logic0_n d_lob_logic1_n d_lob_logic2_n] [lob_logic0 lob_logic1 lob_logic2]" in text
+    assert ("aoutputs [d_lo_logic0 d_lo_logic1 d_lo_logic2 d_chop_logic] [lo_logic0 lo_logic1 lo_logic2 chop_logic]"
+            in text)
+    assert ("ainverted [d_lob_logic0_n d_lob_logic1_n d_lob_logic2_n d_chopb_logic_n] "
+            "[lob_logic0 lob_logic1 lob_logic2 chopb_logic]" in text)
     inverted = [line for line in lines if line.startswith(".model inverted_levels")][0]
     assert "out_low={vdd}" in inverted and "out_high=0" in inverted
     device = [line for line in lines if line.startswith("X0 X a_27_47#")][0]

@@ -107,18 +107,71 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1360 340 1360 410 {}
-N 1400 310 1400 60 {}
+N 1400 310 1400 240 {}
+N 1400 240 1400 190 {}
+N 1400 240 1600 240 {}
+N 1600 240 1600 190 {}
+C {devices/lab_pin.sym} 1400 240 0 0 {name=l43 lab=sinka}
 N 1400 370 1400 480 {}
 N 1400 340 1440 340 {}
 C {devices/lab_pin.sym} 1440 340 0 1 {name=l10 lab=vss}
 T {9 units: Gm current plus Ix less the trim centre} 1410 372 0 0 0.2 0.2 {}
 T {16/16 for low flicker, the ruling noise} 1410 392 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 160 0 0 {name=Mchop1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1340 160 1360 160 {}
+N 1400 160 1440 160 {}
+C {devices/lab_pin.sym} 1440 160 0 1 {name=l45 lab=vss}
+C {devices/ipin.sym} 1340 160 0 0 {name=p10 lab=chop}
+T {0.5 kOhm on: 5 mV of sink headroom} 1410 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=Mchop2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1540 160 1560 160 {}
+N 1600 160 1640 160 {}
+C {devices/lab_pin.sym} 1640 160 0 1 {name=l46 lab=vss}
+C {devices/ipin.sym} 1540 160 0 0 {name=p11 lab=chopb}
+T {same as Mchop1} 1610 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 160 0 0 {name=Mchop3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1740 160 1760 160 {}
+N 1800 160 1840 160 {}
+C {devices/lab_pin.sym} 1840 160 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1740 160 0 0 {name=l48 lab=chopb}
+T {same as Mchop1} 1810 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 160 0 0 {name=Mchop4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1940 160 1960 160 {}
+N 2000 160 2040 160 {}
+C {devices/lab_pin.sym} 2040 160 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 1940 160 0 0 {name=l50 lab=chop}
+T {same as Mchop1} 2010 192 0 0 0.2 0.2 {}
+N 1400 130 1400 100 {}
+N 1400 100 1400 60 {}
+N 1400 100 1800 100 {}
+N 1800 100 1800 130 {}
+N 1600 130 1600 80 {}
+N 1600 80 2000 80 {}
+N 2000 80 2000 130 {}
+N 2000 80 2000 60 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1730 340 0 0 {name=M[49:41] L=16 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1710 340 1710 410 {}
-N 1750 310 1750 60 {}
+N 1750 310 1750 240 {}
+N 1750 240 1800 240 {}
+N 1800 240 1800 190 {}
+N 1800 240 2000 240 {}
+N 2000 240 2000 190 {}
+C {devices/lab_pin.sym} 2000 240 0 1 {name=l44 lab=sinkb}
 N 1750 370 1750 480 {}
 N 1750 340 1790 340 {}
 C {devices/lab_pin.sym} 1790 340 0 1 {name=l11 lab=vss}
@@ -385,7 +438,7 @@ N 6820 270 6820 200 {}
 N 6820 330 6820 480 {}
 N 6820 300 6860 300 {}
 C {devices/lab_pin.sym} 6860 300 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 6820 200 0 1 {name=l40 lab=sump}
+C {devices/lab_pin.sym} 6820 200 0 1 {name=l40 lab=sinka}
 T {2 sink units per node} 6830 332 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7100 300 0 0 {name=M[83:82] L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -396,7 +449,7 @@ N 7120 270 7120 200 {}
 N 7120 330 7120 480 {}
 N 7120 300 7160 300 {}
 C {devices/lab_pin.sym} 7160 300 0 1 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 7120 200 0 1 {name=l42 lab=sumn}
+C {devices/lab_pin.sym} 7120 200 0 1 {name=l42 lab=sinkb}
 T {2 sink units per node} 7130 332 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -100 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 480 0 1 {name=p2 lab=vss}
@@ -404,6 +457,6 @@ C {devices/ipin.sym} -120 40 0 0 {name=p3 lab=iref}
 C {devices/iopin.sym} 350 60 0 0 {name=p4 lab=ibgm}
 C {devices/iopin.sym} 700 60 0 0 {name=p5 lab=ibtia}
 C {devices/iopin.sym} 1400 60 0 0 {name=p6 lab=sump}
-C {devices/iopin.sym} 1750 60 0 0 {name=p7 lab=sumn}
+C {devices/iopin.sym} 2000 60 0 0 {name=p7 lab=sumn}
 C {devices/ipin.sym} 4840 140 0 1 {name=p8 lab=sensep}
 C {devices/ipin.sym} 5140 140 0 1 {name=p9 lab=sensen}
