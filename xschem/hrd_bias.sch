@@ -6,7 +6,7 @@ S {}
 E {}
 N -200 -100 6550 -100 {}
 N -200 480 7120 480 {}
-C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=0.35 L=24.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
 N -120 40 0 40 {}
 N 0 40 0 70 {}
 N 0 40 120 40 {}
@@ -16,7 +16,7 @@ N 0 150 0 170 {}
 N 0 150 80 150 {}
 N 80 150 80 410 {}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l1 lab=vss}
-T {about 0.25 V: unit drains near 0.2 V} -15 120 0 1 0.2 0.2 {}
+T {about 0.30 V: balances the unit drains hot against the cascodes cold} -15 120 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 200 0 1 {name=M1 L=1 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
