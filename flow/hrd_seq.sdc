@@ -11,10 +11,14 @@ set_input_delay -clock clk -max 2.0 $control_inputs
 set_input_delay -clock clk -min 0.1 $control_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# the lo lines go to switch gates, not to registers, so the output delay only bounds clk to lo
+# the lo and chop lines go to switch gates, not to registers, so the output delay only bounds
+# clk to the outputs
 set_output_delay -clock clk -max 0.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
-set_load 0.062 [all_outputs]
+set_load 0.062 [get_ports {lo[*] lob[*]}]
+
+# a chop line carries two commutator gates of W 4 and L 0.5 (34 fF when on) and a lo line's wire
+set_load 0.085 [get_ports {chop chopb}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,4 +1,4 @@
-# the clock buffer and the lo drivers are the cells that the channel benches simulate, so the
+# the clock buffer and the lo and chop drivers are the cells that the channel benches simulate, so the
 # flow must neither remove them as synthesis buffers nor resize them
 foreach inst [[ord::get_db_block] getInsts] {
     set master [[$inst getMaster] getName]

@@ -20,7 +20,7 @@ foreach corner {slow fast} {
     read_spef -corner $corner $results/6_final.spef
 }
 
-# worst slack and clock to lo at each corner
+# worst slack, clock to the outputs, and chop against lo[1] at each corner
 foreach corner {slow fast} {
     report_checks -corner $corner -path_delay min_max -format full_clock_expanded -fields {slew cap}
     figure "setup_slack_ns.$corner" [worst_slack -corner $corner -max]
@@ -29,15 +29,24 @@ foreach corner {slow fast} {
     set delay [expr {$corner == "slow" ? "max" : "min"}]
     set path_ends [find_timing_paths -from [all_registers -clock_pins] -to [all_outputs] \
         -path_delay $delay -corner $corner -group_path_count 100 -endpoint_path_count 1]
-    if { [llength $path_ends] != 6 } {
-        error "found [llength $path_ends] paths from the clock to the six lo lines at $corner"
+    if { [llength $path_ends] != 8 } {
+        error "found [llength $path_ends] paths from the clock to the six lo and two chop lines at $corner"
     }
     set arrivals {}
     foreach path_end $path_ends {
-        lappend arrivals [get_property [lindex [get_property $path_end points] end] arrival]
+        set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+        set arrival_at([get_full_name [get_property $path_end endpoint]]) $arrival
+        lappend arrivals $arrival
     }
     set arrivals [lsort -real $arrivals]
     figure "clk_to_lo_ns.$corner" [expr {$delay == "max" ? [lindex $arrivals end] : [lindex $arrivals 0]}]
+
+    set skew 0.0
+    foreach line {chop chopb} {
+        set skew [expr {max($skew, abs($arrival_at($line) - $arrival_at(lo\[1\])))}]
+    }
+    figure "chop_skew_ns.$corner" [format %.4f $skew]
+    array unset arrival_at
 }
 
 # max_fanout_violation_count crashes OpenROAD where no fanout limit is set, and the kit's

@@ -3,8 +3,8 @@ import sys
 import logic_figures
 
 TIMING = ["setup_slack_ns.slow", "hold_slack_ns.slow", "setup_slack_ns.fast", "hold_slack_ns.fast",
-          "clk_to_lo_ns.slow", "clk_to_lo_ns.fast", "slew_violations", "capacitance_violations",
-          "antenna_violations", "cell_area_um2", "cells"]
+          "clk_to_lo_ns.slow", "clk_to_lo_ns.fast", "chop_skew_ns.slow", "chop_skew_ns.fast",
+          "slew_violations", "capacitance_violations", "antenna_violations", "cell_area_um2", "cells"]
 
 
 def figures(timing_text, route_drc_text, klayout_drc_text):
@@ -22,6 +22,8 @@ def figures(timing_text, route_drc_text, klayout_drc_text):
         "klayout_drc": klayout_drc,
         "clk_to_lo_slow_ns": timing["clk_to_lo_ns.slow"],
         "clk_to_lo_fast_ns": timing["clk_to_lo_ns.fast"],
+        "chop_skew_slow_ns": timing["chop_skew_ns.slow"],
+        "chop_skew_fast_ns": timing["chop_skew_ns.fast"],
         "cell_area_um2": timing["cell_area_um2"],
         "cells": int(timing["cells"]),
     }

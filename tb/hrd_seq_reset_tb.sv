@@ -14,6 +14,8 @@ module hrd_seq_reset_tb;
     logic [1:0] test_sel = 2'd0;
     wire  [2:0] lo;
     wire  [2:0] lob;
+    wire        chop;
+    wire        chopb;
 
     int unknown_outputs = 0;
     int run_unknowns = 0;
@@ -27,7 +29,9 @@ module hrd_seq_reset_tb;
         .test_en  (test_en),
         .test_sel (test_sel),
         .lo       (lo),
-        .lob      (lob)
+        .lob      (lob),
+        .chop     (chop),
+        .chopb    (chopb)
     );
 
     // release times after a rising clock edge, a few ps either side of both edges among them
@@ -53,10 +57,12 @@ module hrd_seq_reset_tb;
             if ($isunknown(lo[k])) run_unknowns++;
             if ($isunknown(lob[k])) run_unknowns++;
         end
+        if ($isunknown(chop)) run_unknowns++;
+        if ($isunknown(chopb)) run_unknowns++;
     endtask
 
     // every output change and every clock edge is a sample
-    always @(lo, lob, clk) if (checking) sample();
+    always @(lo, lob, chop, chopb, clk) if (checking) sample();
 
     initial begin
         $timeformat(-9, 3, " ns", 0);

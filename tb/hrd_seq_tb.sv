@@ -17,6 +17,8 @@ module hrd_seq_tb;
     logic [1:0] test_sel = 2'd0;
     logic [2:0] lo;
     logic [2:0] lob;
+    logic       chop;
+    logic       chopb;
     real        vin = 0.0;
     real        outp;
     real        outn;
@@ -40,7 +42,9 @@ module hrd_seq_tb;
         .test_en  (test_en),
         .test_sel (test_sel),
         .lo       (lo),
-        .lob      (lob)
+        .lob      (lob),
+        .chop     (chop),
+        .chopb    (chopb)
     );
 
     hrd_channel_model channel (
@@ -64,6 +68,23 @@ module hrd_seq_tb;
             rises[k] = rises[k] + 1;
         end
         always @(negedge lo[k]) last_fall[k] = $realtime;
+    end
+
+    // edge times and counts of the commutator lines
+    real last_lo1_edge;
+    real last_chop_edge;
+    real last_chopb_edge;
+    int  chop_edges;
+    int  chopb_edges;
+
+    always @(lo[1]) last_lo1_edge = $realtime;
+    always @(chop) begin
+        last_chop_edge = $realtime;
+        chop_edges++;
+    end
+    always @(chopb) begin
+        last_chopb_edge = $realtime;
+        chopb_edges++;
     end
 
     function automatic logic [3:0] johnson_state(int index);
@@ -103,6 +124,7 @@ module hrd_seq_tb;
         rst_n = 1'b0;
         repeat (2) @(posedge clk);
         @(negedge clk);
+        check_commutator_held("in reset");
         #(CLOCK_PERIOD / 4.0);
         rst_n = 1'b1;
     endtask
@@ -110,6 +132,20 @@ module hrd_seq_tb;
     task automatic clock_and_settle();
         @(posedge clk);
         #1;
+    endtask
+
+    // in normal mode chop is lo[1] and chopb its complement, switching at the same time
+    task automatic check_commutator(string where);
+        check(chop === lo[1] && chopb === ~lo[1],
+              $sformatf("%s: chop %b, chopb %b with lo[1] %b", where, chop, chopb, lo[1]));
+        check(last_chop_edge == last_lo1_edge && last_chopb_edge == last_lo1_edge,
+              $sformatf("%s: chop switched at %.3f ns, chopb at %.3f ns, lo[1] at %.3f ns",
+                        where, last_chop_edge, last_chopb_edge, last_lo1_edge));
+    endtask
+
+    // test mode and reset hold chop low and chopb high
+    task automatic check_commutator_held(string where);
+        check(chop === 1'b0 && chopb === 1'b1, $sformatf("%s: chop %b, chopb %b", where, chop, chopb));
     endtask
 
     task automatic mean_output(output real mean);
@@ -132,6 +168,8 @@ module hrd_seq_tb;
         test_en = 1'b0;
         restart();
         for (int k = 0; k < 3; k++) rises[k] = 0;
+        chop_edges = 0;
+        chopb_edges = 0;
 
         for (int step = 1; step <= 32; step++) begin
             clock_and_settle();
@@ -140,7 +178,11 @@ module hrd_seq_tb;
                   $sformatf("clock %0d after reset: state %b, expected %b", step, dut.q, expected));
             check(lo === expected[2:0], $sformatf("clock %0d: lo %b, expected %b", step, lo, expected[2:0]));
             check(lob === ~expected[2:0], $sformatf("clock %0d: lob %b, expected %b", step, lob, ~expected[2:0]));
+            check_commutator($sformatf("clock %0d, state %b", step, expected));
         end
+
+        check(chop_edges == 8 && chopb_edges == 8,
+              $sformatf("chop switched %0d times and chopb %0d times in 32 clocks, expected 8", chop_edges, chopb_edges));
 
         for (int k = 0; k < 3; k++) begin
             check(rises[k] == 4, $sformatf("lo[%0d] rose %0d times in 32 clocks, expected 4", k, rises[k]));
@@ -174,6 +216,8 @@ module hrd_seq_tb;
         #1;
         release dut.q;
         check(dut.q === state, $sformatf("state %b could not be deposited", state));
+        check(chop === state[1] && chopb === ~state[1],
+              $sformatf("state %b: chop %b, chopb %b", state, chop, chopb));
 
         while (johnson_index(dut.q) < 0 && clocks < 8) begin
             clock_and_settle();
@@ -190,15 +234,18 @@ module hrd_seq_tb;
                   $sformatf("state %b: left %b for %b on recovery", state, previous, dut.q));
             check(lo === dut.q[2:0] && lob === ~dut.q[2:0],
                   $sformatf("state %b: lo %b, lob %b in state %b", state, lo, lob, dut.q));
+            check_commutator($sformatf("state %b, recovered to %b", state, dut.q));
         end
     endtask
 
-    // test mode holds every lo high and opens lob of the selected quad alone
+    // test mode holds every lo high, opens lob of the selected quad alone, and holds chop
     task automatic check_test_mode_lines();
         logic [2:0] expected_lob;
 
         restart();
         test_en = 1'b1;
+        chop_edges = 0;
+        chopb_edges = 0;
         for (int select = 0; select < 4; select++) begin
             test_sel = 2'(select);
             for (int k = 0; k < 3; k++) expected_lob[k] = (select != k);
@@ -207,10 +254,33 @@ module hrd_seq_tb;
                 check(lo === 3'b111, $sformatf("test_sel %0d, state %b: lo %b", select, dut.q, lo));
                 check(lob === expected_lob,
                       $sformatf("test_sel %0d, state %b: lob %b, expected %b", select, dut.q, lob, expected_lob));
+                check_commutator_held($sformatf("test_sel %0d, state %b", select, dut.q));
+            end
+
+            // illegal states too, before the counter has recovered from them
+            for (int state = 0; state < 16; state++) begin
+                if (johnson_index(4'(state)) >= 0) continue;
+                @(negedge clk);
+                deposit = 4'(state);
+                force dut.q = deposit;
+                #1;
+                release dut.q;
+                check(lo === 3'b111 && lob === expected_lob,
+                      $sformatf("test_sel %0d, state %b: lo %b, lob %b", select, dut.q, lo, lob));
+                check_commutator_held($sformatf("test_sel %0d, state %b", select, dut.q));
             end
         end
+        check(chop_edges == 0 && chopb_edges == 0,
+              $sformatf("chop switched %0d times and chopb %0d times in test mode", chop_edges, chopb_edges));
+
+        // leaving test mode from a legal state hands chop back to lo[1]
+        repeat (4) clock_and_settle();
         test_en = 1'b0;
         test_sel = 2'd0;
+        #1;
+        check(johnson_index(dut.q) >= 0, $sformatf("state %b after test mode", dut.q));
+        check(chop === lo[1] && chopb === ~lo[1],
+              $sformatf("leaving test mode in state %b: chop %b, chopb %b", dut.q, chop, chopb));
     endtask
 
     // settled output with the carrier started at the first rise of lo[1]

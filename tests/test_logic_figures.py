@@ -12,9 +12,11 @@ import seq_bench  # noqa: E402
 TIMING = """setup_slack_ns.slow = 12496.24
 hold_slack_ns.slow = 0.93
 clk_to_lo_ns.slow = 2.74
+chop_skew_ns.slow = 0.45
 setup_slack_ns.fast = 12497.21
 hold_slack_ns.fast = 0.26
 clk_to_lo_ns.fast = 0.67
+chop_skew_ns.fast = 0.05
 slew_violations = 1
 capacitance_violations = 0
 antenna_violations = 2
@@ -64,6 +66,7 @@ def test_figures_file_known_answer():
 
 
 @pytest.mark.parametrize("text", [TIMING.replace("cells = 41\n", ""),
+                                  TIMING.replace("chop_skew_ns.fast = 0.05\n", ""),
                                   TIMING + "garbled line\n",
                                   TIMING.replace("0.93", "nan"),
                                   TIMING.replace("0.93", "0.93 ns"),
@@ -80,6 +83,8 @@ def test_flow_figures_known_answer():
     assert figures["route_drc"] == 2
     assert figures["klayout_drc"] == 3
     assert figures["violations"] == 2 + 3 + 1 + 2
+    assert figures["chop_skew_slow_ns"] == pytest.approx(0.45)
+    assert figures["chop_skew_fast_ns"] == pytest.approx(0.05)
 
 
 def test_worst_slack_is_taken_in_both_orders():
