@@ -11,7 +11,7 @@ export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.4
 
-# the kit cells of rtl/hrd_seq.sv stay as drawn, and the lo and chop drivers are the output buffers
+# the kit cells of rtl/hrd_seq.sv stay as drawn, and the lo and chop drivers buffer the outputs
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_drivers.tcl
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 

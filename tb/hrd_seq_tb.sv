@@ -182,7 +182,8 @@ module hrd_seq_tb;
         end
 
         check(chop_edges == 8 && chopb_edges == 8,
-              $sformatf("chop switched %0d times and chopb %0d times in 32 clocks, expected 8", chop_edges, chopb_edges));
+              $sformatf("chop switched %0d times and chopb %0d times in 32 clocks, expected 8",
+                        chop_edges, chopb_edges));
 
         for (int k = 0; k < 3; k++) begin
             check(rises[k] == 4, $sformatf("lo[%0d] rose %0d times in 32 clocks, expected 4", k, rises[k]));
