@@ -73,15 +73,16 @@ proc ring {well x1 y1 x2 y2} {
 
 set unit [generate sky130_fd_pr__pfet_01v8 w 40 l 0.25 nf 2]
 set tail [generate sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1]
-set switch [generate sky130_fd_pr__nfet_01v8 w 0.42 l 1.5 nf 1]
-set resistor [generate sky130_fd_pr__res_high_po_0p35 l 51.5]
+set switch [generate sky130_fd_pr__nfet_01v8 w 1.68 l 6 nf 1]
+set resistor [generate sky130_fd_pr__res_high_po_0p69 l 109.72]
 
 # floorplan (um)
 set pitch 5.0
 set yunit 0.0
 set ytail 25.0
-set yres 39.0
-set rpitch 0.83
+set ydiode 32.0
+set yres 47.5
+set rpitch 1.17
 set xmid [expr {17.5 * $pitch}]
 set first 1
 set last 34
@@ -194,101 +195,100 @@ for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
 }
 hbus m2 $ybus(ibgm) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $pitch}]
 
-# reference diodes: five on each side of the strings, between dummies
-set ybus(ibgm_diode) [expr {$yres - 2.32}]
-set ybus(vdd_diode) [expr {$yres + 1.2}]
-foreach group {2 29} offset {1.0 -1.0} {
-    set xlink [expr {($group + 2) * $pitch + $offset}]
-    for {set col [expr {$group - 1}]} {$col <= $group + 5} {incr col} {
-        set x [expr {$col * $pitch}]
-        place $tail diode$col $x $yres
-        if {$col < $group || $col > $group + 4} {
-            rect m1 [expr {$x - 2.26}] [expr {$yres - 2.435}] [expr {$x + 2.26}] [expr {$yres + 2.435}]
-            via1 $x $ybus(vdd_diode)
-            continue
-        }
-        via1 $x $ybus(ibgm_diode)
-        via1 [expr {$x + 2.145}] $ybus(vdd_diode)
-        via1 [expr {$x - 2.16}] $yres
-        rect m2 [expr {$x - 2.29}] $ybus(ibgm_diode) [expr {$x - 2.03}] [expr {$yres + 0.18}]
+# reference diodes: ten in a row under the strings, between dummies
+set ybus(ibgm_diode) [expr {$ydiode - 2.32}]
+set ybus(vdd_diode) [expr {$ydiode + 1.2}]
+for {set col 12} {$col <= 23} {incr col} {
+    set x [expr {$col * $pitch}]
+    place $tail diode$col $x $ydiode
+    if {$col == 12 || $col == 23} {
+        rect m1 [expr {$x - 2.26}] [expr {$ydiode - 2.435}] [expr {$x + 2.26}] [expr {$ydiode + 2.435}]
+        via1 $x $ybus(vdd_diode)
+        continue
     }
-    set x1 [expr {($group - 1.45) * $pitch}]
-    set x2 [expr {($group + 5.45) * $pitch}]
-    hbus m2 $ybus(ibgm_diode) $x1 $x2
-    via2 $xlink $ybus(ibgm_diode)
-    via2 $xlink $ybus(ibgm)
-    vline m3 $xlink $ybus(ibgm) $ybus(ibgm_diode)
-    if {$group < $first + 10} {set x1 $xwell1} else {set x2 $xwell2}
-    hbus m2 $ybus(vdd_diode) $x1 $x2
+    via1 $x $ybus(ibgm_diode)
+    via1 [expr {$x + 2.145}] $ybus(vdd_diode)
+    via1 [expr {$x - 2.16}] $ydiode
+    rect m2 [expr {$x - 2.29}] $ybus(ibgm_diode) [expr {$x - 2.03}] [expr {$ydiode + 0.18}]
 }
+hbus m2 $ybus(ibgm_diode) [expr {12.55 * $pitch}] [expr {22.45 * $pitch}]
+hbus m2 $ybus(vdd_diode) $xwell1 $xwell2
 via1 $xwell1 $ybus(vdd_diode)
 via1 $xwell2 $ybus(vdd_diode)
 
+# diode link up from the tail row's bias bus, clear of the tail drains
+set xlink [expr {$xmid - 1.5}]
+via2 $xlink $ybus(ibgm)
+via2 $xlink $ybus(ibgm_diode)
+vline m3 $xlink $ybus(ibgm) $ybus(ibgm_diode)
+
 # degeneration strings, lying across the array and interdigitated about its middle
-# slots -10 and 10 are dummies; the b string sits on 0, +-3 and +-6, and c mirrors a
-set string(a) {-7 -5 -4 -2 1 8 9}
-set string(b) {-6 -3 0 3 6}
-set string(c) {7 5 4 2 -1 -8 -9}
-set rhead 26.75
+# slots -10 and 10 are dummies; a takes -7 -5 -4 -2 1 8 9 in that order,
+# b sits on 0, +-3 and +-6, and c mirrors a
+set rhead 55.86
+set xtrack 57.5
 for {set slot -10} {$slot <= 10} {incr slot} {
     place $resistor res$slot $xmid [expr {$yres + $rpitch * $slot}] 90
 }
 
-# series links alternate between the right and left ends; each takes the first free track
-set links(right) {}
-set links(left) {}
-foreach path $paths {
-    set slots $string($path)
-    set count [llength $slots]
-    for {set k 0} {$k < $count - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "right" : "left"}]
-        lappend links($end) [lsort -integer [lrange $slots $k [expr {$k + 1}]]]
-    }
-    set ends($path) [list [lindex $slots 0] left [lindex $slots end] [expr {$count % 2 ? "right" : "left"}]]
+# series links: path, the two slots, end and track, counted out from the heads
+# each string alternates right and left, starting on the right
+set links {
+    a -7 -5 right 1
+    a -5 -4 left  0
+    a -4 -2 right 1
+    a -2  1 left  1
+    a  1  8 right 1
+    a  8  9 left  0
+    b -6 -3 right 2
+    b -3  0 left  0
+    b  0  3 right 0
+    b  3  6 left  0
+    c  5  7 right 0
+    c  4  5 left  1
+    c  2  4 right 2
+    c -1  2 left  2
+    c -8 -1 right 0
+    c -9 -8 left  0
 }
-foreach end {right left} sign {1 -1} {
-    set reach {}
-    foreach link [lsort -integer -index 0 $links($end)] {
-        lassign $link from to
-        set track 0
-        while {$track < [llength $reach] && [lindex $reach $track] >= $from} {incr track}
-        if {$track == [llength $reach]} {lappend reach $to} else {lset reach $track $to}
-        set x [expr {$xmid + $sign * (27.8 + 0.6 + 0.8 * $track)}]
-        foreach slot $link {
-            set y [expr {$yres + $rpitch * $slot}]
-            rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
-            via1 $x $y
-        }
-        vline m2 $x [expr {$yres + $rpitch * $from}] [expr {$yres + $rpitch * $to}] 0.2
-    }
-}
-
-# string ends out past the tracks, then down to the source buses between two tail drains
-set column [expr {int(floor(($xmid - 31.5) / $pitch))}]
-foreach path $paths drop {-0.8 0 0.8} {
-    foreach {slot end} $ends($path) side {p n} {
-        set sign [expr {$end eq "right" ? 1 : -1}]
-        if {$sign < 0} {
-            set x [expr {$column * $pitch + $drop}]
-        } else {
-            set x [expr {($first + $last - $column) * $pitch - $drop}]
-        }
+foreach {path from to end track} $links {
+    set sign [expr {$end eq "right" ? 1 : -1}]
+    set x [expr {$xmid + $sign * ($xtrack + 0.8 * $track)}]
+    foreach slot [list $from $to] {
         set y [expr {$yres + $rpitch * $slot}]
         rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
         via1 $x $y
-        via2 $x $y
-        via2 $x $ybus(src_${path}_$side)
-        vline m3 $x $y $ybus(src_${path}_$side)
     }
+    vline m2 $x [expr {$yres + $rpitch * $from}] [expr {$yres + $rpitch * $to}] 0.2
 }
 
-# dummy resistors: both ends shorted, the lower one tied to the tail row's vdd and the upper one to the ring
+# string ends: slot, end, source bus and the x where it drops to that bus,
+# past the tracks and between two tail drains
+set ends {
+    -7 left  src_a_p 24.2
+     9 right src_a_n 150.8
+    -6 left  src_b_p 25.0
+     6 right src_b_n 150.0
+     7 left  src_c_p 25.8
+    -9 right src_c_n 149.2
+}
+foreach {slot end bus x} $ends {
+    set sign [expr {$end eq "right" ? 1 : -1}]
+    set y [expr {$yres + $rpitch * $slot}]
+    rect m1 [expr {min($x, $xmid + $sign * $rhead)}] [expr {$y - 0.125}] [expr {max($x, $xmid + $sign * $rhead)}] [expr {$y + 0.125}]
+    via1 $x $y
+    via2 $x $y
+    via2 $x $ybus($bus)
+    vline m3 $x $y $ybus($bus)
+}
+
+# dummy resistors: both ends shorted, the lower one tied to the diodes' vdd and the upper one to the ring
 foreach slot {-10 10} {
     set y [expr {$yres + $rpitch * $slot}]
     rect m1 [expr {$xmid - $rhead}] [expr {$y - 0.125}] [expr {$xmid + $rhead}] [expr {$y + 0.125}]
 }
-via1 $xmid [expr {$yres - 10 * $rpitch}]
-vline m2 $xmid [expr {$yres - 10 * $rpitch}] $ybus(vdd_tail) 0.13
+via1 [expr {$xmid + 1.0}] [expr {$yres - 10 * $rpitch}]
+vline m2 [expr {$xmid + 1.0}] [expr {$yres - 10 * $rpitch}] $ybus(vdd_diode) 0.13
 vline m1 $xmid [expr {$yres + 10 * $rpitch}] $ywell2 0.125
 
 # n-well with its tap ring, vdd buses tied to it at both sides
@@ -306,18 +306,18 @@ foreach net {vdd_unit vdd_tail} {
 }
 
 # switching quads: sump devices above the summing buses, sumn devices mirrored below
-set qpitch 4.0
-set yquad [expr {$yunit - 33.0}]
-set ymirror [expr {$yquad - 3.2}]
-set ybus(sump) [expr {$yquad - 1.2}]
-set ybus(sumn) [expr {$yquad - 2.0}]
+set qpitch 8.5
+set yquad [expr {$yunit - 34.0}]
+set ymirror [expr {$yquad - 4.6}]
+set ybus(sump) [expr {$yquad - 1.9}]
+set ybus(sumn) [expr {$yquad - 2.7}]
 set xq1 [expr {$xmid - 2.5 * $qpitch - 6.0}]
 set xq2 [expr {$xmid + 2.5 * $qpitch + 6.0}]
-set ylo [expr {$ymirror - 9.0}]
+set ylo [expr {$ymirror - 10.0}]
 for {set i 0} {$i < 6} {incr i} {
     set net [lindex $drains $i]
-    set yupper($net) [expr {$yquad + 1.4 + 0.8 * $i}]
-    set ylower($net) [expr {$ymirror - 1.4 - 0.8 * $i}]
+    set yupper($net) [expr {$yquad + 2.1 + 0.8 * $i}]
+    set ylower($net) [expr {$ymirror - 2.1 - 0.8 * $i}]
     hbus m2 $yupper($net) [expr {$xq1 + 1.2}] [expr {$xq2 - 1.2}]
     hbus m2 $ylower($net) [expr {$xq1 + 1.2}] [expr {$xq2 - 1.2}]
 }
@@ -340,17 +340,17 @@ for {set k 0} {$k < 6} {incr k} {
     place $switch sw${k}p $x $yquad
     place $switch sw${k}n $x $ymirror v
     foreach {y drain sum sign} [list $yquad $yupper($upper) $ybus(sump) 1  $ymirror $ylower($lower) $ybus(sumn) -1] {
-        rect m1 [expr {$x - 1.6}] [expr {$y - 0.21}] [expr {$x - 0.9}] [expr {$y + 0.21}]
-        vline m1 [expr {$x - 1.485}] $y $drain 0.115
-        via1 [expr {$x - 1.485}] $drain
-        rect m1 [expr {$x + 0.9}] [expr {$y - 0.21}] [expr {$x + 1.6}] [expr {$y + 0.21}]
-        vline m1 [expr {$x + 1.485}] $y $sum 0.115
-        via1 [expr {$x + 1.485}] $sum
-        set ygate [expr {$y + $sign * 0.485}]
+        rect m1 [expr {$x - 3.95}] [expr {$y - 0.21}] [expr {$x - 3.03}] [expr {$y + 0.21}]
+        vline m1 [expr {$x - 3.835}] $y $drain 0.115
+        via1 [expr {$x - 3.835}] $drain
+        rect m1 [expr {$x + 3.03}] [expr {$y - 0.21}] [expr {$x + 3.95}] [expr {$y + 0.21}]
+        vline m1 [expr {$x + 3.835}] $y $sum 0.115
+        via1 [expr {$x + 3.835}] $sum
+        set ygate [expr {$y + $sign * 1.115}]
         via1 $x $ygate
         via2 $x $ygate
     }
-    vline m3 $x [expr {$yquad + 0.485}] $ylo
+    vline m3 $x [expr {$yquad + 1.115}] $ylo
     set xport($drive) $x
 }
 
@@ -366,8 +366,8 @@ for {set i 0} {$i < 3} {incr i} {
 }
 
 # p-tap ring around the quads
-set yqring1 [expr {$ymirror - 6.6}]
-set yqring2 [expr {$yquad + 7.0}]
+set yqring1 [expr {$ymirror - 7.3}]
+set yqring2 [expr {$yquad + 7.2}]
 ring p $xq1 $yqring1 $xq2 $yqring2
 
 # ports, in the schematic's order

@@ -34,14 +34,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 660 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 110 -100 3 0 {name=Ra1 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 190 -100 3 0 {name=Ra2 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 270 -100 3 0 {name=Ra3 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 350 -100 3 0 {name=Ra4 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 430 -100 3 0 {name=Ra5 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 510 -100 3 0 {name=Ra6 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 590 -100 3 0 {name=Ra7 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {Ru, 7 in series across the outer pair} 260 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 110 -100 3 0 {name=Ra1 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 190 -100 3 0 {name=Ra2 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 270 -100 3 0 {name=Ra3 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -100 3 0 {name=Ra4 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 430 -100 3 0 {name=Ra5 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 510 -100 3 0 {name=Ra6 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 590 -100 3 0 {name=Ra7 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+T {Ru of 52.2k, 7 in series across the outer pair, 0.69 um wide for matching} 260 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 80 0 0 {name=Mb[7:1] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,12 +62,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 1620 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1150 -100 3 0 {name=Rb1 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1230 -100 3 0 {name=Rb2 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=Rb3 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1390 -100 3 0 {name=Rb4 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1470 -100 3 0 {name=Rb5 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {Ru, 5 in series across the middle pair} 1215 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1150 -100 3 0 {name=Rb1 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1230 -100 3 0 {name=Rb2 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=Rb3 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1390 -100 3 0 {name=Rb4 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1470 -100 3 0 {name=Rb5 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+T {Ru of 52.2k, 5 in series across the middle pair, 0.69 um wide for matching} 1215 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 80 0 0 {name=Mc[5:1] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,14 +88,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {0.5 uA unit tail, W/L of 1 for small Vsd(sat)} 2580 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2030 -100 3 0 {name=Rc1 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2110 -100 3 0 {name=Rc2 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2190 -100 3 0 {name=Rc3 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2270 -100 3 0 {name=Rc4 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2350 -100 3 0 {name=Rc5 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2430 -100 3 0 {name=Rc6 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2510 -100 3 0 {name=Rc7 W=0.35 L=51.5 model=res_high_po spiceprefix=X mult=1}
-T {Ru, 7 in series across the outer pair} 2180 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2030 -100 3 0 {name=Rc1 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2110 -100 3 0 {name=Rc2 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2190 -100 3 0 {name=Rc3 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2270 -100 3 0 {name=Rc4 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2350 -100 3 0 {name=Rc5 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2430 -100 3 0 {name=Rc6 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2510 -100 3 0 {name=Rc7 W=0.69 L=109.72 model=res_high_po spiceprefix=X mult=1}
+T {Ru of 52.2k, 7 in series across the outer pair, 0.69 um wide for matching} 2180 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 1 {name=Md[10:1] L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
