@@ -25,8 +25,9 @@ def moved(ext, instances, moves):
     """The row with the units of some columns put in others."""
     def finger(match):
         x = int(match.group(2))
-        shift = 1000 * (moves.get(round(x / 1000), round(x / 1000)) - round(x / 1000))
-        return "%s%d -4000 %d -3999" % (match.group(1), x + shift, x + shift + 1)
+        column = round(x / 1000)
+        x += 1000 * (moves.get(column, column) - column)
+        return "%s%d -4000 %d -3999" % (match.group(1), x, x + 1)
 
     def box(match):
         column = int(match.group(1))
