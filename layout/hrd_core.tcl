@@ -73,7 +73,7 @@ proc ring {well x1 y1 x2 y2} {
 
 set unit [generate sky130_fd_pr__pfet_01v8 w 40 l 0.25 nf 2]
 set tail [generate sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1]
-set switch [generate sky130_fd_pr__nfet_01v8 w 1.68 l 6 nf 1]
+set switch [generate sky130_fd_pr__nfet_01v8 w 1.68 l 7 nf 1]
 set resistor [generate sky130_fd_pr__res_high_po_0p69 l 109.72]
 
 # floorplan (um)
@@ -306,7 +306,7 @@ foreach net {vdd_unit vdd_tail} {
 }
 
 # switching quads: sump devices above the summing buses, sumn devices mirrored below
-set qpitch 8.5
+set qpitch 9.5
 set yquad [expr {$yunit - 34.0}]
 set ymirror [expr {$yquad - 4.6}]
 set ybus(sump) [expr {$yquad - 1.9}]
@@ -340,12 +340,12 @@ for {set k 0} {$k < 6} {incr k} {
     place $switch sw${k}p $x $yquad
     place $switch sw${k}n $x $ymirror v
     foreach {y drain sum sign} [list $yquad $yupper($upper) $ybus(sump) 1  $ymirror $ylower($lower) $ybus(sumn) -1] {
-        rect m1 [expr {$x - 3.95}] [expr {$y - 0.21}] [expr {$x - 3.03}] [expr {$y + 0.21}]
-        vline m1 [expr {$x - 3.835}] $y $drain 0.115
-        via1 [expr {$x - 3.835}] $drain
-        rect m1 [expr {$x + 3.03}] [expr {$y - 0.21}] [expr {$x + 3.95}] [expr {$y + 0.21}]
-        vline m1 [expr {$x + 3.835}] $y $sum 0.115
-        via1 [expr {$x + 3.835}] $sum
+        rect m1 [expr {$x - 4.45}] [expr {$y - 0.21}] [expr {$x - 3.53}] [expr {$y + 0.21}]
+        vline m1 [expr {$x - 4.335}] $y $drain 0.115
+        via1 [expr {$x - 4.335}] $drain
+        rect m1 [expr {$x + 3.53}] [expr {$y - 0.21}] [expr {$x + 4.45}] [expr {$y + 0.21}]
+        vline m1 [expr {$x + 4.335}] $y $sum 0.115
+        via1 [expr {$x + 4.335}] $sum
         set ygate [expr {$y + $sign * 1.115}]
         via1 $x $ygate
         via2 $x $ygate
