@@ -65,15 +65,13 @@ png: doc/hrd_core_layout.png
 doc/hrd_core_layout.png: build/layout/hrd_core.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@
 
-# long records of the model at tt, and the test-mode ratio over mismatch samples, for the
-# datasheet; results and misses are written to doc/records and committed
+# long records of the model at tt for the datasheet; results and misses are written to
+# doc/records and committed
 RECORDS := doc/records
 
 records: all
 	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
 	$(PYTHON) scripts/model_records.py build/records/model/spec/model/tt/model_params.txt $(RECORDS) build/records/work
-	signoff sim scripts/testmode_samples.toml testmode --corner tt --samples 10 --out build/records/testmode
-	$(PYTHON) scripts/datasheet_plots.py --copy build/records/testmode/spec/values.csv $(RECORDS)/testmode_samples.csv
 
 # datasheet plots from the records and from the spec values of a whole signoff run, which
 # `make plots VALUES=build/signoff/hrd/spec/values.csv` copies into doc/records first

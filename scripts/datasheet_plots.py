@@ -224,7 +224,7 @@ def main(argv):
         gain_plot(values, os.path.join(outdir, "gain_corners.png"))
         rejection_plot(os.path.join(records, "model_orders.csv"), values, os.path.join(outdir, "rejection_orders.png"))
         settling_plot(os.path.join(records, "model_step.csv"), os.path.join(outdir, "settling.png"))
-        ratio_plot(os.path.join(records, "testmode_samples.csv"), os.path.join(outdir, "testmode_ratio.png"))
+        ratio_plot(values, os.path.join(outdir, "testmode_ratio.png"))
         characteristics(values, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."), table)
     except PlotError as error:
         print("datasheet_plots.py: %s" % error, file=sys.stderr)
