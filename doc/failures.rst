@@ -93,3 +93,24 @@ Schematic redraw and the planted faults
 ---------------------------------------
 
 Redrawing hrd_bias with wires moved the lines that circuit_servo_cap.patch changes, so the patch no longer applied. It was rebased onto the new sheet with the same one-line change, and its faulted netlist equals the old faulted netlist apart from internal net names. A patch that a fault entry applies must be rebased whenever its sheet is redrawn.
+
+Unit drains of the bias mirrors hot at low supply with low resistors
+--------------------------------------------------------------------
+
+After the sinks became 16 x 16 um, the crossing of slow transistors with low resistors and capacitors at 125 C and 1.62 V left the cascoded unit mirrors of hrd_bias (M[31:30] and their neighbours under the cascodes M1, M12, M18 and M29) 47.6 mV above Vdsat, under the project's 50 mV (sat bench, `signoff sim` at that crossing, schematic blocks and extracted core). The cascode gates sit at iref times R1 above the unit mirror's gate, so a low resistor corner takes headroom from the unit drains, and Vdsat grows with temperature. R1 is now 29 um instead of 24.5 um (about 0.30 V at tt). At the same crossing the least margin in hrd_bias is 79 mV, and at ss_cold, where the output cascode M12 now has less room, it is 80 mV. A first try at 30.5 um gave 90 mV at the crossing but only 67 mV in M12 at ss_cold, so the resistor was set between the two.
+
+Drawn core for the switch and string changes
+--------------------------------------------
+
+Four problems were met while redrawing the quads for switches of W 1.68 and the strings for resistors of 0.69 um (layout/hrd_core.tcl, `signoff run signoff/hrd_core.toml`).
+
+- Scaling the switches' W and L together by 4 (W 1.68, L 6) lowered Ron from 20.8 to 17.8 kOhm at tt, because the narrow-width effect that raises Vth at W 0.42 is gone at W 1.68. The switches are now L 7, which gives 20.7 kOhm (op deck with the kit's combined models at tt, summing node at 0.3 V), so Ron and the test-mode budget are kept. The quads' column pitch grew to 9.5 um.
+- The 0.69 um strings span about 61 um either side of the array's centre and overlapped the groups of reference diodes beside them. The ten diodes now lie in one row under the strings, centred on the tail row, with a dummy at each end.
+- The planted middle-string fault draws one more string slot, which put the bottom dummy 0.3 um from the diode row's diffusion, under the 0.48 um rule. The faulted array moves up one slot.
+- In a configuration of kind analog, signoff refused the first centroid bench because a command bench must list a cell and read the netlist that signoff gives it. The bench now checks that its own extraction of the layout holds the same device counts by model, and the same units on each input, as that netlist, and fails otherwise. A test of the first version also found that a string chain with an open end was still classified, and that case now fails.
+
+Sequencer with the commutator's drivers
+---------------------------------------
+
+- The flow's timing script expected exactly six paths to the outputs, so with chop and chopb it would have stopped without figures. It was found by reading before the first run, and it now expects eight.
+- The flow's constraints gave every output the lo lines' 62 fF. A chop line carries two commutator gates of W 4 and L 0.5 (12 fF at 0 V on the gate and 34 fF at 1.8 V in an AC run) and the same 50 fF wire estimate, so chop and chopb now have 85 fF of their own. The slacks moved by less than 0.01 ns.
