@@ -82,27 +82,42 @@ N -1520 430 -1520 520 {}
 N -1520 400 -1560 400 {}
 C {devices/lab_pin.sym} -1560 400 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -1400 340 0 1 {name=l7 lab=nbias}
-T {2 units: nbias diode, area for sink matching} -1530 440 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 240 0 0 {name=MN2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 units: nbias diode} -1530 440 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1050 0 0 0 {name=MP15 L=1 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -1030 -30 -1030 -100 {}
+N -1070 0 -1070 -60 {}
+N -1030 30 -1030 340 {}
+N -1030 0 -990 0 {}
+C {devices/lab_pin.sym} -990 0 0 1 {name=l51 lab=vdd}
+T {2 units: 5 uA into nsink} -1020 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1050 400 0 0 {name=MN14 L=6 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N -1030 340 -1030 370 {}
+N -1070 400 -1070 340 {}
+N -1070 340 -1030 340 {}
+N -1030 340 -950 340 {}
+N -1030 430 -1030 520 {}
+N -1030 400 -990 400 {}
+C {devices/lab_pin.sym} -990 400 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} -950 340 0 1 {name=l53 lab=nsink}
+T {2 units of MN6: nsink diode} -1020 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 240 0 0 {name=MN2 L=7 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -820 240 -820 180 {}
 N -820 180 -780 180 {}
 N -780 150 -700 150 {}
-N -780 270 -780 310 {}
+N -780 270 -780 520 {}
 N -780 240 -740 240 {}
 C {devices/lab_pin.sym} -740 240 0 1 {name=l8 lab=vss}
 C {devices/lab_pin.sym} -700 150 0 1 {name=l9 lab=ncas}
-T {MN4 density at 2.5 uA} -770 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -780 340 0 0 {name=R1 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
-N -780 370 -780 410 {}
-N -800 340 -800 440 {}
-T {2 units: 0.22 V of sink headroom} -650 335 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -780 440 0 0 {name=R2 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
-N -780 470 -780 520 {}
-N -800 440 -800 520 {}
-T {2 units: 0.22 V of sink headroom} -650 435 0 0 0.15 0.15 {}
+T {W/L 1/7: Vgs above MN4's by MN6's vdsat and margin, rising with it when hot} -770 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 400 0 0 {name=MN3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,7 +126,7 @@ N -1280 430 -1280 520 {}
 N -1280 400 -1240 400 {}
 C {devices/lab_pin.sym} -1240 400 0 1 {name=l10 lab=vss}
 T {1 unit: 2.5 uA through MP5} -1270 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 240 0 0 {name=MP5 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -1300 240 0 0 {name=MP5 L=2 W=7.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,19 +137,11 @@ N -1280 300 -1280 320 {}
 N -1280 320 -1280 370 {}
 N -1280 320 -1200 320 {}
 N -1280 240 -1240 240 {}
+N -1280 -100 -1280 210 {}
 C {devices/lab_pin.sym} -1240 240 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -1200 320 0 1 {name=l12 lab=pcas}
-T {MP10 density at 2.5 uA} -1270 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -1280 0 0 0 {name=R3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-N -1280 -30 -1280 -100 {}
-N -1280 30 -1280 70 {}
-N -1300 0 -1300 100 {}
-T {2 units: about 0.2 V across MP8, MP9, the rest to MP10 at 1.25 V out} -1170 -5 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -1280 100 0 0 {name=R4 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-N -1280 130 -1280 210 {}
-C {devices/lab_pin.sym} -1300 100 0 0 {name=l13 lab=vss}
-T {2 units: about 0.2 V across MP8, MP9, the rest to MP10 at 1.25 V out} -1170 95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 570 140 0 0 {name=MP6 L=0.35 W=500 nf=50 mult=1 model=pfet_01v8 spiceprefix=X
+T {W/L 3.75: about 0.2 V across MP8, MP9 at 1.62 V, set by transistors alone} -1270 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 570 140 0 0 {name=MP6 L=0.7 W=1000 nf=100 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,16 +149,16 @@ N 500 140 550 140 {}
 N 590 140 700 140 {}
 N 700 140 700 80 {}
 N 590 170 590 350 {}
-T {gm 1 mS at 60 uA, L=0.35 keeps the tail saturated at ss_cold} 540 165 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 830 140 0 1 {name=MP7 L=0.35 W=500 nf=50 mult=1 model=pfet_01v8 spiceprefix=X
+T {gm 1 mS at 60 uA, 700 um2 for 0.3 mV of offset, L 0.7 leaves the tail saturated at ss_cold} 540 165 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 830 140 0 1 {name=MP7 L=0.7 W=1000 nf=100 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 850 140 900 140 {}
 N 810 140 700 140 {}
 N 810 170 810 350 {}
-T {gm 1 mS at 60 uA, L=0.35 keeps the tail saturated at ss_cold} 860 165 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP8 L=1 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {gm 1 mS at 60 uA, 700 um2 for 0.3 mV of offset, L 0.7 leaves the tail saturated at ss_cold} 860 165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP8 L=2 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,8 +167,8 @@ N 1420 30 1420 110 {}
 N 1420 0 1460 0 {}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l15 lab=ibtia}
-T {4 units: 10 uA branch} 1300 5 0 1 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 1 {name=MP9 L=1 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {L 2, W/L 50: 9 uA branch with 5 times the area of 4 units, for offset} 1300 5 0 1 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 1 {name=MP9 L=2 W=100 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -170,7 +177,7 @@ N -20 30 -20 110 {}
 N -20 0 -60 0 {}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l17 lab=ibtia}
-T {4 units: 10 uA branch} 100 5 0 0 0.15 0.15 {}
+T {L 2, W/L 50: 9 uA branch with 5 times the area of 4 units, for offset} 100 5 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 140 0 0 {name=MP10 L=0.5 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +190,7 @@ N 1850 210 1850 240 {}
 N 1420 140 1460 140 {}
 C {devices/lab_pin.sym} 1460 140 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l19 lab=pcas}
-T {4x MP5: low vdsat for the top of the swing at 1.62 V and 125 C} 1300 145 0 1 0.15 0.15 {}
+T {W/L 160: low vdsat for the top of the swing at 1.62 V and 125 C} 1300 145 0 1 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 1 {name=MP11 L=0.5 W=80 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -196,7 +203,7 @@ N -450 210 -450 240 {}
 N -20 140 -60 140 {}
 C {devices/lab_pin.sym} -60 140 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l21 lab=pcas}
-T {4x MP5: low vdsat for the top of the swing at 1.62 V and 125 C} 100 145 0 0 0.15 0.15 {}
+T {W/L 160: low vdsat for the top of the swing at 1.62 V and 125 C} 100 145 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 280 0 0 {name=MN4 L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -209,7 +216,7 @@ N 1650 350 1650 390 {}
 N 1420 280 1460 280 {}
 C {devices/lab_pin.sym} 1460 280 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1380 280 0 0 {name=l23 lab=ncas}
-T {3x MN2, L=1 for output resistance} 1300 285 0 1 0.15 0.15 {}
+T {L=1 for output resistance} 1300 285 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 1 {name=MN5 L=1 W=24 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -222,26 +229,26 @@ N -250 350 -250 390 {}
 N -20 280 -60 280 {}
 C {devices/lab_pin.sym} -60 280 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l25 lab=ncas}
-T {3x MN2, L=1 for output resistance} 100 285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MN6 L=1 W=60 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
+T {L=1 for output resistance} 100 285 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MN6 L=6 W=60 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 1420 450 1420 520 {}
 N 1420 420 1460 420 {}
 C {devices/lab_pin.sym} 1460 420 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 1380 420 0 0 {name=l27 lab=nbias}
-T {15 units: fixed part of the sink} 1300 425 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 1 {name=MN7 L=1 W=60 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1380 420 0 0 {name=l27 lab=nsink}
+T {20 units of 3/6: fixed three quarters of the sink, low gm and large area for offset} 1300 425 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 1 {name=MN7 L=6 W=60 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N -20 450 -20 520 {}
 N -20 420 -60 420 {}
 C {devices/lab_pin.sym} -60 420 0 0 {name=l28 lab=vss}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l29 lab=nbias}
-T {15 units: fixed part of the sink} 100 425 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MN8 L=1 W=56 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 420 0 1 {name=l29 lab=nsink}
+T {20 units of 3/6: fixed three quarters of the sink, low gm and large area for offset} 100 425 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1670 420 0 1 {name=MN8 L=4 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -249,8 +256,8 @@ N 1650 450 1650 520 {}
 N 1650 420 1610 420 {}
 C {devices/lab_pin.sym} 1610 420 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1690 420 0 1 {name=l31 lab=cmi}
-T {14 units: cmfb part of the sink} 1640 460 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -270 420 0 0 {name=MN9 L=1 W=56 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, gate area as before} 1640 460 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -270 420 0 0 {name=MN9 L=4 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,7 +265,7 @@ N -340 420 -290 420 {}
 N -250 450 -250 520 {}
 N -250 420 -210 420 {}
 C {devices/lab_pin.sym} -210 420 0 1 {name=l32 lab=vss}
-T {14 units: cmfb part of the sink} -240 460 0 0 0.15 0.15 {}
+T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, gate area as before} -240 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2150 40 0 0 {name=R5 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 N 2150 -20 2150 10 {}
 N 2150 70 2150 90 {}
@@ -433,7 +440,7 @@ N 3820 790 3960 790 {}
 N 3820 640 3860 640 {}
 C {devices/lab_pin.sym} 3860 640 0 1 {name=l45 lab=vdd}
 T {4x MP12: 10 uA into cmo} 3850 690 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 900 0 0 {name=MN13 L=1 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3800 900 0 0 {name=MN13 L=4 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -442,8 +449,8 @@ N 3780 840 3820 840 {}
 N 3820 930 3820 1080 {}
 N 3820 900 3860 900 {}
 C {devices/lab_pin.sym} 3860 900 0 1 {name=l46 lab=vss}
-T {4 units: 2/7 of MN8, cmo pole far above the cm crossover} 3850 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 780 0 0 {name=R25 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {4 units of MN8's 7, cmo pole far above the cm crossover} 3850 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 780 0 0 {name=R25 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 100 700 150 700 {}
 N 150 700 450 700 {}
 N 150 700 150 750 {}
@@ -451,29 +458,29 @@ N 150 810 150 830 {}
 N 130 780 130 860 {}
 C {devices/lab_pin.sym} 100 700 0 0 {name=l47 lab=outn}
 C {devices/lab_pin.sym} 130 780 0 0 {name=l48 lab=vss}
-T {6 units: Rf 270k} 275 775 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 860 0 0 {name=R26 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 775 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 860 0 0 {name=R26 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 890 150 910 {}
 N 130 860 130 940 {}
-T {6 units: Rf 270k} 275 855 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 940 0 0 {name=R27 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 855 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 940 0 0 {name=R27 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 970 150 990 {}
 N 130 940 130 1020 {}
-T {6 units: Rf 270k} 275 935 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 1020 0 0 {name=R28 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 935 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 1020 0 0 {name=R28 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1050 150 1070 {}
 N 130 1020 130 1100 {}
-T {6 units: Rf 270k} 275 1015 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 1100 0 0 {name=R29 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1015 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 1100 0 0 {name=R29 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1130 150 1150 {}
 N 130 1100 130 1180 {}
-T {6 units: Rf 270k} 275 1095 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 150 1180 0 0 {name=R30 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1095 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 150 1180 0 0 {name=R30 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1210 150 1260 {}
 N 50 1260 150 1260 {}
 N 150 1260 450 1260 {}
-T {6 units: Rf 270k} 275 1175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 780 0 1 {name=R31 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1175 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 780 0 1 {name=R31 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 700 1300 700 {}
 N 950 700 1250 700 {}
 N 1250 700 1250 750 {}
@@ -481,28 +488,28 @@ N 1250 810 1250 830 {}
 N 1270 780 1270 860 {}
 C {devices/lab_pin.sym} 1300 700 0 1 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 1270 780 0 1 {name=l50 lab=vss}
-T {6 units: Rf 270k} 1125 775 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 860 0 1 {name=R32 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 775 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 860 0 1 {name=R32 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 890 1250 910 {}
 N 1270 860 1270 940 {}
-T {6 units: Rf 270k} 1125 855 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 940 0 1 {name=R33 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 855 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 940 0 1 {name=R33 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 970 1250 990 {}
 N 1270 940 1270 1020 {}
-T {6 units: Rf 270k} 1125 935 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 1020 0 1 {name=R34 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 935 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 1020 0 1 {name=R34 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1050 1250 1070 {}
 N 1270 1020 1270 1100 {}
-T {6 units: Rf 270k} 1125 1015 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 1100 0 1 {name=R35 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1015 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 1100 0 1 {name=R35 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1130 1250 1150 {}
 N 1270 1100 1270 1180 {}
-T {6 units: Rf 270k} 1125 1095 0 1 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1250 1180 0 1 {name=R36 W=0.35 L=44.25 model=res_high_po spiceprefix=X mult=1}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1095 0 1 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1250 1180 0 1 {name=R36 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1210 1250 1260 {}
 N 950 1260 1250 1260 {}
 N 1250 1260 1350 1260 {}
-T {6 units: Rf 270k} 1125 1175 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1175 0 1 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 980 0 0 {name=C[31:1] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 450 700 450 950 {}
 N 450 1010 450 1260 {}
