@@ -108,5 +108,57 @@ let ia_im = imag(into)
 let ii_re = 0*ia_re + 2
 let ii_im = 0*ia_re
 wrdata loops_servo_i.dat ia_re ia_im ii_re ii_im
+
+* differential and common-mode loops again with the outputs unloaded, the least load that the
+* datasheet allows, where both crossovers are highest
+alter isvp acmag = 0
+alter isvn acmag = 0
+alter cloadp capacitance = 0
+alter cloadn capacitance = 0
+
+alter vdmp acmag = 0.5
+alter vdmn acmag = 0.5
+alter vdmn acphase = 180
+ac dec 20 1 1g
+let drive = v(sump) - v(sumn)
+let gate = v(osump) - v(osumn)
+let va_re = real(drive)
+let va_im = imag(drive)
+let vb_re = real(gate)
+let vb_im = imag(gate)
+wrdata loops_dm_unloaded_v.dat va_re va_im vb_re vb_im
+
+alter vdmp acmag = 0
+alter vdmn acmag = 0
+alter idmp acmag = 0.5
+alter idmn acmag = 0.5
+alter idmn acphase = 180
+ac dec 20 1 1g
+let into = -(i(vdmp) - i(vdmn))
+let ia_re = real(into)
+let ia_im = imag(into)
+let ii_re = 0*ia_re + 1
+let ii_im = 0*ia_re
+wrdata loops_dm_unloaded_i.dat ia_re ia_im ii_re ii_im
+
+alter idmp acmag = 0
+alter idmn acmag = 0
+alter vcmb acmag = 1
+ac dec 20 1 1g
+let va_re = real(v(cmo))
+let va_im = imag(v(cmo))
+let vb_re = real(v(cmi))
+let vb_im = imag(v(cmi))
+wrdata loops_cm_unloaded_v.dat va_re va_im vb_re vb_im
+
+alter vcmb acmag = 0
+alter icmb acmag = 1
+ac dec 20 1 1g
+let into = -i(vcmb)
+let ia_re = real(into)
+let ia_im = imag(into)
+let ii_re = 0*ia_re + 1
+let ii_im = 0*ia_re
+wrdata loops_cm_unloaded_i.dat ia_re ia_im ii_re ii_im
 .endc
 .end

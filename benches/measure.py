@@ -216,10 +216,16 @@ def injection_runs(voltage, current, name):
     return freq, pair(voltage, "va"), gate, pair(current, "ia"), injected
 
 
+# break and printed label; the unloaded runs repeat two loops with 0 pF on the outputs
+LOOPS = (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm"), ("dm_unloaded", "pm"), ("cm_unloaded", "cm_pm_unloaded"))
+
+
 def loop_figures(runs):
     """runs: loop name to its (voltage run, current run) vectors."""
     figures = []
-    for name, label in (("dm", "pm"), ("cm", "cm_pm"), ("servo", "pm")):
+    for name, label in LOOPS:
+        if name not in runs:
+            raise MeasureError("no runs of the %s loop" % name)
         freq, drive, gate, into, injected = injection_runs(*runs[name], name)
         margin, crossing = phase_margin(freq, double_injection(drive, gate, into, injected))
         figures.append((label, margin))
@@ -554,7 +560,7 @@ def run(bench, folder):
                                differential(load(path("psrr_ripple.dat"))))
     elif bench == "loops":
         figures = loop_figures({name: (load(path("loops_%s_v.dat" % name)), load(path("loops_%s_i.dat" % name)))
-                                for name in ("dm", "cm", "servo")})
+                                for name, _ in LOOPS})
     elif bench == "testmode":
         figures = testmode_figures(read_values(path("run.log")))
     elif bench == "sat":

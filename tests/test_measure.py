@@ -280,24 +280,61 @@ def test_loop_figures_label_each_loop_in_either_order():
     fast_margin = measure.phase_margin(*two_pole(1000, 10, 1e5))[0]
     assert fast_margin - slow_margin > 20
     for dm, servo in ((slow, fast), (fast, slow)):
-        figures = measure.loop_figures({"dm": dm, "cm": slow, "servo": servo})
+        figures = measure.loop_figures({"dm": dm, "cm": slow, "servo": servo, "dm_unloaded": slow,
+                                        "cm_unloaded": slow})
         margins = [value for name, value in figures if name == "pm"]
         expected = [slow_margin, fast_margin] if dm is slow else [fast_margin, slow_margin]
-        assert margins == pytest.approx(expected, abs=0.05)
+        assert margins == pytest.approx(expected + [slow_margin], abs=0.05)
         assert dict(figures)["cm_pm"] == pytest.approx(slow_margin, abs=0.05)
+
+
+def test_loop_figures_unloaded_runs_keep_their_own_labels():
+    slow = injection_runs(*loaded_break(p2=1e4))
+    fast = injection_runs(*loaded_break(p2=1e5))
+    slow_margin = measure.phase_margin(*two_pole(1000, 10, 1e4))[0]
+    fast_margin = measure.phase_margin(*two_pole(1000, 10, 1e5))[0]
+    for loaded, unloaded in ((slow, fast), (fast, slow)):
+        figures = measure.loop_figures({"dm": loaded, "cm": loaded, "servo": loaded, "dm_unloaded": unloaded,
+                                        "cm_unloaded": unloaded})
+        values = dict(figures)
+        expected = (slow_margin, fast_margin) if loaded is slow else (fast_margin, slow_margin)
+        assert values["cm_pm"] == pytest.approx(expected[0], abs=0.05)
+        assert values["cm_pm_unloaded"] == pytest.approx(expected[1], abs=0.05)
+        assert [value for name, value in figures if name == "pm"][-1] == pytest.approx(expected[1], abs=0.05)
+        assert values["cm_unloaded_fc_hz"] > 0 and values["dm_unloaded_fc_hz"] > 0
 
 
 def test_loop_figures_garbled_runs_fail():
     voltage, current = injection_runs(*loaded_break())
+    good = {name: (voltage, current) for name, _ in measure.LOOPS}
     short = {name: vector[:-1] for name, vector in current.items()}
     with pytest.raises(measure.MeasureError):
-        measure.loop_figures({"dm": (voltage, short), "cm": (voltage, current), "servo": (voltage, current)})
+        measure.loop_figures(dict(good, dm=(voltage, short)))
     silent = dict(current, ii_re=np.zeros_like(current["ii_re"]))
     with pytest.raises(measure.MeasureError):
-        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, silent), "servo": (voltage, current)})
+        measure.loop_figures(dict(good, cm=(voltage, silent)))
     missing = {name: vector for name, vector in voltage.items() if name != "vb_im"}
     with pytest.raises(measure.MeasureError):
-        measure.loop_figures({"dm": (voltage, current), "cm": (voltage, current), "servo": (missing, current)})
+        measure.loop_figures(dict(good, servo=(missing, current)))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(dict(good, cm_unloaded=(voltage, short)))
+    without = {name: runs for name, runs in good.items() if name != "cm_unloaded"}
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(without)
+
+
+def test_loops_deck_unloads_both_outputs():
+    with open(os.path.join(ROOT, "benches", "stimulus.spice")) as handle:
+        stimulus = handle.read()
+    with open(os.path.join(ROOT, "benches", "loops.sp")) as handle:
+        deck = handle.read()
+    assert re.search(r"^cloadp outp 0 5p$", stimulus, re.M) and re.search(r"^cloadn outn 0 5p$", stimulus, re.M)
+    loaded = deck.index("wrdata loops_servo_i.dat")
+    unloaded = deck.index("wrdata loops_dm_unloaded_v.dat")
+    for load in ("cloadp", "cloadn"):
+        assert loaded < deck.index("alter %s capacitance = 0" % load) < unloaded
+    for name, _ in measure.LOOPS:
+        assert "wrdata loops_%s_v.dat" % name in deck and "wrdata loops_%s_i.dat" % name in deck
 
 
 def show_text(devices):
