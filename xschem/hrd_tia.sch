@@ -140,7 +140,7 @@ N -1280 240 -1240 240 {}
 N -1280 -100 -1280 210 {}
 C {devices/lab_pin.sym} -1240 240 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} -1200 320 0 1 {name=l12 lab=pcas}
-T {W/L 3.75: about 0.2 V across MP8, MP9 at 1.62 V, set by transistors alone} -1270 280 0 0 0.15 0.15 {}
+T {W/L 3.75: 0.14 V cold to 0.22 V hot across MP8, MP9, with no resistor corner} -1270 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 570 140 0 0 {name=MP6 L=0.7 W=1000 nf=100 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -256,7 +256,7 @@ N 1650 450 1650 520 {}
 N 1650 420 1610 420 {}
 C {devices/lab_pin.sym} 1610 420 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1690 420 0 1 {name=l31 lab=cmi}
-T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, gate area as before} 1640 460 0 1 0.15 0.15 {}
+T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, small gate on cmo} 1640 460 0 1 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -270 420 0 0 {name=MN9 L=4 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ N -340 420 -290 420 {}
 N -250 450 -250 520 {}
 N -250 420 -210 420 {}
 C {devices/lab_pin.sym} -210 420 0 1 {name=l32 lab=vss}
-T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, gate area as before} -240 460 0 0 0.15 0.15 {}
+T {7 units of 2/4: cmfb quarter of the sink, low gm for offset, small gate on cmo} -240 460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2150 40 0 0 {name=R5 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 N 2150 -20 2150 10 {}
 N 2150 70 2150 90 {}
