@@ -384,7 +384,9 @@ def folded_state(low, high):
 
 
 def noise_group(name):
-    """Array elements and numbered devices of one block under one name."""
+    """Array elements and numbered devices of one block under one name, the sinks apart."""
+    if COMMUTATED_SINKS.search("." + name):
+        return name[:name.rindex(".xm[")] + " sinks and trim units"
     return re.sub(r"\[\d+\]", "[]", re.sub(r"\.x\d+(?=\.|$)", ".x#", name))
 
 
@@ -408,7 +410,9 @@ def folded_noise_figures(gains, spectra):
     for name, power in totals.items():
         groups[noise_group(name)] = groups.get(noise_group(name), 0.0) + power
     shares = sorted(((100 * power / total, group) for group, power in groups.items()), reverse=True)
+    sinks = sum(power for group, power in groups.items() if group.endswith(" sinks and trim units"))
     figures = {"vn_nv": 1e9 * math.sqrt(total) / demod, "commutated_share_pct": 100 * folded_total / total,
+               "sink_share_pct": 100 * sinks / total,
                "demod_gain_frozen": demod}
     return figures, shares
 

@@ -71,7 +71,8 @@ def test_flicker_of_a_sink_folds_like_a_source_ahead_of_the_quads():
     demod = 2 / math.pi * (7 + 5 * math.sqrt(2))
     assert figures["vn_nv"] < 0.5 * 1e3 / demod
     assert figures["commutated_share_pct"] == pytest.approx(100)
-    assert shares[0][1] == "xana.xbias.xm[]"
+    assert shares[0][1] == "xana.xbias sinks and trim units"
+    assert figures["sink_share_pct"] == pytest.approx(100)
 
 
 def test_flicker_ahead_folds_from_the_harmonics_through_the_stage_gain():
