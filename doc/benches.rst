@@ -3,7 +3,7 @@ Benches
 
 Every channel bench includes benches/stimulus.spice, which places the channel's surroundings: the supply through 1 Ohm and 1 nH onto the die, the 80 kHz clock and the reset through 1 kOhm with 5 ns edges, a resolver winding model on each input leg (100 Ohm and 1.5 mH with 4.7 kOhm of loss across the inductance and 100 pF of winding capacitance), iref as 10 uA in parallel with 10 MOhm, vcm as 0.9 V through 10 kOhm, and 5 pF on each output. Reset is held through the operating point and released at 50 us, between two clock edges, so lo1 first rises at 68.75 us and every carrier is started in phase with it. The figures are computed by benches/measure.py from the vectors that each deck writes, and every mean is taken over whole carrier periods.
 
-The function, testmode and loops benches run the whole synthesised sequencer as kit transistors (build/seq/hrd_seq.spice). The transient ones include benches/clock_points.spice, which forces time points across each clock edge and sets chgtol=1e-16, because the step control otherwise lets a flip-flop switch inside one step. The gain, hr, psrr, startup and model benches run the co-simulated form (spice/hrd_channel_cosim.spice), in which the sequencer's logic runs in Icarus through d_cosim between the same kit clock buffer and six lo drivers as transistors, so the quads see the same drivers and edges. The core is Magic's extraction of layout/hrd_core.tcl in every channel bench.
+The function, testmode and loops benches run the whole synthesised sequencer as kit transistors (build/seq/hrd_seq.spice). The transient ones include benches/clock_points.spice, which forces time points across each clock edge and sets chgtol=1e-16, because the step control otherwise lets a flip-flop switch inside one step. The gain, hr, psrr, startup and model benches run the co-simulated form (spice/hrd_channel_cosim.spice), in which the sequencer's logic runs in Icarus through d_cosim between the same kit clock buffer, six lo drivers and two chop drivers as transistors, so the quads and the sink commutator see the same drivers and edges. The core is Magic's extraction of layout/hrd_core.tcl in every channel bench.
 
 .. list-table::
    :header-rows: 1
@@ -19,14 +19,14 @@ The function, testmode and loops benches run the whole synthesised sequencer as 
      - gain_db, vocm, power_mw
      - Zero input, then a clean 200 mV carrier from 0.3 ms after lo1 first rises. The gain is the last period's mean less the zero-input mean, over 0.2 V. Power is the mean of the supply source's power over the last 0.2 ms.
    * - hr
-     - hr3_db, hr5_db, vsum, out_max, out_min
-     - Segments of 0.2 ms: zero, 3 fc at 0 and 90 degrees, 5 fc at 0 and 90, fc at 0 and 90, all at 200 mV. Each harmonic's response is the magnitude of its two segment means less the zero mean. vsum is the summing nodes' mean in the zero segment, and the output peaks are taken over the fundamental segments.
+     - hr3_db, hr5_db, offset_mv, vsum, out_max, out_min
+     - Segments of 0.2 ms: zero, 3 fc at 0 and 90 degrees, 5 fc at 0 and 90, fc at 0 and 90, all at 200 mV. Each harmonic's response is the magnitude of its two segment means less the zero mean. offset_mv is the magnitude of the zero segment's last period mean of the differential output, with the signed value beside it as offset_signed_mv. vsum is the summing nodes' mean in the zero segment, and the output peaks are taken over the fundamental segments.
    * - psrr
      - psrr_db
      - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 100 us from 0.2 ms after lo1 first rises. The two runs are two ngspice processes on the same netlist and seed (benches/psrr_pair.py), because the co-simulated logic cannot start a second simulation in one process.
    * - loops
-     - pm (twice), cm_pm
-     - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees.
+     - pm (three times), cm_pm, cm_pm_unloaded
+     - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees. The differential and common-mode loops are then run again with both 5 pF output loads set to 0 pF, the lightest load that the datasheet allows, and the differential margin there is a third pm.
    * - testmode
      - ratio (twice), gain_a, gain_b, gain_c
      - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
@@ -34,8 +34,8 @@ The function, testmode and loops benches run the whole synthesised sequencer as 
      - settle_err_pct
      - Two runs of one deck as two ngspice processes (benches/startup_pair.py): a reference from a converged operating point, and a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the power-up's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled. No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when an operating point fell back to a transient.
    * - noise
-     - vn_nv, ahead_share_pct, vn_all_1k_nv
-     - .noise with the eight states of the counter each frozen by DC lo levels, at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources after the quads (hrd_bias, hrd_tia, the quad switches) are taken at 1 kHz. Sources ahead of them (the core's PMOS and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, ahead_share_pct the share of the sources ahead of the quads in the estimate, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
+     - vn_nv, commutated_share_pct, sink_share_pct, vn_all_1k_nv
+     - .noise with the eight states of the counter each frozen by DC lo levels (chop follows lo1), at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources that reach the summing nodes directly (hrd_tia, the rest of hrd_bias, the quad switches) are taken at 1 kHz. Commutated sources (the core's PMOS and strings ahead of the quads, and hrd_bias's summing-node sinks and trim units behind the sink commutator) reach baseband only through a square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, commutated_share_pct the share of the commutated sources in the estimate and sink_share_pct that of the sinks and trim units, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
    * - model
      - gain_db, hr3_db, hr5_db, gain_err_db, gain_err_signed_db, transistor_gain_db, the model's parameters
      - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating point gives the output common mode, offset, summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the gain and hr stimuli, measured as in those benches, and the gain deck runs again on the transistors. gain_err_db is the magnitude of the model's gain less the transistors' in dB.
@@ -48,11 +48,14 @@ The function, testmode and loops benches run the whole synthesised sequencer as 
    * - gm_pair
      - gm_ratio
      - .dc of hrd_gm alone with its drains held at 0.3 V. The outer pair's transconductance over 2/(1.35 x 7 Ru), with Ru read from a unit resistor in the same deck.
+   * - centroid
+     - excess_pitch, worst_pitch, each group's offset
+     - A command (benches/centroid.py) in signoff/hrd_core.toml that reads the drawn layout and no simulation. Magic flattens and extracts build/layout/hrd_core.gds in the run folder, and the device counts by model and the units on each input must equal those of signoff's extracted netlist of the cell. Each transconductor unit takes its side from its gate (inp or inn) and its path from the lo index of the quad switches that its drain reaches, and each string resistor the path of the source bus that its chain reaches, so the classes come from the layout's connectivity and not from the layout script. Dummies, with every terminal on one net, are left out. Each path's and each side's centroid of units and each path's centroid of string resistors is printed in pitches of its row against the row's centre, and excess_pitch is the worst amount by which one exceeds the layout's claim (paths and strings centred, sides within 0.1 pitch). A device that cannot be classified, an empty group or a failed extraction prints no figure.
    * - seq
      - failures, unknown_outputs
-     - A command (scripts/seq_bench.py) that runs two Icarus benches. tb/hrd_seq_tb.sv drives rtl/hrd_seq_logic.sv and the channel model and checks the Johnson sequence and its 45 degree spacing, recovery from each of the eight illegal states within four clocks, every test-mode select with the unused code, and the sign of the demodulated output. tb/hrd_seq_reset_tb.sv releases rst_n at twelve phases of the clock, a few ps from each edge among them, and counts x or z on lo and lob while reset is held and after it, on the RTL with the kit cells' models and on the synthesised gate netlist.
+     - A command (scripts/seq_bench.py) that runs two Icarus benches. tb/hrd_seq_tb.sv drives rtl/hrd_seq_logic.sv and the channel model and checks the Johnson sequence and its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from each of the eight illegal states within four clocks, every test-mode select with the unused code, and the sign of the demodulated output. tb/hrd_seq_reset_tb.sv releases rst_n at twelve phases of the clock, a few ps from each edge among them, and counts x or z on lo, lob, chop and chopb while reset is held and after it, on the RTL with the kit cells' models and on the synthesised gate netlist.
    * - flow
      - slack_slow_ns, slack_fast_ns, violations
-     - A command (scripts/flow_seq.sh) that takes the synthesised hrd_seq through the stock OpenROAD flow for sky130hd in build/flow, runs the kit's KLayout DRC deck on its GDS, and times the routed design with its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/timing.tcl). The slack is the worst of setup and hold at each corner, and violations counts routing DRC, KLayout DRC, antenna, slew and capacitance violations. A do-not-touch hook keeps the kit clock buffer and the six buf_2 lo drivers of the RTL.
+     - A command (scripts/flow_seq.sh) that takes the synthesised hrd_seq through the stock OpenROAD flow for sky130hd in build/flow, runs the kit's KLayout DRC deck on its GDS, and times the routed design with its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/timing.tcl). The slack is the worst of setup and hold at each corner, and violations counts routing DRC, KLayout DRC, antenna, slew and capacitance violations. A do-not-touch hook keeps the kit clock buffer, the six buf_2 lo drivers and the two buf_2 chop drivers of the RTL. The timing script also prints chop's worst skew to lo1 at each corner.
 
 Measured by voltage injection alone at tt, the CMFB loop read 64.4 degrees where double injection gives 48.9 degrees for the same circuit, because near the 5 MHz crossover the impedance of the diode-connected CMFB output and that of the gates it drives were within a factor of about one. The differential loop read 86.8 degrees against 79.5, and the servo 75.2 degrees by both methods (schematic, before the CMFB was recompensated).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3, and a reading of the first cut added R11 to R14. The crossed corners (X1 to X8) and the saturation figure (Q1) were worked by simulation after the first cut. Each row names the fix that the design carries and the run or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3, and a reading of the first cut added R11 to R14. The crossed corners (X1 to X8) and the saturation figure (Q1) were worked by simulation after the first cut. Once the specification stood, a reading of the landed design and its sign-off run added R15 to R21, and a review of the plan's work beyond the specification added R22. Each row names the fix that the design carries and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,43 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The output cascode kept 32 mV before the X1 fix, now 85 mV.
      - doc/corners.rst
+   * - R15
+     - The output offset was set by the unchopped summing-node sinks and the feedback resistors: -12.6 to +9.1 mV over the 30 hr runs of the sign-off, up to 3.2 % of the 0.39 V full scale, or 1.8 degrees of a resolver's angle.
+     - serious
+     - The sinks and trim units are commutated between sump and sumn by four switches at lo1's timing, driven by chop and chopb from two buf_2 drivers of their own, static in test mode. Rf and the OTA are sized for matching (R22). The hr bench prints the zero-input offset.
+     - benches/hr.sp (row offset, at most 2 mV, 10 samples at every corner), tests/test_measure.py (offset of either sign), tb/hrd_seq_tb.sv (chop against lo1)
+   * - R16
+     - The test-mode ratio spread from 1.3833 to 1.4121 over 10 samples at tt, with 2 of 20 below 1.38572, because the unselected quads' switches (W 0.42, L 1.5) mismatch by about 0.4 %.
+     - serious for production
+     - The switches are W 1.68 and L 7, about 4.3 times the matching and the same Ron of 21 kOhm, and the degeneration resistors are 0.69 um wide for half the weights' own spread. Ten samples at tt now give 1.3932 to 1.4030 (testmode bench, `signoff sim` at tt, schematic blocks and extracted core).
+     - benches/testmode.sp (row test_ratio_samples, 10 samples at tt)
+   * - R17
+     - Nothing checked the core's common centroid: a placement with a path's units at one end of the row passes DRC, LVS, core_ratio and the gate fault.
+     - moderate
+     - A bench reads each path's and side's centroid of the units and each path's centroid of the strings from the drawn layout's own extraction, and a planted fault swaps two units of different paths, which LVS passes.
+     - signoff/hrd_core.toml (row centroid and fault layout_unit_swap.patch), tests/test_centroid.py
+   * - R18
+     - The layout script assigned the string links with a greedy track search and worked out the string ends' sides at run time.
+     - moderate
+     - layout/hrd_core.tcl holds a literal table of the 16 links with their tracks, and one of the 6 string ends.
+     - signoff/hrd_core.toml (drc, lvs, core_ratio, centroid)
+   * - R19
+     - After the sinks became 16 x 16 um, two double crossings at 125 C and 1.62 V fell below the 50 mV saturation margin: fast transistors with high resistors and capacitors (42 mV in hrd_tia) and slow transistors with low ones (48 mV in hrd_bias).
+     - moderate
+     - In hrd_tia the cascode bias no longer comes from a resistor drop, which followed the resistor corner and not MP8's Vdsat, but from a diode. In hrd_bias the cascode bias resistor R1 is 29 um instead of 24.5 um. Both crossings, and the eight earlier ones, were run again after the offset and switch changes (doc/corners.rst).
+     - doc/corners.rst (run once outside CI), benches/sat.sp (rows saturation and saturation_hot_low_supply)
+   * - R20
+     - The CMFB loop was benched with the 5 pF load only, while the outputs may be loaded by up to 5 pF.
+     - moderate
+     - The loops bench runs the differential and CMFB loops again with both loads at 0 pF.
+     - benches/loops.sp (rows cmfb_pm_unloaded and loops_pm at every corner), tests/test_measure.py
+   * - R21
+     - scripts/setup.sh did not install matplotlib, so the datasheet's plots could not be made on a fresh machine, and the datasheet gave the middle path as 1.414 times the outer one where the design's ratio is 7/5.
+     - low
+     - scripts/setup.sh installs matplotlib, the README gives the command that remakes the plots, and the datasheet gives 7/5.
+     - scripts/setup.sh in .ci/run, `make plots` run after the whole sign-off run (doc/datasheet.rst)
+   * - R22
+     - Once the sinks are commutated, each Rf still carries 0.6 V over Rf at all times, so their mismatch (0.35 um units, 93 um2 a half) leaves about 3 mV sigma of offset, and the OTA's input pair about 0.6 mV.
+     - serious
+     - Each Rf is six res_high_po units of 2.85 um (6730 um2 a half). The OTA's input pair has four times the area (W 1000, L 0.7), and its fold sinks, CMFB sinks and PMOS sources were sized for offset too, which they set as much as the pair did.
+     - benches/hr.sp (row offset), benches/loops.sp (rows loops_pm and cmfb_pm)

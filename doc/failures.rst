@@ -114,3 +114,19 @@ Sequencer with the commutator's drivers
 
 - The flow's timing script expected exactly six paths to the outputs, so with chop and chopb it would have stopped without figures. It was found by reading before the first run, and it now expects eight.
 - The flow's constraints gave every output the lo lines' 62 fF. A chop line carries two commutator gates of W 4 and L 0.5 (12 fF at 0 V on the gate and 34 fF at 1.8 V in an AC run) and the same 50 fF wire estimate, so chop and chopb now have 85 fF of their own. The slacks moved by less than 0.01 ns.
+
+OTA offset set by its current sources
+-------------------------------------
+
+With the sinks commutated and Rf drawn for matching, the OTA's own offset was expected to come from its input pair. In a testbench of hrd_tia alone with ideal, equal sinks (30 samples at tt, schematic), the input-referred offset was 0.875 mV sigma, of which the pair gave 0.63 mV, the fixed fold sinks MN6 and MN7 0.41 mV, the CMFB sinks MN8 and MN9 0.38 mV and the PMOS sources MP8 and MP9 0.20 mV. Four times the pair's area alone left 0.72 mV. The fold sinks are now 20 units of W 3 and L 6 from a diode of their own, the CMFB sinks W 14 and L 4, and MP8 and MP9 W 100 and L 2, all with lower gm and more area, and the input offset fell to 0.335 mV sigma. MP8 at L 2 mirrored from an L 1 reference carried 7.1 uA instead of 9.6 uA, and a first width of 110 um put vocm at 0.906 V, because the lower CMFB loop gain left less room to correct it. A width of 100 um gives 0.901, 0.900 and 0.902 V at tt, ss_cold and ff_hot (gain bench, `signoff sim`).
+
+Output cascode hot at low supply with high resistors
+----------------------------------------------------
+
+After the sinks became 16 x 16 um, fast transistors with high resistors and capacitors at 125 C and 1.62 V left the output cascode MP10 of hrd_tia 42 mV above Vdsat (sat bench, `signoff sim` at that crossing). MP8's Vsd was an IR drop across R3 and R4 at a fixed current, which follows the resistor corner (+14 %, and +5 % more at 125 C) and not MP8's Vdsat, so at 125 C and 1.62 V it spread from 0.174 to 0.252 V against a window of 0.163 to 0.245 V. The attempts, in a testbench of hrd_tia alone that agreed with the sat bench:
+
+- A triode replica biasing MP10's gate tracked MP8 well, but its device works in triode, which the saturation figure rightly flags (-2 to -42 mV).
+- A diode-connected PMOS of W 5 and L 2 from vdd gave 53 mV hot and 73 mV cold with the old MP8. With MP8 at L 2, diodes of W 4.5, 6 and 7 gave 44, 64 and 74 mV hot.
+- Widening MP10 to W 160 made it worse (16 mV), because its lower Vsg gives MP8 more of the room.
+
+The cascode bias is now a diode MP5 of W 7.5 and L 2, so MP8 sees 0.14 V cold to 0.22 V hot, and the fold nodes' bias is a diode MN2 of W 1 and L 7 instead of a resistor drop. The least margin in hrd_tia over the three locked corners and ten crossings is 65.6 mV, at sf_cold in MP8 (sat bench, `signoff sim` on the tia change before it joined the core and sink changes, schematic blocks and extracted core). Rf of 2.85 um units no longer tracks the narrower degeneration resistors across the resistor corners, so the gain moves about 3 % more between ss_cold and ff_hot, within the gain rows.

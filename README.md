@@ -1,6 +1,6 @@
 # arowana-demod
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one resolver winding, drawn for SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with 6 dB of conversion gain, and rejects the carrier's third and fifth harmonics. Three current-commutating sub-mixers are driven by square waves at 0, 45 and 90 degrees, and their currents are summed with weights 5 : 7 : 5 made of unit devices, so the weighted local oscillator is a three-level staircase whose (8n-5)th and (8n-3)th harmonics cancel.
+arowana-demod is a harmonic-rejection synchronous demodulator for one resolver winding, drawn for SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with 6 dB of conversion gain, and rejects the carrier's third and fifth harmonics. Three current-commutating sub-mixers are driven by square waves at 0, 45 and 90 degrees, and their currents are summed with weights 5 : 7 : 5 made of unit devices, so the weighted local oscillator is a three-level staircase whose (8n-5)th and (8n-3)th harmonics cancel. The summing nodes' DC sinks are commutated with the carrier too, and the feedback resistors and the OTA are sized for matching, so the output offset stays within 0.5 % of full scale, the error that counts most in the angle that a resolver interface computes from two such channels.
 
 ```
                  +------------------------------ hrd_core ------------------------+
@@ -8,9 +8,9 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
                  +------------------------------------------^---------------------+       |
   clk, rst_n,                                               | lo[2:0], lob[2:0]          v
   test_en, ----> hrd_seq (Johnson counter, test mode)                        +--------------------+
-  test_sel[1:0]                                                              | hrd_tia            |
-                                                                             | FC OTA, CMFB,      |--> outp, outn
-  iref --------> hrd_bias (mirrors, summing-node sinks, trim servo) -------->| Rf || Cf per half  |
+  test_sel[1:0]      | chop, chopb                                           | hrd_tia            |
+                     v                                                       | FC OTA, CMFB,      |--> outp, outn
+  iref --------> hrd_bias (mirrors, commutated sinks, trim servo) ---------->| Rf || Cf per half  |
   vcm ---------------------------------------------------------------------->|                    |
   vdd, vss ----> hrd_decap (200 pF)                                          +--------------------+
 ```
@@ -60,17 +60,17 @@ signoff/pending is empty. The crossed corners, run once outside CI, are in doc/c
 
 | Cell | Source | Contents |
 |---|---|---|
-| hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors |
-| hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches, Ron about 22 kOhm |
+| hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors of 0.69 um (52.2 kOhm) |
+| hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches of W 1.68 and L 7 for a 0.1 % conductance match, Ron about 21 kOhm |
 | hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
-| hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um), trim leg and integrating servo to 0.30 V |
-| hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, Rf 270 kOhm and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
+| hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um) and trim leg commutated between sump and sumn by four switches at lo1's timing, integrating servo to 0.30 V |
+| hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, input pair of W 1000 and L 0.7, Rf 270 kOhm of 2.85 um units (6730 um2) and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
-| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line |
+| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line and on chop and chopb |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
 | hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
 
-The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 95 um.
+The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, the links between them drawn from a literal table of links and tracks, and the ten reference diodes lie in one row beneath them. The three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 110.3 um (20347 um2).
 
 ![hrd_core layout](doc/hrd_core_layout.png)
 
@@ -84,7 +84,7 @@ model/hrd_channel.sv reads as the channel's equations. The summing current is th
 
 ## Sequencer
 
-rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer and the six lo drivers. The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
+rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer, the six lo drivers and the two drivers of the sink commutator (chop and chopb). The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
 
 ## Ports of hrd_channel
 
@@ -114,8 +114,14 @@ bash scripts/setup.sh && make test    # unit tests, then signoff run on every co
 
 `make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
 
-There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
+There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
-doc/datasheet.rst is the IP's datasheet, with its plots in doc/plots and its table of characteristics in doc/characteristics.rst. `make plots VALUES=build/signoff/hrd/spec/values.csv` copies the spec values of a whole sign-off run into doc/records and writes both (scripts/datasheet_plots.py, which needs matplotlib: `python3 -m pip install matplotlib`). doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, doc/benches.rst the benches and their methods, doc/corners.rst the runs at crossed corners, and doc/timing.rst the measured run times.
+doc/datasheet.rst is the IP's datasheet, with its plots in doc/plots and its table of characteristics in doc/characteristics.rst. After a whole sign-off run, the plots and the table are made again by
+
+```
+bash scripts/setup.sh && make plots VALUES=build/signoff/hrd/spec/values.csv
+```
+
+which copies the run's spec values into doc/records and writes both (scripts/datasheet_plots.py, with the matplotlib that scripts/setup.sh installs). `make records` remakes the model's records in doc/records first. doc/design_review.rst keeps the review of the plan, doc/failures.rst the design failures met on the way, doc/benches.rst the benches and their methods, doc/corners.rst the runs at crossed corners, and doc/timing.rst the measured run times.
