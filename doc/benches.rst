@@ -38,7 +38,7 @@ The function, testmode and loops benches run the whole synthesised sequencer as 
      - .noise with the eight states of the counter each frozen by DC lo levels (chop follows lo1), at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources that reach the summing nodes directly (hrd_tia, the rest of hrd_bias, the quad switches) are taken at 1 kHz. Commutated sources (the core's PMOS and strings ahead of the quads, and hrd_bias's summing-node sinks and trim units behind the sink commutator) reach baseband only through a square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, commutated_share_pct the share of the commutated sources in the estimate and sink_share_pct that of the sinks and trim units, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
    * - model
      - gain_db, hr3_db, hr5_db, gain_err_db, gain_err_signed_db, transistor_gain_db, the model's parameters
-     - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating point gives the output common mode, offset, summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the gain and hr stimuli, measured as in those benches, and the gain deck runs again on the transistors. gain_err_db is the magnitude of the model's gain less the transistors' in dB.
+     - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating points with chop low and with chop high give the output common mode, the offset as their mean (the commutated sinks spend half of each period in either state), the summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the gain and hr stimuli, measured as in those benches, and the gain deck runs again on the transistors. gain_err_db is the magnitude of the model's gain less the transistors' in dB.
    * - sat
      - vds_margin, one figure for each block, devices, tied_devices
      - Operating points in reset, where every quad crosses. The input of each sign is scaled, from a small step and two corrections, until the differential output is 0.7 V, which puts the outputs at 0.55 and 1.25 V. That range is the one that rows out_high and out_low hold the full-scale peaks to, so it bounds the real extremes. show lists Vds, Vdsat and Vgs of every MOSFET, and the figure is the least abs(Vds) - Vdsat over hrd_gm, hrd_bias and hrd_tia at either sign. The quad switches work in triode and are left out, by their instance names in the schematic and by polarity in a drawn core, whose names are flat. hrd_decap's gate capacitors and the sequencer are left out too, and so are a drawn core's dummies, whose terminals are all on one net (tied_devices counts them).

@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. Each block's shortest bench was also run once, outside CI, at eight crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNERS`, where build/crossed.toml includes signoff/hrd.toml and adds the eight corners (core_dc from the same corners added to signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made after the two repairs that the crossings called for, and before the summing-node sinks in hrd_bias were made 16 x 16 um for their flicker noise. That change keeps the sinks' W/L, and so their Vdsat, and it left the loop margins and saturation margins at tt unchanged, but the crossings were not run again after it.
+The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. The shorter benches were also run once, outside CI, at ten crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNER --samples 0`, where build/crossed.toml includes signoff/hrd.toml and adds the ten corners (core_dc from the same corners added to a copy of signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made on the design with the commutated sinks, the matched feedback resistors and OTA, the quad switches of W 1.68 and L 7 and the 0.69 um degeneration resistors, after the two repairs that the last two crossings called for.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,18 @@ The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_h
      - 1.62 V
      - -40 C, 125 C
      - typical
+   * - ss_hot_lv_lowrc
+     - ss
+     - 1.62 V
+     - 125 C
+     - low
+   * - ff_hot_lv_highrc
+     - ff
+     - 1.62 V
+     - 125 C
+     - high
 
-The sf and fs corners set the NMOS quads and sinks against the PMOS transconductors and OTA input pair, at the low supply where headroom is least.
+The sf and fs corners set the NMOS quads and sinks against the PMOS transconductors and OTA input pair, at the low supply where headroom is least. The last two are the double crossings at 125 C and 1.62 V that set the saturation margins of hrd_bias and hrd_tia.
 
 Results
 -------
@@ -54,91 +64,111 @@ Results
      - gm_pair gm_ratio
      - core_dc ratio
      - testmode ratio
-     - loops cm_pm
+     - loops cm_pm, 5 pF and 0 pF
      - loops pm, least
-     - sat vds_margin
+     - sat vds_margin, worst block
      - gain gain_db
      - gain vocm
    * - ss_hot_lv
-     - 0.9967
-     - 1.3950
-     - 1.3945
-     - 69.2 deg
-     - 75.9 deg
-     - 78 mV
-     - 5.673 dB
-     - 0.8953 V
+     - 0.9982
+     - 1.3956
+     - 1.3954
+     - 72.0, 65.3 deg
+     - 77.0 deg
+     - 81 mV, hrd_tia
+     - 5.814 dB
+     - 0.9035 V
    * - ff_hot_lv
-     - 1.0006
-     - 1.3957
-     - 1.3950
-     - 69.1 deg
-     - 75.5 deg
-     - 70 mV
-     - 5.706 dB
-     - 0.8958 V
+     - 0.9992
+     - 1.3946
+     - 1.3938
+     - 72.8, 66.5 deg
+     - 76.6 deg
+     - 68 mV, hrd_tia
+     - 5.585 dB
+     - 0.9040 V
    * - ss_cold_lowrc
-     - 0.9951
-     - 1.3978
-     - 1.3976
-     - 65.7 deg
-     - 76.4 deg
-     - 66 mV
-     - 5.710 dB
-     - 0.9023 V
+     - 0.9970
+     - 1.3980
+     - 1.3981
+     - 67.4, 59.6 deg
+     - 72.7 deg
+     - 70 mV, hrd_tia
+     - 5.844 dB
+     - 0.8965 V
    * - ff_hot_highrc
-     - 1.0298
-     - 1.3977
-     - 1.3969
-     - 70.0 deg
-     - 75.4 deg
-     - 124 mV
-     - 5.985 dB
-     - 0.8946 V
+     - 1.0284
+     - 1.3971
+     - 1.3964
+     - 75.1, 69.7 deg
+     - 77.1 deg
+     - 98 mV, hrd_tia
+     - 5.871 dB
+     - 0.9059 V
    * - sf_cold
      - 1.0143
      - 1.3983
-     - 1.3981
-     - 67.7 deg
-     - 74.6 deg
-     - 101 mV
-     - 5.902 dB
-     - 0.9032 V
+     - 1.3982
+     - 72.5, 66.4 deg
+     - 74.4 deg
+     - 66 mV, hrd_tia
+     - 5.908 dB
+     - 0.9037 V
    * - sf_hot
      - 0.9963
-     - 1.3963
-     - 1.3958
-     - 69.2 deg
-     - 75.7 deg
-     - 77 mV
-     - 5.683 dB
-     - 0.8964 V
+     - 1.3964
+     - 1.3955
+     - 72.8, 66.5 deg
+     - 76.2 deg
+     - 77 mV, hrd_tia
+     - 5.692 dB
+     - 0.9090 V
    * - fs_cold
      - 1.0187
-     - 1.3975
      - 1.3974
-     - 67.8 deg
-     - 74.5 deg
-     - 97 mV
-     - 5.917 dB
-     - 0.9019 V
+     - 1.3977
+     - 71.2, 64.4 deg
+     - 73.6 deg
+     - 86 mV, hrd_tia
+     - 5.926 dB
+     - 0.8934 V
    * - fs_hot
-     - 1.0026
-     - 1.3948
+     - 1.0027
+     - 1.3947
      - 1.3941
-     - 69.1 deg
-     - 75.7 deg
-     - 85 mV
-     - 5.717 dB
-     - 0.8947 V
+     - 72.2, 65.5 deg
+     - 77.3 deg
+     - 73 mV, hrd_tia
+     - 5.731 dB
+     - 0.8984 V
+   * - ss_hot_lv_lowrc
+     - 0.9836
+     - 1.3951
+     - 1.3955
+     - 65.4, 57.5 deg
+     - 77.2 deg
+     - 79 mV, hrd_bias
+     - 5.675 dB
+     - 0.9005 V
+   * - ff_hot_lv_highrc
+     - 1.0094
+     - 1.3951
+     - 1.3932
+     - 75.8, 70.7 deg
+     - 77.5 deg
+     - 67 mV, hrd_tia
+     - 5.669 dB
+     - 0.9059 V
 
-Every row that these benches print is met at every crossing. The gain bench also showed the sequencer counting at each of them (co-simulated, with lo1's first rise 1.1 to 4.1 ns after its clock edge).
+Every row that these benches print is met at every crossing. The least saturation margin is 65.6 mV, in hrd_tia's MP8 at sf_cold, and the least CMFB margin with the outputs unloaded is 57.5 degrees, at ss_hot_lv_lowrc. The gain bench also showed the sequencer counting at each of them (co-simulated, with lo1's first rise 2.0 to 5.2 ns after its clock edge).
 
-Two crossings failed on the first design and were repaired at the cause:
+Four crossings failed on earlier designs and were repaired at the cause:
 
-- The CMFB loop, measured by double injection, had 48.9 to 49.4 degrees at the locked corners. After the repair it has at least 65.7 degrees, at ss_cold_lowrc.
-- At 125 C and 1.62 V the output cascode kept 17 to 37 mV above Vdsat at a 1.25 V output, with the least at ff_hot_lv. After the repair the least margin over the crossings is 66 mV.
+- The CMFB loop, measured by double injection, had 48.9 to 49.4 degrees at the locked corners on the first design. After its repair it had at least 65.7 degrees over the eight first crossings.
+- At 125 C and 1.62 V the output cascode kept 17 to 37 mV above Vdsat at a 1.25 V output on the first design, with the least at ff_hot_lv.
+- After the sinks became 16 x 16 um, ff_hot_lv_highrc left the output cascode MP10 42 mV, because its cascode bias was a resistor drop that followed the resistor corner. The bias is now a diode, and MP10 keeps 67 mV there.
+- In the same run ss_hot_lv_lowrc left the unit mirrors of hrd_bias 48 mV, because their cascode gates sat a resistor drop above the mirror's gate. The resistor is longer, and they keep 79 mV.
 
-Both are described in Design failures, under CMFB margin below the limit once the loading was kept and Output cascode out of saturation hot at low supply. The output-stage case is kept in the sign-off as the row saturation_hot_low_supply, which runs the sat bench at tt with 125 C and 1.62 V (the row's at key). On the first design it read 27 mV there, and it now reads 81 mV. A fourth corner in signoff/hrd.toml would have been the plainer form, but every row that names no corners would then run there too, function and startup among them, which costs about 25 minutes of CPU time that the CI budget does not hold.
+All four are described in Design failures, under CMFB margin below the limit once the loading was kept, Output cascode out of saturation hot at low supply, Output cascode hot at low supply with high resistors, and Unit drains of the bias mirrors hot at low supply with low resistors. The output-stage case is kept in the sign-off as the row saturation_hot_low_supply, which runs the sat bench at tt with 125 C and 1.62 V (the row's at key). A fourth corner in signoff/hrd.toml would have been the plainer form, but every row that names no corners would then run there too, function and startup among them, which costs about 25 minutes of CPU time that the CI budget does not hold.
 
-Not run at the crossings: the function and startup benches, whose sequencer is simulated as transistors and which take ten minutes or more a run, and the hr and psrr benches under mismatch.
+Not run at the crossings: the function and startup benches, whose sequencer is simulated as transistors or which take minutes a run, the noise bench, and the hr and psrr benches under mismatch, so the offset row is held at the three locked corners only.

@@ -1,7 +1,7 @@
 arowana-demod datasheet
 =======================
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 52.4 and 56.8 dB over the corners and mismatch samples of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
+arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 52.2 and 56.5 dB over the corners and mismatch samples of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Its output offset stays below 0.7 mV, under 0.2 % of the full-scale output, over the same corners and samples. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
 
 Block diagram
 -------------
@@ -13,13 +13,13 @@ Block diagram
                  +------------------------------------------^---------------------+       |
   clk, rst_n,                                               | lo[2:0], lob[2:0]          v
   test_en, ----> hrd_seq (Johnson counter, test mode)                        +--------------------+
-  test_sel[1:0]                                                              | hrd_tia            |
-                                                                             | FC OTA, CMFB,      |--> outp, outn
-  iref --------> hrd_bias (mirrors, summing-node sinks, trim servo) -------->| Rf || Cf per half  |
+  test_sel[1:0]      | chop, chopb                                           | hrd_tia            |
+                     v                                                       | FC OTA, CMFB,      |--> outp, outn
+  iref --------> hrd_bias (mirrors, commutated sinks, trim servo) ---------->| Rf || Cf per half  |
   vcm ---------------------------------------------------------------------->|                    |
   vdd, vss ----> hrd_decap (200 pF)                                          +--------------------+
 
-hrd_gm is a source-degenerated PMOS transconductor array, whose input common mode sits near 0.4 V. Each of its three pairs drives one NMOS switching quad (hrd_quad), and the quads' outputs meet at the summing nodes sump and sumn. hrd_bias sinks the transconductors' DC current at the summing nodes and holds their common mode at 0.30 V with a slow servo, so the quads stay fully on and every device saturated. hrd_tia is a fully differential folded-cascode OTA with resistive-sense common-mode feedback, which acts as the summing transimpedance stage with Rf of 270 kOhm and Cf of 56 pF in each half.
+hrd_gm is a source-degenerated PMOS transconductor array, whose input common mode sits near 0.4 V. Each of its three pairs drives one NMOS switching quad (hrd_quad), and the quads' outputs meet at the summing nodes sump and sumn. hrd_bias sinks the transconductors' DC current at the summing nodes and holds their common mode at 0.30 V with a slow servo, so the quads stay fully on and every device saturated. Its two sink arrays and the two halves of the servo's trim leg are swapped between sump and sumn every half carrier period by four switches, driven by chop and chopb with lo1's timing, so their mismatch and flicker noise reach the output at the carrier and its odd harmonics, where the carrier-period mean removes them. hrd_tia is a fully differential folded-cascode OTA with resistive-sense common-mode feedback, which acts as the summing transimpedance stage with Rf of 270 kOhm and Cf of 56 pF in each half. Rf is drawn from 2.85 um resistor units and the OTA's input pair and current sources are sized for matching, because each Rf carries the summing nodes' DC current at all times and the OTA's offset reaches the output at a noise gain near 1.
 
 Pins
 ----
@@ -42,7 +42,7 @@ Pins
    * - outp, outn
      - output
      - 0.9 V common mode
-     - differential baseband output, for a load of up to 5 pF each
+     - differential baseband output, for a load of 0 to 5 pF each
    * - vcm
      - input
      - 0.9 V through up to 10 kOhm
@@ -71,12 +71,12 @@ Pins
 Operating conditions
 --------------------
 
-The characteristics below hold at the three corners of the sign-off, typical (tt, 1.8 V, 27 C), slow and cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast and hot (ff, 1.98 V, 125 C, low resistance and capacitance), with the resolver model of the benches: 100 Ohm and 1.5 mH in each leg, 4.7 kOhm of loss and 100 pF of winding capacitance. Eight crossed corners were run once outside CI and are described in the corner report.
+The characteristics below hold at the three corners of the sign-off, typical (tt, 1.8 V, 27 C), slow and cold (ss, 1.62 V, -40 C, high resistance and capacitance) and fast and hot (ff, 1.98 V, 125 C, low resistance and capacitance), with the resolver model of the benches: 100 Ohm and 1.5 mH in each leg, 4.7 kOhm of loss and 100 pF of winding capacitance. Ten crossed corners were run once outside CI and are described in the corner report.
 
 Electrical characteristics
 --------------------------
 
-The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit 3a19feb (1199 s on 8 cores, SIGNOFF PASS), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
+The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit d228bfa (1165 s on 8 cores, SIGNOFF PASS), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
 
 .. include:: characteristics.rst
 
@@ -96,14 +96,23 @@ The model's records are kept in doc/records. model_records.txt gives the rejecti
 Output ripple and settling
 --------------------------
 
-The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. On the transistors the output peaks over the fundamental segments of the hr bench stay between 0.580 and 1.205 V over the corners and samples (rows out_high and out_low). The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean of the model at tt settles within about 0.15 ms (doc/records/model_step.csv, `make records`). The error 1 ms after the step on the transistors is the settling row of the table.
+The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a ripple at twice the carrier. At a full-scale envelope the model at tt gives a ripple of about 0.37 V peak to peak about a mean of 0.40 V, with 0.18 V at twice the carrier. On the transistors the output peaks over the fundamental segments of the hr bench stay between 0.591 and 1.216 V over the corners and samples (rows out_high and out_low), the commutated sinks' square wave included. The following ADC must average over a carrier period or filter the ripple. After a full-scale reversal of the envelope the carrier-period mean of the model at tt settles within about 0.15 ms (doc/records/model_step.csv, `make records`). The error 1 ms after the step on the transistors is the settling row of the table.
 
 .. image:: plots/settling.png
+
+Output offset
+-------------
+
+The zero-input output offset is the mean of the differential output over a carrier period with the winding at its common mode. Over ten fixed-seed mismatch samples at each of the three corners (hr bench, in the sign-off run named above, schematic blocks and extracted core) it lay between -0.68 and +0.31 mV, with a sigma of 0.31 mV over the 30 samples. The full-scale output is the gain of 1.98 times the 200 mV peak input, 0.396 V, so the worst sample is 0.17 % of full scale. An angle computed as atan2(sin, cos) from two channels moves by up to x/100 rad for an offset of x % of full scale, so the worst sample is worth 0.10 degree (5.9 arcmin) and the sigma 2.7 arcmin. Before the sinks were commutated the same bench gave -12.6 to +9.1 mV.
+
+What remains comes after the commutator: each Rf carries (0.9 - 0.3) V / Rf at all times, so the mismatch of the two Rf (0.035 % sigma between the halves) gives about 0.2 mV sigma, and the OTA's own offset, 0.34 mV sigma referred to its input, appears at the output at a noise gain near 1. Both sigmas come from 30 samples at tt of a testbench of hrd_tia alone with ideal, equal sinks (schematic), which is not part of CI. The commutated sinks' mismatch current becomes a square wave at the carrier, a few mV at the output, which the carrier-period mean removes and which rows out_high and out_low bound with the rest of the ripple. In test mode chop is held static, and the tester's two opposite DC inputs cancel the offset.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen. Sources after the quads (summing-node sinks, servo, TIA) are taken at 1 kHz. Sources ahead of the quads (transconductor units, tails and strings) reach baseband only through their path's square wave, so each is taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 887 nV/rtHz at tt, 951 at ss_cold and 829 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. With every source taken at 1 kHz, the older method, the same runs give 1027, 1106 and 953 nV/rtHz. The summing-node sinks in hrd_bias set the noise, with 88 % of the output noise power at tt, against 10 % for the core's transconductor units and 1 % for its strings. Their flicker and thermal noise are about equal, because the sinks' gm is many times the core's transconductance.
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen, chop with lo1. Sources that reach the summing nodes directly (hrd_tia, the servo and mirrors of hrd_bias) are taken at 1 kHz. Sources that reach them through a square wave, the core's transconductor units, tails and strings ahead of the quads and the summing-node sinks and trim units behind the sink commutator, are taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 604 nV/rtHz at tt, 617 at ss_cold and 594 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. Before the sinks were commutated the same method gave 887, 951 and 829 nV/rtHz.
+
+The sinks still hold 76 % of the output noise power at tt, against 20 % for the core's transconductor units and 3 % for its strings. Commutation moved their flicker noise, about half of their noise before, to the carrier and its odd harmonics, where the period mean removes it, and what remains is their thermal noise, folded down from the harmonics. With every source taken at 1 kHz, as if nothing were commutated, the same runs give 1024, 1115 and 941 nV/rtHz. Lower sink gm needs more headroom than the 0.30 V summing nodes leave, so the stretch row stays out of reach with this architecture.
 
 Test mode
 ---------
@@ -121,7 +130,7 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
      - outer path's gain
    * - 0, 1
      - b (45 degrees, 7 units)
-     - middle path's gain, 1.414 times the outer one
+     - middle path's gain, 7/5 of the outer one by design
    * - 1, 0
      - c (90 degrees, 5 units)
      - outer path's gain
@@ -129,14 +138,16 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
      - none
      - output offset only
 
-A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical. Under mismatch the ratio spreads. Without mismatch the ratio is 1.3975 at tt (transistors, sign-off run). Ten fixed-seed samples at tt of the channel's test-mode bench (`make records`, schematic blocks and extracted core, doc/records/testmode_samples.csv) gave 1.3833 to 1.4121 over both outer paths, and 2 of the 20 values fall below the lower limit of 1.38572. The tester's limits must allow for that spread, or the yield loss must be accepted.
+In test mode chop is held low, so the sinks stay on fixed summing nodes and their offset is cancelled by the two inputs below. A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical (1.38572 to 1.44228). The weights are 7 : 5 by construction, so the ratio is 1.3976 at tt without mismatch (testmode bench, sign-off run named above, schematic blocks and extracted core).
+
+The unselected quads cancel their currents only as well as their switches' conductances match, so the switches are W 1.68 and L 7, about four times the matching of the minimum device at the same Ron. Ten fixed-seed samples at tt (row test_ratio_samples, same run) gave 1.3932 to 1.4030 over both outer paths, with a mean of 1.3971 and a sigma of 0.0023 (0.17 %). Before the switches and the degeneration resistors were enlarged the same bench gave 1.3833 to 1.4121, with 2 of 20 values below the window. A production tester can use the specification's window as its limits: the lower limit lies 4.9 sigma below the mean and the upper limit 19 sigma above it. For a normal spread that loses under 1 ppm of good parts, though a sigma from 20 values is itself uncertain by about 16 %, and at 4.1 sigma the loss would be about 20 ppm.
 
 .. image:: plots/testmode_ratio.png
 
 Sequencer
 ---------
 
-A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo line has a sky130_fd_sc_hd__buf_2 driver, and a clkbuf_2 sharpens the clock ahead of the counter.
+A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo line has a sky130_fd_sc_hd__buf_2 driver, and a clkbuf_2 sharpens the clock ahead of the counter. chop follows lo1 and chopb is its complement, each with a buf_2 driver of its own, so lo1 carries the same load as lo0 and lo2. In reset and in test mode chop is low and chopb high.
 
 The sequencer was taken through the stock OpenROAD flow for sky130hd and timed on the routed layout with a 5 % derate (flow bench, in the sign-off run named above). Its timing to the lo lines does not limit the channel, because the carrier phase moves by only 0.01 degree for each 2.8 ns of delay, and the same delay reaches all three paths.
 
@@ -146,25 +157,27 @@ The sequencer was taken through the stock OpenROAD flow for sky130hd and timed o
    * - Figure
      - Value
    * - Clock to lo, ss_n40C_1v60, 62 fF load
-     - 2.92 ns
+     - 3.00 ns
    * - Clock to lo, ff_n40C_1v95
      - 0.67 ns
+   * - chop or chopb against lo1, 85 fF load, ss_n40C_1v60 and ff_n40C_1v95
+     - 0.41 ns and 0.05 ns
    * - Worst slack at the slow corner (hold)
-     - 0.80 ns
+     - 0.79 ns
    * - Worst slack at the fast corner (hold)
-     - 0.26 ns
+     - 0.27 ns
    * - Setup slack at 80 kHz
      - above 12 us at both corners
    * - Routing, DRC and antenna violations
      - 0
    * - Cells, excluding taps
-     - 41 (330 um2) on a 50 x 50 um die
+     - 43 (344 um2) on a 50 x 50 um die, with the eight buf_2 drivers kept as drawn
 
-The self-checking testbench checked the Johnson sequence, its 45 degree spacing, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output.
+The self-checking testbench checked the Johnson sequence, its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output, chop and chopb included.
 
 Layout
 ------
 
-The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, and the quads are mirrored about the summing buses. The core measures 184.5 by 95 um. In `signoff run signoff/hrd_core.toml` of the same CI run it passed the kit's KLayout DRC deck and Magic's full rules, and matched its schematic in LVS.
+The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors of 0.69 um lie across the array, interdigitated about its centre with dummies at both ends, and the ten reference diodes lie in one row beneath them. The quads' switches of W 1.68 and L 7 are mirrored about the summing buses. The core measures 184.5 by 110.3 um (20347 um2). In `signoff run signoff/hrd_core.toml` of the same CI run it passed the kit's KLayout DRC deck and Magic's full rules, matched its schematic in LVS, and met the centroid row, which reads every path's and side's centroid from the layout's own extraction: paths and strings centred, sides within 0.1 pitch. The planted swap of two units of different paths, which LVS passes, failed that row.
 
 .. image:: hrd_core_layout.png

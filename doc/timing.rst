@@ -32,7 +32,7 @@ The startup bench ran the transistor sequencer until its three runs, which signo
 Measured run times
 ------------------
 
-The figures below come from one whole run of .ci/run in a fresh clone of commit 3a19feb, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder, from its command line to its last file.
+The figures below come from one whole run of .ci/run in a fresh clone of commit d228bfa, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder, from its command line to its last file.
 
 .. list-table::
    :header-rows: 1
@@ -46,49 +46,66 @@ The figures below come from one whole run of .ci/run in a fresh clone of commit 
      - transistors
      - 2.57 ms
      - 3
-     - 762 to 819 s
+     - 772 to 806 s
    * - hr
      - co-simulated
      - 1.67 ms
      - 30
-     - 54 to 107 s, 76 s mean
+     - 71 to 89 s, 80 s mean
    * - psrr
      - co-simulated
      - 2 x 0.37 ms
      - 30
-     - 52 to 73 s, 61 s mean
+     - 49 to 71 s, 57 s mean
    * - startup
      - co-simulated
      - 0.41 ms and 1.01 ms
      - 3
-     - 72 to 76 s
+     - 60 to 61 s
    * - model
      - co-simulated, and the model in Icarus
      - block decks, 1.07 ms
      - 3
-     - 59 to 67 s
+     - 51 to 55 s
    * - gain
      - co-simulated
      - 1.07 ms
      - 3
-     - 41 to 46 s
+     - 40 to 53 s
    * - flow
      - the gate netlist in OpenROAD
      - place, route, DRC and timing
      - 1
      - 120 s
-   * - loops, testmode, noise, sat
-     - transistors or none
-     - AC, operating points, .noise
-     - 11
-     - 22 to 38 s
+   * - loops
+     - transistors
+     - AC, at 5 pF and 0 pF
+     - 3
+     - 36 to 40 s
+   * - testmode
+     - transistors
+     - operating points
+     - 11 (10 samples at tt)
+     - 16 to 21 s
+   * - noise, sat
+     - none, transistors
+     - .noise, operating points
+     - 7
+     - 17 to 28 s
    * - seq, gm_pair
      - RTL and gates in Icarus, none
      - logic, DC
      - 4
-     - 1 to 4 s
+     - 1 to 5 s
+   * - centroid (signoff/hrd_core.toml)
+     - none
+     - Magic extraction of the GDS
+     - 3
+     - 3 s
 
-The whole of .ci/run took 1199 s: about 20 s to build, 1003 s for the rows of signoff/hrd.toml, 146 s for its three planted faults and about 37 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr, and the short benches from 805 s on. The function runs ended at 819 s and the flow, which started at 868 s, set the end of the spec check at 987 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. On a machine with 2 cores the same work, about 7,700 CPU seconds for the spec check and 300 for the faults, would take a little over an hour.
+The whole of .ci/run took 1165 s: about 25 s to build and run the unit tests, 984 s for the rows of signoff/hrd.toml, 125 s for its three planted faults and about 40 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr from about 500 s, and the short benches from 834 s on. The function runs ended at 834 s and the flow, which started at 881 s, set the end of the spec check at 1000 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. The run took 7860 CPU seconds in all, so a machine with 2 cores would take a little over an hour.
+
+The changes of the offset and test-mode work added ten testmode samples at tt (about 200 CPU seconds), four more AC runs in each loops run, and the centroid bench. The hr runs took about 4 s longer on average than before, with the commutator's edges, and the startup and model runs about 10 s shorter.
 
 Four changes brought the CI time from 56 minutes to 20:
 

@@ -17,44 +17,50 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone of commit 3a19feb with ../shared beside it, which took 1199 s on 8 cores and ended in SIGNOFF PASS for both signoff/hrd.toml and signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every channel row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot. doc/datasheet.rst gives the least, typical and greatest value of every row.
+Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone of commit d228bfa with ../shared beside it, which took 1165 s on 8 cores and ended in SIGNOFF PASS for both signoff/hrd.toml and signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every channel row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot. doc/datasheet.rst gives the least, typical and greatest value of every row.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.978 | tt only | met |
-| function, demodulated gain | 1.679 to 2.371 V/V | 1.978 | 1.943 (ff_hot) | met |
-| settling | at most 1 % | 3.2e-8 % | 5.7e-5 % (ff_hot) | met |
-| hr3, under mismatch | at least 34 dB | 52.8 dB | 52.4 dB (ss_cold) | met |
-| hr5, under mismatch | at least 34 dB | 57.2 dB | 56.8 dB (ss_cold) | met |
-| gain | 4.5 to 7.5 dB | 5.92 dB | 5.77 dB (ff_hot) | met |
-| psrr, under mismatch | at least 45 dB | 74.9 dB | 69.1 dB (ss_cold) | met |
-| cmfb_pm, by double injection | at least 50 deg | 67.3 deg | 65.3 deg (ff_hot) | met |
-| test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3975 | tt only | met |
-| vocm | 0.88 to 0.92 V | 0.8997 V | 0.8955 V (ff_hot) | met |
-| power | at most 1.2 mW | 0.362 mW | tt only | met |
-| loops_pm (differential loop, servo) | at least 50 deg | 75.9 deg | 75.9 deg (tt) | met |
+| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.980 | tt only | met |
+| function, demodulated gain | 1.679 to 2.371 V/V | 1.980 | 1.917 (ff_hot) | met |
+| settling | at most 1 % | 5.1e-8 % | 2.6e-5 % (ff_hot) | met |
+| hr3, under mismatch | at least 34 dB | 52.5 dB | 52.2 dB (ff_hot) | met |
+| hr5, under mismatch | at least 34 dB | 57.0 dB | 56.5 dB (ff_hot) | met |
+| gain | 4.5 to 7.5 dB | 5.93 dB | 5.66 dB (ff_hot) | met |
+| psrr, under mismatch | at least 45 dB | 72.8 dB | 67.9 dB (ss_cold) | met |
+| cmfb_pm, by double injection | at least 50 deg | 71.6 deg | 66.9 deg (ff_hot) | met |
+| test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3976 | tt only | met |
+| vocm | 0.88 to 0.92 V | 0.9007 V | 0.8993 V (ss_cold) | met |
+| power | at most 1.2 mW | 0.368 mW | tt only | met |
+| loops_pm (differential loop at 5 and 0 pF, servo) | at least 50 deg | 75.8 deg | 75.8 deg (ss_cold) | met |
 | startup | at most 1 % | 1.6e-3 % | 1.6e-3 % (tt) | met |
-| model_agreement (model against transistors) | at most 0.3 dB | 0.0001 dB | 0.0095 dB (ss_cold) | met |
+| model_agreement (model against transistors) | at most 0.3 dB | 0.0002 dB | 0.011 dB (ss_cold) | met |
 | seq_bench, seq_reset | 0 | 0, 0 | logic, no corners | met |
-| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns, at most 0 | 0.80 ns, 0.26 ns, 0 | the flow's own corners | met |
-| hr3_stretch, hr5_stretch | at least 45 dB | 52.8, 57.2 dB | 52.4, 56.8 dB (ss_cold) | met (stretch) |
-| noise_stretch | at most 80 nV/rtHz | 887 nV/rtHz | 951 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
-| model_hr3 (project, model) | at least 34 dB | 54.1 dB | 54.0 dB (ff_hot) | met |
-| gm_outer_pair (project) | 0.9 to 1.1 | 1.021 | 1.025 (ss_cold) | met |
-| vsum_window (project) | 0.15 to 0.45 V | 0.277 to 0.304 V | 0.261 V (ff_hot) | met |
-| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.203 V, 0.590 V | 1.205 V, 0.580 V (ff_hot) | met |
-| test_polarity (project) | above 0 | 1.205 V/V | tt only | met |
-| saturation (project) | at least 50 mV | 101 mV | 65 mV (ff_hot) | met |
-| saturation_hot_low_supply (project) | at least 50 mV | 81 mV at 125 C and 1.62 V | tt only | met |
-| core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3972 (ff_hot) | met, core alone |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns, at most 0 | 0.79 ns, 0.27 ns, 0 | the flow's own corners | met |
+| hr3_stretch, hr5_stretch | at least 45 dB | 52.5, 57.0 dB | 52.2, 56.5 dB (ff_hot) | met (stretch) |
+| noise_stretch | at most 80 nV/rtHz | 604 nV/rtHz | 617 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
+| model_hr3 (project, model) | at least 34 dB | 54.1 dB | 53.4 dB (ff_hot) | met |
+| gm_outer_pair (project) | 0.9 to 1.1 | 1.020 | 1.026 (ss_cold) | met |
+| vsum_window (project) | 0.15 to 0.45 V | 0.282 to 0.309 V | 0.265 V (ff_hot), 0.334 V (ss_cold) | met |
+| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.211 V, 0.591 V | 1.216 V, 0.591 V (ff_hot) | met |
+| offset (project) | at most 2.0 mV | 0.65 mV | 0.68 mV (ff_hot) | met |
+| test_ratio_samples (project, 10 samples at tt) | 1.38572 to 1.44228 | 1.3932 to 1.4030 | tt only | met |
+| test_polarity (project) | above 0 | 1.250 V/V | tt only | met |
+| saturation (project) | at least 50 mV | 97 mV | 70 mV (ss_cold) | met |
+| saturation_hot_low_supply (project) | at least 50 mV | 75 mV at 125 C and 1.62 V | tt only | met |
+| cmfb_pm_unloaded (project, outputs at 0 pF) | at least 50 deg | 65.0 deg | 59.0 deg (ff_hot) | met |
+| core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3966 (ff_hot) | met, core alone |
+| centroid (signoff/hrd_core.toml) | at most 0 pitch beyond the layout's claim | 0 | 0 | met, drawn layout |
 
-gm_outer_pair runs hrd_gm's schematic alone, and core_ratio runs the extracted core alone. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched its schematic in LVS, and it measures 184.5 by 95 um (17524 um2). All four planted faults were caught in that run: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.50 to 25.57 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench, and a unit's gate left unconnected in the layout fails LVS.
+gm_outer_pair runs hrd_gm's schematic alone, core_ratio runs the extracted core alone, and centroid reads the drawn core's own extraction. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched its schematic in LVS, and it measures 184.5 by 110.3 um (20347 um2). All five planted faults were caught in that run: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm at 32.7 degrees, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.50 to 25.56 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench with 146 failures, a unit's gate left unconnected in the layout fails LVS, and two units of different paths swapped in the layout's order table, which LVS passes, fail centroid by 0.2 pitch.
 
-The noise row is an estimate from .noise with each switch state frozen, in which the sources ahead of the quads are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks set it, and it stays far above the stretch row, which gates nothing.
+The output offset is the zero-input mean of the hr bench. Over the 30 samples it lies between -0.68 and +0.31 mV, 0.17 % of the 0.396 V full scale at worst, against -12.6 to +9.1 mV before the summing-node sinks were commutated (doc/datasheet.rst, Output offset).
 
-The weight ratio is held to its window at typical only, as the specification sets it. Under mismatch it spreads: ten fixed-seed samples of the channel's test-mode bench at tt (`make records`) gave 1.3833 to 1.4121 over both outer paths, with 2 of the 20 values below 1.38572, so a production tester's limits must allow for that spread (doc/datasheet.rst, Test mode).
+The noise row is an estimate from .noise with each switch state frozen, in which the commutated sources, ahead of the quads and behind the sink commutator, are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks' thermal noise sets it, and it stays far above the stretch row, which gates nothing.
 
-signoff/pending is empty. The crossed corners, run once outside CI, are in doc/corners.rst.
+The weight ratio is held to its window at typical by the specification, and over ten mismatch samples at tt by the project's row test_ratio_samples, which the quads' switches of W 1.68 and L 7 and the 0.69 um degeneration resistors brought inside the window (doc/datasheet.rst, Test mode).
+
+signoff/pending is empty. The ten crossed corners, run once outside CI after these changes, are in doc/corners.rst.
 
 ## Blocks
 
@@ -80,7 +86,7 @@ The xschem schematics are the sources, written in xschem's file format with no s
 
 model/hrd_channel.sv reads as the channel's equations. The summing current is the sum over the three paths of each path's transconductance times its quad's sign (+1 through the lo switches, -1 through the lob switches, 0 with both on) times the input voltage, and the differential output follows it through a first-order low-pass of the summing stage's transimpedance and pole, about the output common mode plus the offset. The model bench (benches/model_run.py) takes those parameters at each corner from two block decks: the analog part with the quads frozen gives the transimpedance, its pole, the output common mode and offset (benches/model_tia.sp), and the core alone gives each path's transconductance (benches/model_core.sp). It then runs the model with the sequencer's RTL in Icarus under the gain and hr benches' stimuli, runs the transistor channel's gain deck again, and prints the model's gain and rejection with its gain error against the transistors.
 
-`make records` runs the model bench at tt and then the records too long for CI on the model (scripts/model_records.py): rejection against harmonic order to the 15th, a full electrical turn of the resolver with harmonics in the winding, the output ripple and the settling after an envelope reversal. It also runs the test-mode bench over ten mismatch samples at tt. The results, misses included, are written to doc/records.
+`make records` runs the model bench at tt and then the records too long for CI on the model (scripts/model_records.py): rejection against harmonic order to the 15th, a full electrical turn of the resolver with harmonics in the winding, the output ripple and the settling after an envelope reversal. The results, misses included, are written to doc/records.
 
 ## Sequencer
 
