@@ -339,6 +339,14 @@ def noise_sources(vectors):
 # the summing-node sinks and trim units of hrd_bias, which its commutator swaps between sump and
 # sumn with lo1
 COMMUTATED_SINKS = re.compile(r"\.xbias\.xm\[(3[2-9]|4[0-9]|8[0-3])\]$")
+SINK_COUNT = 22
+
+
+def check_sinks(vectors):
+    """The 18 sinks and 4 trim units must all be found by name, or the folding would miss some."""
+    found = [name for name in noise_sources(vectors) if COMMUTATED_SINKS.search("." + name)]
+    if len(found) != SINK_COUNT:
+        raise MeasureError("found %d commutated sinks and trim units in hrd_bias, not %d" % (len(found), SINK_COUNT))
 
 
 def commutated(name, kind):
@@ -578,6 +586,7 @@ def run(bench, folder):
             except KeyError:
                 raise MeasureError("state %d is missing" % index)
             spectra.append((load(path("noise_lf%d" % index)), load(path("noise_hf%d" % index))))
+        check_sinks(spectra[0][0])
         figures, shares = folded_noise_figures([gain for gain, _ in states], spectra)
         figures["vn_all_1k_nv"] = noise_figures(states)["vn_nv"]
         with open(path("noise_breakdown.txt"), "w") as handle:

@@ -140,3 +140,15 @@ def test_required_values_name_the_missing_one():
     assert model_run.required({"vos": 1.0, "vsum": 0.3}, ["vsum", "vos"], "deck") == [0.3, 1.0]
     with pytest.raises(measure.MeasureError, match="ibgm"):
         model_run.required({"vos": 1.0}, ["vos", "ibgm"], "deck")
+
+
+def test_sink_count_must_match_the_commutated_array():
+    sinks = {("xana.xbias.xm[%d]" % index, "sky130_fd_pr__nfet_01v8"): lambda f: 1e-7
+             for index in list(range(32, 50)) + list(range(80, 84))}
+    low, _ = plots(sinks)[0]
+    measure.check_sinks(low)
+    sinks.pop(("xana.xbias.xm[40]", "sky130_fd_pr__nfet_01v8"))
+    sinks[("xana.xbias.xm[31]", "sky130_fd_pr__nfet_01v8")] = lambda f: 1e-7
+    low, _ = plots(sinks)[0]
+    with pytest.raises(measure.MeasureError):
+        measure.check_sinks(low)
