@@ -103,14 +103,14 @@ The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a
 Output offset
 -------------
 
-The zero-input output offset is the mean of the differential output over a carrier period with the winding at its common mode. Over ten fixed-seed mismatch samples at each of the three corners (hr bench, in the sign-off run named above, schematic blocks and extracted core) it lay between -0.68 and +0.31 mV, with a sigma of 0.31 mV over the 30 samples. The full-scale output is the gain of 1.98 times the 200 mV peak input, 0.396 V, so the worst sample is 0.17 % of full scale. An angle computed as atan2(sin, cos) from two channels moves by up to x/100 rad for an offset of x % of full scale, so the worst sample is worth 0.10 degree (5.9 arcmin) and the sigma 2.7 arcmin. Before the sinks were commutated the same bench gave -12.6 to +9.1 mV.
+The zero-input output offset is the mean of the differential output over a carrier period with the winding at its common mode. Over ten fixed-seed mismatch samples at each of the three corners (hr bench, in the sign-off run named above, schematic blocks and extracted core) it lay between -0.68 and +0.31 mV, with a sigma of 0.31 mV over the 30 samples. The full-scale output is the gain of 1.98 times the 200 mV peak input, 0.396 V, so the worst sample is 0.17 % of full scale. An angle computed as atan2(sin, cos) from two channels moves by up to x/100 rad for an offset of x % of full scale, so the worst sample is worth 0.10 degree (5.9 arcmin) and the sigma 2.7 arcmin. Before the sinks were commutated, the zero-input segments of the same bench's 30 runs in the sign-off of the earlier design (schematic blocks, extracted core) gave -12.6 to +9.1 mV.
 
-What remains comes after the commutator: each Rf carries (0.9 - 0.3) V / Rf at all times, so the mismatch of the two Rf (0.035 % sigma between the halves) gives about 0.2 mV sigma, and the OTA's own offset, 0.34 mV sigma referred to its input, appears at the output at a noise gain near 1. Both sigmas come from 30 samples at tt of a testbench of hrd_tia alone with ideal, equal sinks (schematic), which is not part of CI. The commutated sinks' mismatch current becomes a square wave at the carrier, a few mV at the output, which the carrier-period mean removes and which rows out_high and out_low bound with the rest of the ripple. In test mode chop is held static, and the tester's two opposite DC inputs cancel the offset.
+What remains comes after the commutator: each Rf carries (0.9 - 0.3) V / Rf at all times, so the mismatch of the two Rf (0.035 % sigma between the halves) gives about 0.2 mV sigma, and the OTA's own offset, 0.34 mV sigma referred to its input, appears at the output at a noise gain near 1. Both sigmas come from 30 samples at tt of a testbench of hrd_tia alone with ideal, equal sinks (schematic), which is not part of CI. The commutated sinks' mismatch current becomes a square wave at the carrier, of about the size of the old offset (an estimate from those figures, not measured apart), which the carrier-period mean removes and which rows out_high and out_low bound with the rest of the ripple. In test mode chop is held static, and the tester's two opposite DC inputs cancel the offset.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen, chop with lo1. Sources that reach the summing nodes directly (hrd_tia, the servo and mirrors of hrd_bias) are taken at 1 kHz. Sources that reach them through a square wave, the core's transconductor units, tails and strings ahead of the quads and the summing-node sinks and trim units behind the sink commutator, are taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 604 nV/rtHz at tt, 617 at ss_cold and 594 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. Before the sinks were commutated the same method gave 887, 951 and 829 nV/rtHz.
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen, chop with lo1. Sources that reach the summing nodes directly (hrd_tia, the servo and mirrors of hrd_bias) are taken at 1 kHz. Sources that reach them through a square wave, the core's transconductor units, tails and strings ahead of the quads and the summing-node sinks and trim units behind the sink commutator, are taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 604 nV/rtHz at tt, 617 at ss_cold and 594 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. Before the sinks were commutated the same method gave 887, 951 and 829 nV/rtHz (CI run of commit 3a19feb, schematic blocks and extracted core).
 
 The sinks still hold 76 % of the output noise power at tt, against 20 % for the core's transconductor units and 3 % for its strings. Commutation moved their flicker noise, about half of their noise before, to the carrier and its odd harmonics, where the period mean removes it, and what remains is their thermal noise, folded down from the harmonics. With every source taken at 1 kHz, as if nothing were commutated, the same runs give 1024, 1115 and 941 nV/rtHz. Lower sink gm needs more headroom than the 0.30 V summing nodes leave, so the stretch row stays out of reach with this architecture.
 
@@ -140,7 +140,7 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
 
 In test mode chop is held low, so the sinks stay on fixed summing nodes and their offset is cancelled by the two inputs below. A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical (1.38572 to 1.44228). The weights are 7 : 5 by construction, so the ratio is 1.3976 at tt without mismatch (testmode bench, sign-off run named above, schematic blocks and extracted core).
 
-The unselected quads cancel their currents only as well as their switches' conductances match, so the switches are W 1.68 and L 7, about four times the matching of the minimum device at the same Ron. Ten fixed-seed samples at tt (row test_ratio_samples, same run) gave 1.3932 to 1.4030 over both outer paths, with a mean of 1.3971 and a sigma of 0.0023 (0.17 %). Before the switches and the degeneration resistors were enlarged the same bench gave 1.3833 to 1.4121, with 2 of 20 values below the window. A production tester can use the specification's window as its limits: the lower limit lies 4.9 sigma below the mean and the upper limit 19 sigma above it. For a normal spread that loses under 1 ppm of good parts, though a sigma from 20 values is itself uncertain by about 16 %, and at 4.1 sigma the loss would be about 20 ppm.
+The unselected quads cancel their currents only as well as their switches' conductances match, so the switches are W 1.68 and L 7, about four times the matching of the minimum device at the same Ron. Ten fixed-seed samples at tt (row test_ratio_samples, same run) gave 1.3932 to 1.4030 over both outer paths, with a mean of 1.3971 and a sigma of 0.0023 (0.17 %). Before the switches and the degeneration resistors were enlarged, ten samples of the same bench at tt (`make records` on commit 3a19feb, schematic blocks and extracted core) gave 1.3833 to 1.4121, with 2 of 20 values below the window. A production tester can use the specification's window as its limits: the lower limit lies 4.9 sigma below the mean and the upper limit 19 sigma above it. For a normal spread that loses under 1 ppm of good parts, though a sigma from 20 values is itself uncertain by about 16 %, and at 4.1 sigma the loss would be about 20 ppm.
 
 .. image:: plots/testmode_ratio.png
 

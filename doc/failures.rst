@@ -97,7 +97,7 @@ Redrawing hrd_bias with wires moved the lines that circuit_servo_cap.patch chang
 Unit drains of the bias mirrors hot at low supply with low resistors
 --------------------------------------------------------------------
 
-After the sinks became 16 x 16 um, the crossing of slow transistors with low resistors and capacitors at 125 C and 1.62 V left the cascoded unit mirrors of hrd_bias (M[31:30] and their neighbours under the cascodes M1, M12, M18 and M29) 47.6 mV above Vdsat, under the project's 50 mV (sat bench, `signoff sim` at that crossing, schematic blocks and extracted core). The cascode gates sit at iref times R1 above the unit mirror's gate, so a low resistor corner takes headroom from the unit drains, and Vdsat grows with temperature. R1 is now 29 um instead of 24.5 um (about 0.30 V at tt). At the same crossing the least margin in hrd_bias is 79 mV, and at ss_cold, where the output cascode M12 now has less room, it is 80 mV. A first try at 30.5 um gave 90 mV at the crossing but only 67 mV in M12 at ss_cold, so the resistor was set between the two.
+After the sinks became 16 x 16 um, the crossing of slow transistors with low resistors and capacitors at 125 C and 1.62 V left the cascoded unit mirrors of hrd_bias (M[31:30] and their neighbours under the cascodes M1, M12, M18 and M29) 47.6 mV above Vdsat, under the project's 50 mV (sat bench, `signoff sim` at that crossing, schematic blocks and extracted core). The cascode gates sit at iref times R1 above the unit mirror's gate, so a low resistor corner takes headroom from the unit drains, and Vdsat grows with temperature. R1 is now 29 um instead of 24.5 um (about 0.30 V at tt). At the same crossing the least margin in hrd_bias is 79 mV, and at ss_cold, where the output cascode M12 now has less room, it is 80 mV (same bench, `signoff sim` at each corner). A first try at 30.5 um gave 90 mV at the crossing but only 67 mV in M12 at ss_cold, so the resistor was set between the two.
 
 Drawn core for the switch and string changes
 --------------------------------------------
@@ -113,7 +113,7 @@ Sequencer with the commutator's drivers
 ---------------------------------------
 
 - The flow's timing script expected exactly six paths to the outputs, so with chop and chopb it would have stopped without figures. It was found by reading before the first run, and it now expects eight.
-- The flow's constraints gave every output the lo lines' 62 fF. A chop line carries two commutator gates of W 4 and L 0.5 (12 fF at 0 V on the gate and 34 fF at 1.8 V in an AC run) and the same 50 fF wire estimate, so chop and chopb now have 85 fF of their own. The slacks moved by less than 0.01 ns.
+- The flow's constraints gave every output the lo lines' 62 fF. A chop line carries two commutator gates of W 4 and L 0.5 (12 fF at 0 V on the gate and 34 fF at 1.8 V in an AC run) and the same 50 fF wire estimate, so chop and chopb now have 85 fF of their own. The slacks moved by less than 0.01 ns (flow bench, `signoff sim`).
 
 OTA offset set by its current sources
 -------------------------------------

@@ -125,7 +125,7 @@ N 1340 160 1360 160 {}
 N 1400 160 1440 160 {}
 C {devices/lab_pin.sym} 1440 160 0 1 {name=l45 lab=vss}
 C {devices/ipin.sym} 1340 160 0 0 {name=p10 lab=chop}
-T {0.5 kOhm on: 5 mV of sink headroom} 1410 192 0 0 0.2 0.2 {}
+T {about 0.6 kOhm on: 7 to 8 mV off the sinks at the corners, 12 mV hot at 1.62 V} 1410 192 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=Mchop2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -15,22 +15,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=7 W=1.68 nf=1 mult=1 model=nfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x the minimum's W and L for 0.1 % match, L 7 for Ron 21k} 30 -60 0 0 0.2 0.2 {}
+T {W 4x the old 0.42 and L 7: about 0.1 % match at Ron 21k as before} 30 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 1 {name=M2 L=7 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x the minimum's W and L for 0.1 % match, L 7 for Ron 21k} 1170 -60 0 1 0.2 0.2 {}
+T {W 4x the old 0.42 and L 7: about 0.1 % match at Ron 21k as before} 1170 -60 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=M3 L=7 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x the minimum's W and L for 0.1 % match, L 7 for Ron 21k} 490 -60 0 1 0.2 0.2 {}
+T {W 4x the old 0.42 and L 7: about 0.1 % match at Ron 21k as before} 490 -60 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M4 L=7 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4x the minimum's W and L for 0.1 % match, L 7 for Ron 21k} 710 -60 0 0 0.2 0.2 {}
+T {W 4x the old 0.42 and L 7: about 0.1 % match at Ron 21k as before} 710 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l1 lab=lo}
 C {devices/lab_pin.sym} 260 60 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 940 60 0 0 {name=l3 lab=vss}

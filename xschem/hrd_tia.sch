@@ -458,28 +458,28 @@ N 150 810 150 830 {}
 N 130 780 130 860 {}
 C {devices/lab_pin.sym} 100 700 0 0 {name=l47 lab=outn}
 C {devices/lab_pin.sym} 130 780 0 0 {name=l48 lab=vss}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 775 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 775 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 150 860 0 0 {name=R26 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 890 150 910 {}
 N 130 860 130 940 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 855 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 855 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 150 940 0 0 {name=R27 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 970 150 990 {}
 N 130 940 130 1020 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 935 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 935 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 150 1020 0 0 {name=R28 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1050 150 1070 {}
 N 130 1020 130 1100 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1015 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 1015 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 150 1100 0 0 {name=R29 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1130 150 1150 {}
 N 130 1100 130 1180 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1095 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 1095 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 150 1180 0 0 {name=R30 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 150 1210 150 1260 {}
 N 50 1260 150 1260 {}
 N 150 1260 450 1260 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 275 1175 0 0 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 275 1175 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 780 0 1 {name=R31 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 700 1300 700 {}
 N 950 700 1250 700 {}
@@ -488,28 +488,28 @@ N 1250 810 1250 830 {}
 N 1270 780 1270 860 {}
 C {devices/lab_pin.sym} 1300 700 0 1 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 1270 780 0 1 {name=l50 lab=vss}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 775 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 775 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 860 0 1 {name=R32 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 890 1250 910 {}
 N 1270 860 1270 940 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 855 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 855 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 940 0 1 {name=R33 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 970 1250 990 {}
 N 1270 940 1270 1020 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 935 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 935 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 1020 0 1 {name=R34 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1050 1250 1070 {}
 N 1270 1020 1270 1100 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1015 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 1015 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 1100 0 1 {name=R35 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1130 1250 1150 {}
 N 1270 1100 1270 1180 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1095 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 1095 0 1 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 1180 0 1 {name=R36 W=2.85 L=393.75 model=res_high_po spiceprefix=X mult=1}
 N 1250 1210 1250 1260 {}
 N 950 1260 1250 1260 {}
 N 1250 1260 1350 1260 {}
-T {6 units of 2.85 um: Rf 270k, 0.03 % between halves} 1125 1175 0 1 0.15 0.15 {}
+T {6 units of 2.85 um: Rf 270k, 0.035 % between halves} 1125 1175 0 1 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 980 0 0 {name=C[31:1] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 450 700 450 950 {}
 N 450 1010 450 1260 {}

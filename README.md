@@ -54,7 +54,7 @@ Figures from the latest whole run of `signoff run` on both configurations, made 
 
 gm_outer_pair runs hrd_gm's schematic alone, core_ratio runs the extracted core alone, and centroid reads the drawn core's own extraction. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched its schematic in LVS, and it measures 184.5 by 110.3 um (20347 um2). All five planted faults were caught in that run: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm at 32.7 degrees, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.50 to 25.56 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench with 146 failures, a unit's gate left unconnected in the layout fails LVS, and two units of different paths swapped in the layout's order table, which LVS passes, fail centroid by 0.2 pitch.
 
-The output offset is the zero-input mean of the hr bench. Over the 30 samples it lies between -0.68 and +0.31 mV, 0.17 % of the 0.396 V full scale at worst, against -12.6 to +9.1 mV before the summing-node sinks were commutated (doc/datasheet.rst, Output offset).
+The output offset is the zero-input mean of the hr bench. Over the 30 samples it lies between -0.68 and +0.31 mV, 0.17 % of the 0.396 V full scale at worst, against -12.6 to +9.1 mV in the zero-input segments of the sign-off's hr runs on the design before the summing-node sinks were commutated (schematic blocks, extracted core; doc/datasheet.rst, Output offset).
 
 The noise row is an estimate from .noise with each switch state frozen, in which the commutated sources, ahead of the quads and behind the sink commutator, are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks' thermal noise sets it, and it stays far above the stretch row, which gates nothing.
 
