@@ -1,4 +1,4 @@
-CELLS := hrd_gm hrd_quad hrd_core hrd_bias hrd_tia hrd_decap
+CELLS := hrd_gm hrd_quad hrd_core hrd_bias hrd_tia hrd_decap hrd_iref
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -9,7 +9,7 @@ CHANNEL_MODEL ?= model/hrd_channel.sv
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists seq seq-tb flow layout png tt records plots test clean
+.PHONY: all netlists seq seq-tb flow layout png tt records pair-records plots test clean
 all: netlists seq seq-tb layout
 
 netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
@@ -72,6 +72,16 @@ RECORDS := doc/records
 records: all
 	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
 	$(PYTHON) scripts/model_records.py build/records/model/spec/model/tt/model_params.txt $(RECORDS) build/records/work
+
+# angle records of the pair's model over whole turns, with the gains and offsets of each tt sample
+# of the pair bench; after a whole sign-off run, PAIR_RUNS=build/signoff/hrd/spec/pair reuses its
+# samples, and otherwise the pair bench runs here first
+PAIR_RUNS ?=
+pair-records: all
+	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
+	$(if $(PAIR_RUNS),,signoff sim signoff/hrd.toml pair --corner tt --out build/records/pair)
+	$(PYTHON) scripts/pair_records.py build/records/model/spec/model/tt/model_pair_params.txt \
+	    $(or $(PAIR_RUNS),build/records/pair/spec/pair) $(RECORDS) build/records/pair_work
 
 # datasheet plots from the records and from the spec values of a whole signoff run, which
 # `make plots VALUES=build/signoff/hrd/spec/values.csv` copies into doc/records first

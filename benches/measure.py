@@ -427,6 +427,88 @@ def folded_noise_figures(gains, spectra):
 
 # devices that must stay saturated, by the start of the names that show prints (the sat deck
 # places the analog part as xa); hrd_decap's gate capacitors and the sequencer's logic are left out
+PAIR_SEGMENT = 2e-4
+PAIR_ANGLES = [0, 180, 45, 90, 315, 270, 135, 225]
+
+
+def wrapped_degrees(angle):
+    return (angle + 180) % 360 - 180
+
+
+def pair_figures(time, sin_diff, cos_diff):
+    """Gain match, angle error and crosstalk from the period means that end each angle's segment.
+
+    The sin winding carries AMP sin(theta) and the cos winding AMP cos(theta) on one carrier, so
+    90 and 270 degrees give the sin channel's output with the cos winding at its common mode, and
+    0 and 180 the reverse.  Differences of opposite angles take the offsets out of the crosstalk;
+    the angle keeps them.
+    """
+    sin_means, cos_means = {}, {}
+    for index, angle in enumerate(PAIR_ANGLES):
+        end = TLO1 + (index + 1) * PAIR_SEGMENT
+        sin_means[angle] = period_mean(time, sin_diff, end)
+        cos_means[angle] = period_mean(time, cos_diff, end)
+    for angle in (0, 90, 180, 270):
+        if angle not in sin_means:
+            raise MeasureError("no segment at %d degrees" % angle)
+
+    # each channel's gain fitted over all eight angles, where the settling left from the segment
+    # before largely averages out; the angles' sines and cosines sum to zero, so the offsets do not
+    # enter the fit
+    radians = [math.radians(angle) for angle in PAIR_ANGLES]
+    sin_gain = (sum(sin_means[angle] * math.sin(theta) for angle, theta in zip(PAIR_ANGLES, radians))
+                / sum(math.sin(theta) ** 2 for theta in radians) / AMP)
+    cos_gain = (sum(cos_means[angle] * math.cos(theta) for angle, theta in zip(PAIR_ANGLES, radians))
+                / sum(math.cos(theta) ** 2 for theta in radians) / AMP)
+    if sin_gain <= 0 or cos_gain <= 0:
+        raise MeasureError("a channel gives no positive response to its own winding")
+    match = 100 * (sin_gain / cos_gain - 1)
+    sin_swing = (sin_means[90] - sin_means[270]) / 2
+    cos_swing = (cos_means[0] - cos_means[180]) / 2
+
+    errors = {}
+    for angle in PAIR_ANGLES:
+        measured = math.degrees(math.atan2(sin_means[angle], cos_means[angle]))
+        errors[angle] = 60 * wrapped_degrees(measured - angle)
+    worst = max(errors.values(), key=abs)
+
+    def isolation(own, leak):
+        return 20 * math.log10(abs(own) / max(abs(leak), 1e-12))
+
+    into_cos = isolation(sin_swing, (cos_means[90] - cos_means[270]) / 2)
+    into_sin = isolation(cos_swing, (sin_means[0] - sin_means[180]) / 2)
+    figures = {"gain_match_pct": abs(match), "gain_match_signed_pct": match,
+            "angle_err_arcmin": abs(worst), "angle_err_signed_arcmin": worst,
+            "crosstalk_db": min(into_cos, into_sin), "crosstalk_into_cos_db": into_cos,
+            "crosstalk_into_sin_db": into_sin,
+            "sin_gain_vv": sin_gain, "cos_gain_vv": cos_gain,
+            "sin_offset_mv": 1e3 * (sin_means[0] + sin_means[180]) / 2,
+            "cos_offset_mv": 1e3 * (cos_means[90] + cos_means[270]) / 2}
+    for angle in sorted(errors):
+        figures["err_%d_arcmin" % angle] = errors[angle]
+    return figures
+
+
+PAIR_GAIN_ON = TLO1 + 2e-4
+
+
+def pair_gain_figures(time, sin_diff, cos_diff):
+    """Each channel's gain against its own zero-input mean, both windings at full scale."""
+    figures = {}
+    for side, diff in (("sin", sin_diff), ("cos", cos_diff)):
+        zero = period_mean(time, diff, PAIR_GAIN_ON)
+        carrier = period_mean(time, diff, PAIR_GAIN_ON + 4e-4)
+        if carrier - zero <= 0:
+            raise MeasureError("the %s channel's gain is not positive" % side)
+        figures["%s_gain_vv" % side] = (carrier - zero) / AMP
+    return figures
+
+
+def pair_differentials(vectors):
+    return (column(vectors, "time"), column(vectors, "v(outp)") - column(vectors, "v(outn)"),
+            column(vectors, "v(cos_outp)") - column(vectors, "v(cos_outn)"))
+
+
 SAT_BLOCKS = [("hrd_gm", "m.xa.xcore."), ("hrd_bias", "m.xa.xbias."), ("hrd_tia", "m.xa.xtia.")]
 SAT_CASES = {"plus": "outp - outn = +0.7 V", "minus": "outp - outn = -0.7 V"}
 SAT_ROWS = ("model", "vds", "vdsat", "vgs")
@@ -537,6 +619,26 @@ def sat_figures(cases):
     return figures, "worst device %s (%s) at %s" % (worst[1], worst[2], worst[3])
 
 
+IREF_MIRROR = "m.xa.xiref."
+
+
+def iref_figures(devices, values):
+    """Least |Vds| - Vdsat over the pair's reference mirror, and the match of its two outputs."""
+    mirror = [device for device in devices if device["name"].startswith(IREF_MIRROR)]
+    if not mirror:
+        raise MeasureError("no device of the reference mirror")
+    worst = min(mirror, key=lambda device: abs(device["vds"]) - device["vdsat"])
+    try:
+        sin_current, cos_current = abs(values["sin_ua"]), abs(values["cos_ua"])
+    except KeyError:
+        raise MeasureError("the mirror's output currents are missing")
+    if cos_current <= 0:
+        raise MeasureError("the cos output carries no current")
+    return [("vds_margin", abs(worst["vds"]) - worst["vdsat"]), ("devices", len(mirror)),
+            ("sin_ua", sin_current), ("cos_ua", cos_current),
+            ("match_pct", 100 * (sin_current / cos_current - 1))], "worst device " + worst["name"]
+
+
 def read_values(path):
     """name = number lines, as a deck's echo writes them."""
     if not os.path.exists(path):
@@ -567,6 +669,8 @@ def run(bench, folder):
         time, diff = differential(vectors)
         figures = hr_figures(time, diff, column(vectors, "v(outp)"), column(vectors, "v(outn)"),
                              column(vectors, "vsum"))
+    elif bench == "pair":
+        figures = pair_figures(*pair_differentials(load(path("pair.dat"))))
     elif bench == "psrr":
         figures = psrr_figures(differential(load(path("psrr_quiet.dat"))),
                                differential(load(path("psrr_ripple.dat"))))
@@ -577,6 +681,8 @@ def run(bench, folder):
         figures = testmode_figures(read_values(path("run.log")))
     elif bench == "sat":
         figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
+    elif bench == "pair_iref":
+        figures, note = iref_figures(read_show(path("pair_iref.txt")), read_values(path("run.log")))
     elif bench == "noise":
         values = read_values(path("run.log"))
         states, spectra = [], []
@@ -595,7 +701,7 @@ def run(bench, folder):
         raise MeasureError("unknown bench " + bench)
     items = figures.items() if isinstance(figures, dict) else figures
     lines = ["%s = %.6g" % (name, value) for name, value in items]
-    if bench == "sat":
+    if bench in ("sat", "pair_iref"):
         lines.append(note)
     return lines
 

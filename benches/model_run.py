@@ -20,6 +20,8 @@ import measure  # noqa: E402
 from spicerun import command_main, inline, simulate, with_cells  # noqa: E402
 
 MODEL_SOURCES = ["model/hrd_channel.sv", "model/hrd_channel_run.sv", "rtl/hrd_seq_logic.sv"]
+PAIR_SOURCES = ["model/hrd_channel.sv", "model/hrd_pair.sv", "model/hrd_pair_run.sv", "rtl/hrd_seq_logic.sv"]
+SUMMING_STAGE = ("RT", "FP", "VOCM", "VOS")
 CORE_PARAMS = re.compile(r"^\.param\s+ibgm\s*=\s*\S+\s+vsum\s*=\s*\S+\s*$", re.IGNORECASE)
 STEP_DB = 3.0103
 
@@ -63,32 +65,56 @@ def block_parameters(root, folder, header, netlist):
     vos, vocm, vsum, ibgm = required(values, ["vos", "vocm", "vsum", "ibgm"], "model_tia")
     rt, pole = transimpedance(measure.load(os.path.join(folder, "model_tia.dat")))
 
-    lines = inline(os.path.join(root, "benches", "model_core.sp"), root)
-    found = [index for index, line in enumerate(lines) if CORE_PARAMS.match(line)]
-    if len(found) != 1:
-        raise measure.MeasureError("model_core.sp must hold exactly one line .param ibgm=... vsum=...")
-    lines[found[0]] = ".param ibgm=%.6g vsum=%.6g\n" % (ibgm, vsum)
+    lines = set_core_params(inline(os.path.join(root, "benches", "model_core.sp"), root), "model_core.sp",
+                            ibgm, vsum)
     simulate(folder, "model_core", with_cells(lines, header, netlist))
     values = measure.read_values(os.path.join(folder, "model_core.log"))
     gm_a, gm_b, gm_c = required(values, ["gm_a", "gm_b", "gm_c"], "model_core")
-    return {"GM_A": gm_a, "GM_B": gm_b, "GM_C": gm_c, "RT": rt, "FP": pole, "VOCM": vocm, "VOS": vos}
+    return {"GM_A": gm_a, "GM_B": gm_b, "GM_C": gm_c, "RT": rt, "FP": pole, "VOCM": vocm, "VOS": vos,
+            "IBGM": ibgm, "VSUM": vsum}
 
 
-def compile_model(root, folder, parameters):
+def set_core_params(lines, deck, ibgm, vsum):
+    found = [index for index, line in enumerate(lines) if CORE_PARAMS.match(line)]
+    if len(found) != 1:
+        raise measure.MeasureError("%s must hold exactly one line .param ibgm=... vsum=..." % deck)
+    lines[found[0]] = ".param ibgm=%.6g vsum=%.6g\n" % (ibgm, vsum)
+    return lines
+
+
+def pair_parameters(root, folder, header, netlist, channel):
+    """Both channels' parameters: each core's transconductances from the drawn pair cell's own
+    deck, and the summing stage's from the channel's deck, because the two summing stages are the
+    same schematic blocks and this bench draws no mismatch."""
+    lines = inline(os.path.join(root, "benches", "model_pair_core.sp"), root)
+    lines = set_core_params(lines, "model_pair_core.sp", channel["IBGM"], channel["VSUM"])
+    simulate(folder, "model_pair_core", with_cells(lines, header, netlist))
+    values = measure.read_values(os.path.join(folder, "model_pair_core.log"))
+    parameters = {}
+    for side in ("SIN", "COS"):
+        names = ["%s_gm_%s" % (side.lower(), path) for path in "abc"]
+        for path, value in zip("ABC", required(values, names, "model_pair_core")):
+            parameters["%s_GM_%s" % (side, path)] = value
+        for name in SUMMING_STAGE:
+            parameters["%s_%s" % (side, name)] = channel[name]
+    return parameters
+
+
+def compile_model(root, folder, parameters, top="hrd_channel_run", sources=MODEL_SOURCES):
     """The model with these parameters, compiled by Icarus into FOLDER."""
-    target = os.path.join(folder, "model.vvp")
-    command = ["iverilog", "-g2012", "-s", "hrd_channel_run", "-o", target]
-    command += ["-Phrd_channel_run.%s=%.9g" % item for item in parameters.items()]
-    command += [os.path.join(root, source) for source in MODEL_SOURCES]
+    target = os.path.join(folder, top + ".vvp")
+    command = ["iverilog", "-g2012", "-s", top, "-o", target]
+    command += ["-P%s.%s=%.9g" % (top, name, value) for name, value in parameters.items()]
+    command += [os.path.join(root, source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError("iverilog failed: " + (result.stderr.strip() or result.stdout.strip()))
     return target
 
 
-def run_model(compiled, folder, stimulus, *plusargs):
+def run_model(compiled, folder, stimulus, *plusargs, label=None):
     """One model run; returns the vectors that it wrote."""
-    data = os.path.join(folder, "model_%s.dat" % stimulus)
+    data = os.path.join(folder, "model_%s.dat" % (label or stimulus))
     command = ["vvp", "-n", compiled, "+stimulus=" + stimulus, "+out=" + data] + list(plusargs)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "$finish called" not in result.stdout:
@@ -122,14 +148,43 @@ def transistor_gain(root, folder, header, netlist):
     return figures["gain_db"]
 
 
+def pair_gains(root, folder, header, netlist, parameters):
+    """Each channel's gain from the pair's model and from the pair's transistors."""
+    compiled = compile_model(root, folder, parameters, "hrd_pair_run", PAIR_SOURCES)
+    model = measure.pair_gain_figures(*measure.pair_differentials(
+        run_model(compiled, folder, "gain", label="pair_gain")))
+    lines = inline(os.path.join(root, "benches", "pair_gain.sp"), root)
+    simulate(folder, "pair_gain", with_cells(lines, header, netlist))
+    transistors = measure.pair_gain_figures(*measure.pair_differentials(
+        measure.load(os.path.join(folder, "pair_gain.dat"))))
+    return model, transistors
+
+
+def write_params(path, parameters):
+    with open(path, "w") as handle:
+        handle.write("".join("%s = %.9g\n" % item for item in parameters.items()))
+
+
 def run(root, folder, header, netlist):
     parameters = block_parameters(root, folder, header, netlist)
-    with open(os.path.join(folder, "model_params.txt"), "w") as handle:
-        handle.write("".join("%s = %.9g\n" % item for item in parameters.items()))
-    figures = model_figures(compile_model(root, folder, parameters), folder)
+    write_params(os.path.join(folder, "model_params.txt"), parameters)
+    model_parameters = {name: value for name, value in parameters.items() if name not in ("IBGM", "VSUM")}
+    figures = model_figures(compile_model(root, folder, model_parameters), folder)
     transistors = transistor_gain(root, folder, header, netlist)
     error = figures["gain_db"] - transistors
-    figures.update({"gain_err_db": abs(error), "gain_err_signed_db": error, "transistor_gain_db": transistors,
+
+    pair = pair_parameters(root, folder, header, netlist, parameters)
+    write_params(os.path.join(folder, "model_pair_params.txt"), pair)
+    pair_model, pair_transistors = pair_gains(root, folder, header, netlist, pair)
+    errors = {"channel": error}
+    for side in ("sin", "cos"):
+        errors[side] = 20 * math.log10(pair_model[side + "_gain_vv"] / pair_transistors[side + "_gain_vv"])
+    worst = max(errors.values(), key=abs)
+
+    # the agreement row takes the worst of the channel and the pair's two channels
+    figures.update({"gain_err_db": abs(worst), "gain_err_signed_db": worst,
+                    "channel_gain_err_db": errors["channel"], "pair_sin_gain_err_db": errors["sin"],
+                    "pair_cos_gain_err_db": errors["cos"], "transistor_gain_db": transistors,
                     "gm_a_us": 1e6 * parameters["GM_A"], "gm_b_us": 1e6 * parameters["GM_B"],
                     "gm_c_us": 1e6 * parameters["GM_C"], "rt_kohm": 1e-3 * parameters["RT"],
                     "pole_khz": 1e-3 * parameters["FP"]})

@@ -140,6 +140,32 @@ def ratio_plot(samples_path, target):
     finish(figure, axes, target)
 
 
+def pair_angle_plot(turns_path, angles_path, target):
+    """The model's angle error over a turn at 50 Hz about its lag, each tt sample's gains and offsets,
+    with the transistor pair's error at its bench's eight static angles."""
+    turns = [row for row in rows(turns_path) if number(row, "rate_hz", turns_path) == 50]
+    if not turns:
+        raise PlotError("no 50 Hz turn in " + turns_path)
+    figure, axes = plt.subplots(figsize=SIZE)
+    samples = sorted({number(row, "sample", turns_path) for row in turns})
+    for index, sample in enumerate(samples):
+        chosen = [row for row in turns if number(row, "sample", turns_path) == sample]
+        errors = [number(row, "error_arcmin", turns_path) for row in chosen]
+        lag = sum(errors) / len(errors)
+        axes.plot([number(row, "angle_deg", turns_path) for row in chosen], [error - lag for error in errors],
+                  color="C0", linewidth=0.6, label="model, 50 Hz turn less its lag" if index == 0 else None)
+    static = rows(angles_path)
+    axes.plot([number(row, "angle_deg", angles_path) for row in static],
+              [number(row, "error_arcmin", angles_path) for row in static], "o", color="C1", markersize=3,
+              label="transistors, static angles")
+    axes.set_xticks(range(0, 361, 45))
+    axes.set_xlabel("rotor angle (deg)")
+    axes.set_ylabel("angle error (arcmin)")
+    axes.legend(fontsize=7)
+    axes.set_title("Pair angle error, %d draws at tt" % len(samples))
+    finish(figure, axes, target)
+
+
 CONFIGS = ("signoff/hrd.limits.toml", "signoff/hrd.toml")
 # rows whose figures do not come from the channel's netlists
 ROW_SOURCES = {"model_agreement": "model against schematic blocks and extracted core",
@@ -225,6 +251,8 @@ def main(argv):
         rejection_plot(os.path.join(records, "model_orders.csv"), values, os.path.join(outdir, "rejection_orders.png"))
         settling_plot(os.path.join(records, "model_step.csv"), os.path.join(outdir, "settling.png"))
         ratio_plot(values, os.path.join(outdir, "testmode_ratio.png"))
+        pair_angle_plot(os.path.join(records, "pair_turns.csv"), os.path.join(records, "pair_angles.csv"),
+                        os.path.join(outdir, "pair_angle.png"))
         characteristics(values, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."), table)
     except PlotError as error:
         print("datasheet_plots.py: %s" % error, file=sys.stderr)
