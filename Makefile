@@ -20,22 +20,38 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@
 
-seq: build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice build/seq/hrd_seq_cosim.vvp
+# the channel's sequencer and the pair's, which shares one counter between two channels' drivers
+SEQ_TOPS := hrd_seq hrd_seq_pair
+SEQ_NETLISTS := $(foreach top,$(SEQ_TOPS),build/seq/$(top).spice build/seq/$(top)_cosim.spice)
+
+seq: $(SEQ_NETLISTS) build/seq/hrd_seq_cosim.vvp
+
+SYNTH = @mkdir -p build/seq && SEQ_TOP=$(1) yosys -q -l build/seq/$(1).synth.log -c scripts/synth_seq.tcl
+SEQ_SPICE = $(PYTHON) scripts/seq_spice.py build/seq/$(1).json $(KIT_CELLS) build/seq/$(1).spice --top $(1) \
+    --cosim build/seq/$(1)_cosim.spice
 
 build/seq/hrd_seq.json build/seq/hrd_seq.v &: rtl/hrd_seq.sv rtl/hrd_seq_logic.sv scripts/synth_seq.tcl
-	@mkdir -p build/seq
-	yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+	$(call SYNTH,hrd_seq)
+
+build/seq/hrd_seq_pair.json build/seq/hrd_seq_pair.v &: rtl/hrd_seq_pair.sv rtl/hrd_seq_logic.sv scripts/synth_seq.tcl
+	$(call SYNTH,hrd_seq_pair)
 
 build/seq/hrd_seq.spice build/seq/hrd_seq_cosim.spice &: build/seq/hrd_seq.json scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py $< $(KIT_CELLS) build/seq/hrd_seq.spice --cosim build/seq/hrd_seq_cosim.spice
+	$(call SEQ_SPICE,hrd_seq)
 
-# the logic alone, for d_cosim in the long benches
+build/seq/hrd_seq_pair.spice build/seq/hrd_seq_pair_cosim.spice &: build/seq/hrd_seq_pair.json scripts/seq_spice.py
+	$(call SEQ_SPICE,hrd_seq_pair)
+
+# the logic alone, for d_cosim in the long benches; both sequencers' co-simulated forms run it
 build/seq/hrd_seq_cosim.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -s hrd_seq_cosim -o $@ $^
 
-# the logic's own bench around the channel model, and the reset test on the RTL and on the gates
-seq-tb: build/seq/hrd_seq_tb.vvp build/seq/hrd_seq_reset_rtl.vvp build/seq/hrd_seq_reset_gates.vvp
+# the logic's own bench around the channel model, the pair's bench, and the reset tests on the
+# RTL and on the gates of both sequencers
+SEQ_BENCHES := hrd_seq_tb hrd_seq_reset_rtl hrd_seq_reset_gates hrd_seq_pair_rtl hrd_seq_pair_gates \
+    hrd_seq_pair_reset_rtl hrd_seq_pair_reset_gates
+seq-tb: $(SEQ_BENCHES:%=build/seq/%.vvp)
 
 build/seq/hrd_seq_tb.vvp: rtl/hrd_seq_logic.sv $(CHANNEL_MODEL) tb/hrd_seq_tb.sv
 	@mkdir -p build/seq
@@ -48,9 +64,25 @@ build/seq/hrd_seq_reset_rtl.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq.sv tb/hrd_seq_
 build/seq/hrd_seq_reset_gates.vvp: build/seq/hrd_seq.v tb/hrd_seq_reset_tb.sv
 	$(GATE_SIM) -s hrd_seq_reset_tb -o $@ $^
 
-# the sequencer through the stock OpenROAD flow in build/flow, with its slack and violations
+build/seq/hrd_seq_pair_rtl.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq_pair.sv tb/hrd_seq_pair_tb.sv
+	@mkdir -p build/seq
+	$(GATE_SIM) -s hrd_seq_pair_tb -o $@ $^
+
+# the gates have no state register to deposit illegal states in, so GATES leaves that part out
+build/seq/hrd_seq_pair_gates.vvp: build/seq/hrd_seq_pair.v tb/hrd_seq_pair_tb.sv
+	$(GATE_SIM) -DGATES -s hrd_seq_pair_tb -o $@ $^
+
+build/seq/hrd_seq_pair_reset_rtl.vvp: rtl/hrd_seq_logic.sv rtl/hrd_seq_pair.sv tb/hrd_seq_pair_reset_tb.sv
+	@mkdir -p build/seq
+	$(GATE_SIM) -s hrd_seq_pair_reset_tb -o $@ $^
+
+build/seq/hrd_seq_pair_reset_gates.vvp: build/seq/hrd_seq_pair.v tb/hrd_seq_pair_reset_tb.sv
+	$(GATE_SIM) -s hrd_seq_pair_reset_tb -o $@ $^
+
+# each sequencer through the stock OpenROAD flow in build/flow/TOP, with its slack and violations
 flow:
-	bash scripts/flow_seq.sh
+	bash scripts/flow_seq.sh hrd_seq
+	bash scripts/flow_seq.sh hrd_seq_pair
 
 layout: build/layout/hrd_core.gds
 

@@ -6,15 +6,21 @@ TIMING = ["setup_slack_ns.slow", "hold_slack_ns.slow", "setup_slack_ns.fast", "h
           "clk_to_lo_ns.slow", "clk_to_lo_ns.fast", "chop_skew_ns.slow", "chop_skew_ns.fast",
           "slew_violations", "capacitance_violations", "antenna_violations", "cell_area_um2", "cells"]
 
+# the pair's flow adds the skew between its two channels' lines
+PAIR_TIMING = ["channel_skew_ns.slow", "channel_skew_ns.fast"]
+
 
 def figures(timing_text, route_drc_text, klayout_drc_text):
     timing = logic_figures.read_figures(timing_text, TIMING)
+    pair = [name in timing for name in PAIR_TIMING]
+    if any(pair) and not all(pair):
+        raise ValueError("the channel skew is given at one corner only")
     route_drc = logic_figures.count_route_violations(route_drc_text)
     klayout_drc = logic_figures.count_klayout_violations(klayout_drc_text)
     checks = [timing["slew_violations"], timing["capacitance_violations"], timing["antenna_violations"]]
     if any(count < 0 or count != int(count) for count in checks):
         raise ValueError("a violation count is not a count")
-    return {
+    results = {
         "slack_slow_ns": min(timing["setup_slack_ns.slow"], timing["hold_slack_ns.slow"]),
         "slack_fast_ns": min(timing["setup_slack_ns.fast"], timing["hold_slack_ns.fast"]),
         "violations": route_drc + klayout_drc + int(sum(checks)),
@@ -27,6 +33,10 @@ def figures(timing_text, route_drc_text, klayout_drc_text):
         "cell_area_um2": timing["cell_area_um2"],
         "cells": int(timing["cells"]),
     }
+    if all(pair):
+        results["channel_skew_slow_ns"] = timing["channel_skew_ns.slow"]
+        results["channel_skew_fast_ns"] = timing["channel_skew_ns.fast"]
+    return results
 
 
 def main(timing_path, route_drc_path, klayout_drc_path):

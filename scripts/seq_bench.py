@@ -22,9 +22,12 @@ def main():
     # make's own lines go to stderr, so that stdout holds the figures alone
     subprocess.run(["make", "-s", "seq-tb"], stdout=sys.stderr, check=True)
 
-    failures = logic_figures.read_count(simulate("hrd_seq_tb", folder), "failures")
+    # the channel's logic around the model, and the pair's outputs on its RTL and gates
+    failures = sum(logic_figures.read_count(simulate(name, folder), "failures")
+                   for name in ("hrd_seq_tb", "hrd_seq_pair_rtl", "hrd_seq_pair_gates"))
     unknown_outputs = sum(logic_figures.read_count(simulate(name, folder), "unknown_outputs")
-                          for name in ("hrd_seq_reset_rtl", "hrd_seq_reset_gates"))
+                          for name in ("hrd_seq_reset_rtl", "hrd_seq_reset_gates",
+                                       "hrd_seq_pair_reset_rtl", "hrd_seq_pair_reset_gates"))
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
 

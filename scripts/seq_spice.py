@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
-"""Turn the synthesised sequencer (Yosys JSON) into SPICE subcircuits of kit cells.
+"""Turn a synthesised sequencer (Yosys JSON) into SPICE subcircuits of kit cells.
 
-The first output holds the hrd_seq subcircuit and a copy of every kit cell it
-uses, taken from the kit's sky130_fd_sc_hd.spice at build time.  The kit's cell
-netlists carry no junction areas, so each transistor line of the copies gets
-ad, as, pd and ps from its width, with the 0.29 um diffusion extension that
-the kit's xschem symbols use.
+The first output holds a subcircuit named after the RTL top (hrd_seq or
+hrd_seq_pair) and a copy of every kit cell it uses, taken from the kit's
+sky130_fd_sc_hd.spice at build time.  Its pins are vdd and vss, then the top's
+ports in their order of declaration, bit 0 first.  The kit's cell netlists
+carry no junction areas, so each transistor line of the copies gets ad, as, pd
+and ps from its width, with the 0.29 um diffusion extension that the kit's
+xschem symbols use.
 
-With --cosim, a second output holds hrd_seq_cosim: the kit cells that the RTL
-top instantiates by name (the clock buffer and the lo drivers) as the same
-transistors, and the logic between them as compiled RTL in d_cosim.  Its
-d_cosim model, hrd_seq_logic, is left to the level above, because only a
+With --cosim, a second output holds the same top with _cosim after its name:
+the kit cells that the RTL top instantiates by name (the clock buffer and the
+lo and chop drivers) as the same transistors, and the logic between them as
+compiled RTL in one d_cosim block, whatever number of drivers its outputs feed.
+Its d_cosim model, hrd_seq_logic, is left to the level above, because only a
 bench's own deck can name the compiled file through $ROOT.
 """
 import argparse
@@ -18,8 +21,6 @@ import json
 import re
 import sys
 
-PORTS = ["vdd", "vss", "clk", "rst_n", "test_en", "test_sel[0]", "test_sel[1]",
-         "lo[0]", "lo[1]", "lo[2]", "lob[0]", "lob[1]", "lob[2]", "chop", "chopb"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -70,12 +71,31 @@ def bit_names(module):
     return names
 
 
-def check_ports(module):
+def top_module(netlist, top=None):
+    modules = netlist["modules"]
+    if top is None:
+        marked = [name for name, module in modules.items() if "top" in module.get("attributes", {})]
+        unmarked = [name for name, module in modules.items() if "blackbox" not in module.get("attributes", {})]
+        candidates = marked or unmarked
+        if len(candidates) != 1:
+            raise ValueError("no single top module in the netlist: %s" % ", ".join(candidates))
+        top = candidates[0]
+    if top not in modules:
+        raise ValueError("module %s is not in the netlist" % top)
+    return top, modules[top]
+
+
+def port_labels(module):
+    """vdd and vss, then each port bit in the top's order of declaration."""
+    labels = ["vdd", "vss"]
     for port, info in module["ports"].items():
-        for index, _ in enumerate(info["bits"]):
-            label = port if len(info["bits"]) == 1 else "%s[%d]" % (port, index)
-            if label not in PORTS:
-                raise ValueError("port %s is not in the channel's pin list" % label)
+        bits = info["bits"]
+        labels.extend(port if len(bits) == 1 else "%s[%d]" % (port, index) for index in range(len(bits)))
+    names = [spice_name(label) for label in labels]
+    repeated = sorted(set(name for name in names if names.count(name) > 1))
+    if repeated:
+        raise ValueError("pins named twice in SPICE: %s" % ", ".join(repeated))
+    return names
 
 
 def net_namer(module):
@@ -120,18 +140,18 @@ def kit_copies(kit, used, lines):
         lines.append("\n")
 
 
-def convert(netlist, kit, top="hrd_seq"):
-    module = netlist["modules"][top]
-    check_ports(module)
-    lines = [".subckt hrd_seq " + " ".join(spice_name(p) for p in PORTS) + "\n"]
+def convert(netlist, kit, top=None):
+    top, module = top_module(netlist, top)
+    lines = [".subckt %s %s\n" % (top, " ".join(port_labels(module)))]
     used = []
     instances(sorted(module["cells"].items()), kit, net_namer(module), lines, used)
-    lines.append(".ends hrd_seq\n\n")
+    lines.append(".ends %s\n\n" % top)
     kit_copies(kit, used, lines)
     return "".join(lines)
 
 
-# boundary of the co-simulated logic, in the port order of rtl/hrd_seq_cosim.sv
+# boundary of the co-simulated logic, in the port order of rtl/hrd_seq_cosim.sv; every top names
+# these nets alike
 LOGIC_INPUTS = ["clk_buffered", "rst_n", "test_en", "test_sel[0]", "test_sel[1]"]
 LOGIC_OUTPUTS = ["lo_logic[0]", "lo_logic[1]", "lo_logic[2]", "chop_logic"]
 LOGIC_OUTPUTS_INVERTED = ["lob_logic[0]", "lob_logic[1]", "lob_logic[2]", "chopb_logic"]
@@ -143,18 +163,52 @@ COSIM_MODELS = """\
 """
 
 
-def convert_cosim(netlist, kit, edge="0.1n", top="hrd_seq"):
-    module = netlist["modules"][top]
-    check_ports(module)
+def check_boundary(module, named):
+    """Every net between the named cells, the ports and the logic crosses a bridge or a port.
+
+    A named cell's input must come from a port, from another named cell or from a bridged
+    logic output, and the logic's inputs from a port or a named cell, because the
+    synthesised cells between them are left out of the co-simulated form.
+    """
+    names = bit_names(module)
+    bits = {label: bit for bit, label in names.items()}
+    for label in LOGIC_INPUTS + LOGIC_OUTPUTS + LOGIC_OUTPUTS_INVERTED:
+        if label not in bits:
+            raise ValueError("net %s of the logic boundary is not in the netlist" % label)
+
+    inputs = set()
+    for info in module["ports"].values():
+        if info["direction"] == "input":
+            inputs.update(info["bits"])
+    driven = set()
+    read = []
+    for name, cell in named:
+        directions = cell.get("port_directions")
+        if not directions:
+            raise ValueError("cell %s has no pin directions" % name)
+        for pin, connected in cell["connections"].items():
+            if directions.get(pin) == "output":
+                driven.update(connected)
+            else:
+                read.extend((name, bit) for bit in connected)
+    bridged = set(bits[label] for label in LOGIC_OUTPUTS + LOGIC_OUTPUTS_INVERTED)
+    for name, bit in read:
+        if bit not in inputs | driven | bridged:
+            raise ValueError("input %s of %s is driven by neither a port, a named cell nor the logic's bridge"
+                             % (names.get(bit, bit), name))
+    for label in LOGIC_INPUTS:
+        if bits[label] not in inputs | driven:
+            raise ValueError("logic input %s comes from neither a port nor a named cell" % label)
+
+
+def convert_cosim(netlist, kit, edge="0.1n", top=None):
+    top, module = top_module(netlist, top)
     named = sorted((name, cell) for name, cell in module["cells"].items() if not cell.get("hide_name"))
     if not named:
         raise ValueError("the RTL top instantiates no kit cell by name")
-    labels = set(bit_names(module).values())
-    for label in LOGIC_INPUTS + LOGIC_OUTPUTS + LOGIC_OUTPUTS_INVERTED:
-        if label not in labels:
-            raise ValueError("net %s of the logic boundary is not in the netlist" % label)
+    check_boundary(module, named)
 
-    lines = [".subckt hrd_seq_cosim " + " ".join(spice_name(p) for p in PORTS) + "\n"]
+    lines = [".subckt %s_cosim %s\n" % (top, " ".join(port_labels(module)))]
     used = []
     instances(named, kit, net_namer(module), lines, used)
     inputs = " ".join(spice_name(label) for label in LOGIC_INPUTS)
@@ -168,7 +222,7 @@ def convert_cosim(netlist, kit, edge="0.1n", top="hrd_seq"):
     lines.append("aoutputs [%s] [%s] levels\n" % (digital_outputs, outputs))
     lines.append("ainverted [%s] [%s] inverted_levels\n" % (digital_inverted, inverted))
     lines.append(COSIM_MODELS % (edge, edge, edge, edge))
-    lines.append(".ends hrd_seq_cosim\n\n")
+    lines.append(".ends %s_cosim\n\n" % top)
     kit_copies(kit, used, lines)
     return "".join(lines)
 
@@ -179,16 +233,18 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("output")
     parser.add_argument("--cosim", help="also write the co-simulated sequencer here")
+    parser.add_argument("--top", help="the RTL top; by default the module that Yosys marked as top")
     args = parser.parse_args(argv)
     with open(args.json) as handle:
         netlist = json.load(handle)
     kit = read_kit(args.kit)
-    outputs = [(args.output, convert(netlist, kit))]
+    top, _ = top_module(netlist, args.top)
+    outputs = [(args.output, convert(netlist, kit, top=top))]
     if args.cosim:
-        outputs.append((args.cosim, convert_cosim(netlist, kit)))
+        outputs.append((args.cosim, convert_cosim(netlist, kit, top=top)))
     for path, text in outputs:
         with open(path, "w") as handle:
-            handle.write("* generated by scripts/seq_spice.py from rtl/hrd_seq.sv, do not edit\n")
+            handle.write("* generated by scripts/seq_spice.py from rtl/%s.sv, do not edit\n" % top)
             handle.write(text)
     return 0
 

@@ -87,6 +87,16 @@ def test_flow_figures_known_answer():
     assert figures["chop_skew_fast_ns"] == pytest.approx(0.05)
 
 
+def test_pair_flow_adds_its_channel_skew():
+    assert "channel_skew_slow_ns" not in flow_figures.figures(TIMING, "", EMPTY_DATABASE)
+    pair = TIMING + "channel_skew_ns.slow = 0.012\nchannel_skew_ns.fast = 0.004\n"
+    figures = flow_figures.figures(pair, "", EMPTY_DATABASE)
+    assert figures["channel_skew_slow_ns"] == pytest.approx(0.012)
+    assert figures["channel_skew_fast_ns"] == pytest.approx(0.004)
+    with pytest.raises(ValueError):
+        flow_figures.figures(TIMING + "channel_skew_ns.slow = 0.012\n", "", EMPTY_DATABASE)
+
+
 def test_worst_slack_is_taken_in_both_orders():
     setup_worse = TIMING.replace("setup_slack_ns.slow = 12496.24", "setup_slack_ns.slow = -0.4")
     assert flow_figures.figures(setup_worse, "", EMPTY_DATABASE)["slack_slow_ns"] == pytest.approx(-0.4)
@@ -130,27 +140,32 @@ def fake_tools(logs, failing=None):
 
 
 LOGS = {"hrd_seq_tb": "failures = 2\n",
+        "hrd_seq_pair_rtl": "channel comparisons = 365\nfailures = 0\n",
+        "hrd_seq_pair_gates": "failures = 3\n",
         "hrd_seq_reset_rtl": "release 0.003 ns after a rising clock edge: 0 unknown output samples\nunknown_outputs = 0\n",
-        "hrd_seq_reset_gates": "unknown_outputs = 5\n"}
+        "hrd_seq_reset_gates": "unknown_outputs = 5\n",
+        "hrd_seq_pair_reset_rtl": "unknown_outputs = 0\n",
+        "hrd_seq_pair_reset_gates": "unknown_outputs = 7\n"}
 
 
-def test_seq_bench_sums_both_reset_runs(tmp_path, monkeypatch, capsys):
+def test_seq_bench_sums_both_sequencers(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(subprocess, "run", fake_tools(LOGS))
     seq_bench.main()
-    assert capsys.readouterr().out.splitlines() == ["failures = 2", "unknown_outputs = 5"]
+    assert capsys.readouterr().out.splitlines() == ["failures = 5", "unknown_outputs = 12"]
     assert (tmp_path / "hrd_seq_reset_gates.log").read_text() == "unknown_outputs = 5\n"
 
 
 def test_seq_bench_fails_when_a_simulation_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(subprocess, "run", fake_tools(LOGS, failing="hrd_seq_reset_rtl"))
+    monkeypatch.setattr(subprocess, "run", fake_tools(LOGS, failing="hrd_seq_pair_rtl"))
     with pytest.raises(RuntimeError):
         seq_bench.main()
 
 
-def test_seq_bench_fails_without_a_figure(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["hrd_seq_tb", "hrd_seq_pair_gates", "hrd_seq_pair_reset_rtl"])
+def test_seq_bench_fails_without_a_figure(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(subprocess, "run", fake_tools(dict(LOGS, hrd_seq_tb="$finish called\n")))
+    monkeypatch.setattr(subprocess, "run", fake_tools(dict(LOGS, **{name: "$finish called\n"})))
     with pytest.raises(ValueError):
         seq_bench.main()
