@@ -1,10 +1,11 @@
-export DESIGN_NAME = hrd_seq
-export DESIGN_NICKNAME = hrd_seq
+# hrd_seq or hrd_seq_pair, from scripts/flow_seq.sh
+export DESIGN_NAME = $(FLOW_TOP)
+export DESIGN_NICKNAME = $(FLOW_TOP)
 export PLATFORM = sky130hd
 
 # the project's own gate netlist, which the channel benches simulate as transistors
-export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/seq/hrd_seq.v
-export SDC_FILE = $(PROJECT_ROOT)/flow/hrd_seq.sdc
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/seq/$(FLOW_TOP).v
+export SDC_FILE = $(PROJECT_ROOT)/flow/$(FLOW_TOP).sdc
 
 # the grid's met4 and met5 straps have a pitch of 27 um, so the core is kept above it
 export DIE_AREA = 0 0 50 50

@@ -6,4 +6,12 @@ foreach inst [[ord::get_db_block] getInsts] {
         $inst setDoNotTouch 1
         puts "kept [$inst getName] ($master)"
     }
+
+    # repair_design otherwise puts a buffer between a driver and its line where the line's load
+    # passes the driver's limit, and the layout then no longer drives the lines as simulated
+    if { $master == "sky130_fd_sc_hd__buf_2" } {
+        set line [[$inst findITerm X] getNet]
+        $line setDoNotTouch 1
+        puts "kept net [$line getName]"
+    }
 }

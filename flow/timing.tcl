@@ -20,7 +20,12 @@ foreach corner {slow fast} {
     read_spef -corner $corner $results/6_final.spef
 }
 
-# worst slack, clock to the outputs, and chop against lo[1] at each corner
+# worst slack, clock to the outputs, chop against its own channel's lo[1], and the pair's
+# channels against each other, at each corner
+set outputs {}
+foreach port [all_outputs] {
+    lappend outputs [get_full_name $port]
+}
 foreach corner {slow fast} {
     report_checks -corner $corner -path_delay min_max -format full_clock_expanded -fields {slew cap}
     figure "setup_slack_ns.$corner" [worst_slack -corner $corner -max]
@@ -29,8 +34,8 @@ foreach corner {slow fast} {
     set delay [expr {$corner == "slow" ? "max" : "min"}]
     set path_ends [find_timing_paths -from [all_registers -clock_pins] -to [all_outputs] \
         -path_delay $delay -corner $corner -group_path_count 100 -endpoint_path_count 1]
-    if { [llength $path_ends] != 8 } {
-        error "found [llength $path_ends] paths from the clock to the six lo and two chop lines at $corner"
+    if { [llength $path_ends] != [llength $outputs] } {
+        error "found [llength $path_ends] paths from the clock to the [llength $outputs] lo and chop lines at $corner"
     }
     set arrivals {}
     foreach path_end $path_ends {
@@ -42,10 +47,21 @@ foreach corner {slow fast} {
     figure "clk_to_lo_ns.$corner" [expr {$delay == "max" ? [lindex $arrivals end] : [lindex $arrivals 0]}]
 
     set skew 0.0
-    foreach line {chop chopb} {
-        set skew [expr {max($skew, abs($arrival_at($line) - $arrival_at(lo\[1\])))}]
+    foreach line [lsearch -all -inline -regexp $outputs {chopb?$}] {
+        set lo1 "[regsub {chopb?$} $line {}]lo\[1\]"
+        set skew [expr {max($skew, abs($arrival_at($line) - $arrival_at($lo1)))}]
     }
     figure "chop_skew_ns.$corner" [format %.4f $skew]
+
+    set cos_lines [lsearch -all -inline -glob $outputs {cos_*}]
+    if { [llength $cos_lines] > 0 } {
+        set skew 0.0
+        foreach line $cos_lines {
+            set sin_line [regsub {^cos_} $line {sin_}]
+            set skew [expr {max($skew, abs($arrival_at($line) - $arrival_at($sin_line)))}]
+        }
+        figure "channel_skew_ns.$corner" [format %.4f $skew]
+    }
     array unset arrival_at
 }
 
