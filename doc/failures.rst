@@ -130,3 +130,11 @@ After the sinks became 16 x 16 um, fast transistors with high resistors and capa
 - Widening MP10 to W 160 made it worse (16 mV), because its lower Vsg gives MP8 more of the room.
 
 The cascode bias is now a diode MP5 of W 7.5 and L 2, so MP8 sees 0.14 V cold to 0.22 V hot, and the fold nodes' bias is a diode MN2 of W 1 and L 7 instead of a resistor drop. The least margin in hrd_tia over the three locked corners and ten crossings is 65.6 mV, at sf_cold in MP8 (sat bench, `signoff sim` on the tia change before it joined the core and sink changes, schematic blocks and extracted core). Rf of 2.85 um units no longer tracks the narrower degeneration resistors across the resistor corners, so the gain moves about 3 % more between ss_cold and ff_hot, within the gain rows.
+
+Pair sequencer's lines past the drivers' limits
+-----------------------------------------------
+
+The pair's flow (scripts/flow_seq.sh hrd_seq_pair) gives each lo and lob line two quad switch gates and 50 fF of wire. Each gate holds 92 fF with its gate at vdd and its channel at the summing node's 0.3 V, at tt, ss_cold and ff_hot alike, so a line carries 0.233 pF (scratch AC deck). The kit's buf_2 is rated for 0.149 pF and a 1.5 ns transition at ss_n40C_1v60.
+
+- The first run reported no violation, because repair_design had put a buf_16 between each of the twelve lo and lob drivers and its line. The routed block then drove the lines with buf_16, unlike the netlists that the benches simulate. The do-not-touch hook (flow/keep_drivers.tcl) now marks the buf_2 drivers' output nets too, so the flow leaves them as drawn in the RTL.
+- With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner. No driver was changed, because the pair must keep the signed-off channel's drive, and the miss is listed in signoff/pending.

@@ -19,6 +19,8 @@ The channel benches run the sequencer in one of two forms. Both have the kit clo
      - build/seq/hrd_seq_cosim.spice, the kit buffers around rtl/hrd_seq_logic.sv compiled by Icarus and run in d_cosim
      - gain, hr, psrr, startup, model
 
+The pair's sequencer has the same two forms (build/seq/hrd_seq_pair.spice and build/seq/hrd_seq_pair_cosim.spice), whose one d_cosim block feeds both channels' drivers. No bench runs them yet. In scratch decks at tt, with two quad gates' worth of capacitance on each lo line, both forms raised lo0, lo1 and lo2 first at 56.25, 68.75 and 81.25 us after a release at 50 us, chop with lo1, and every cos line stayed within 1e-13 V of its sin line. The transistor form took 58 s for 0.28 ms and the co-simulated form 5 s.
+
 The flip-flops' internal nodes set the step count of a run with the transistor sequencer. Its transient decks include benches/clock_points.spice, which puts a time point every 0.5 ns across each clock edge and for 2 ns after it, and sets chgtol=1e-16, for the reasons given in Design failures, under Sequencer miscounted in the channel. The co-simulated form needs neither. testmode and loops run only operating points and AC analyses, where the sequencer costs little, and d_cosim gives no output at an operating point, so they keep the transistor form. The noise bench drives the quads from DC sources and has no sequencer.
 
 Three details of the co-simulated form matter for its speed and its results:
@@ -77,6 +79,11 @@ The figures below come from one whole run of .ci/run in a fresh clone of commit 
      - place, route, DRC and timing
      - 1
      - 120 s
+   * - flow_pair
+     - the pair's gate netlist in OpenROAD
+     - place, route, DRC and timing
+     - 1
+     - 136 s (measured apart, below)
    * - loops
      - transistors
      - AC, at 5 pF and 0 pF
@@ -102,6 +109,8 @@ The figures below come from one whole run of .ci/run in a fresh clone of commit 
      - Magic extraction of the GDS
      - 3
      - 3 s
+
+The flow_pair row was not part of that run. It was measured with `signoff sim signoff/hrd.toml flow_pair --corner tt` while the flow bench ran beside it by the same command, on the same machine with other work running, and both took 136 s, against 120 s for the flow bench in the CI run. It adds one OpenROAD run of about two minutes of two cores to CI. signoff can start it beside the flow bench, which set the end of the spec check in that run, but its effect on the whole CI time was not measured.
 
 The whole of .ci/run took 1165 s: about 25 s to build and run the unit tests, 984 s for the rows of signoff/hrd.toml, 125 s for its three planted faults and about 40 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr from about 500 s, and the short benches from 834 s on. The function runs ended at 834 s and the flow, which started at 881 s, set the end of the spec check at 1000 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. The run took 7860 CPU seconds in all, so a machine with 2 cores would take a little over an hour.
 

@@ -60,7 +60,7 @@ The noise row is an estimate from .noise with each switch state frozen, in which
 
 The weight ratio is held to its window at typical by the specification, and over ten mismatch samples at tt by the project's row test_ratio_samples, which the quads' switches of W 1.68 and L 7 and the 0.69 um degeneration resistors brought inside the window (doc/datasheet.rst, Test mode).
 
-signoff/pending is empty. The ten crossed corners, run once outside CI after these changes, are in doc/corners.rst.
+signoff/pending was empty for that run. It now holds one row, the pair sequencer's flow violations, which came after it (Sequencer). The ten crossed corners, run once outside CI after these changes, are in doc/corners.rst.
 
 ## Blocks
 
@@ -73,6 +73,7 @@ signoff/pending is empty. The ten crossed corners, run once outside CI after the
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, input pair of W 1000 and L 0.7, Rf 270 kOhm of 2.85 um units (6730 um2) and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
 | hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line and on chop and chopb |
+| hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers and two chop drivers (buf_2) for each of the sin and cos channels; no pair level uses it yet |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
 | hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
 
@@ -90,7 +91,9 @@ model/hrd_channel.sv reads as the channel's equations. The summing current is th
 
 ## Sequencer
 
-rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer, the six lo drivers and the two drivers of the sink commutator (chop and chopb). The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
+rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer, the six lo drivers and the two drivers of the sink commutator (chop and chopb). The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh hrd_seq, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow/hrd_seq, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
+
+rtl/hrd_seq_pair.sv drives the quadrature pair's two channels from one hrd_seq_logic, with each channel's own eight drivers, and `make` builds its transistor netlist and co-simulated form beside hrd_seq's (build/seq/hrd_seq_pair.spice, build/seq/hrd_seq_pair_cosim.spice, with pins vdd, vss, the five inputs, then the sin lines and the cos lines). In the co-simulated form one d_cosim block, the same compiled logic as hrd_seq_cosim, feeds both channels' drivers. The seq bench also runs tb/hrd_seq_pair_tb.sv, which checks every cos line against its sin line and the sin lines against the sequence, and the pair's reset test, on its RTL and gates, and the flow_pair bench (scripts/flow_seq.sh hrd_seq_pair) takes it through the same flow with each line's load from its switch gates and wire. That flow reports the lo drivers past the kit's capacitance and slew limits at the slow corner (Design failures, Pair sequencer's lines past the drivers' limits), and the row is pending.
 
 ## Ports of hrd_channel
 
