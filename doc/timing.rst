@@ -110,7 +110,7 @@ The figures below come from one whole run of .ci/run in a fresh clone of commit 
      - 3
      - 3 s
 
-The flow_pair row was not part of that run. It was measured with `signoff sim signoff/hrd.toml flow_pair --corner tt` while the flow bench ran beside it by the same command, on the same machine with other work running, and both took 136 s, against 120 s for the flow bench in the CI run. It adds one OpenROAD run of about two minutes of two cores to CI. signoff can start it beside the flow bench, which set the end of the spec check in that run, but its effect on the whole CI time was not measured.
+The flow_pair row was not part of that run. It was measured with `signoff sim signoff/hrd.toml flow_pair --corner tt` while the flow bench ran beside it by the same command, on the same machine with other work running. Both took 136 s, and 142 s in a second such run, against 120 s for the flow bench in the CI run. It adds one OpenROAD run of about two minutes of two cores to CI. signoff can start it beside the flow bench, which set the end of the spec check in that run, but its effect on the whole CI time was not measured.
 
 The whole of .ci/run took 1165 s: about 25 s to build and run the unit tests, 984 s for the rows of signoff/hrd.toml, 125 s for its three planted faults and about 40 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr from about 500 s, and the short benches from 834 s on. The function runs ended at 834 s and the flow, which started at 881 s, set the end of the spec check at 1000 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. The run took 7860 CPU seconds in all, so a machine with 2 cores would take a little over an hour.
 
