@@ -137,4 +137,6 @@ Pair sequencer's lines past the drivers' limits
 The pair's flow (scripts/flow_seq.sh hrd_seq_pair) gives each lo and lob line two quad switch gates and 50 fF of wire. Each gate holds 92 fF with its gate at vdd and its channel at the summing node's 0.3 V, at tt, ss_cold and ff_hot alike, so a line carries 0.233 pF (scratch AC deck). The kit's buf_2 is rated for 0.149 pF and a 1.5 ns transition at ss_n40C_1v60.
 
 - The first run reported no violation, because repair_design had put a buf_16 between each of the twelve lo and lob drivers and its line. The routed block then drove the lines with buf_16, unlike the netlists that the benches simulate. The do-not-touch hook (flow/keep_drivers.tcl) now marks the buf_2 drivers' output nets too, so the flow leaves them as drawn in the RTL.
-- With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner. No driver was changed, because the pair must keep the signed-off channel's drive, and the miss is listed in signoff/pending.
+- With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner.
+
+Every lo and lob line of both sequencers is now driven by a sky130_fd_sc_hd__buf_6, rated for 0.363 pF at ss_n40C_1v60, which leaves room for the drawn wire, and flow/hrd_seq.sdc takes the same 0.233 pF per line. The channel and each channel of the pair keep the same drive as each other. chop and chopb keep their buf_2 drivers (85 fF). Both flows then report no violation, with slacks of 0.81 and 0.27 ns (hrd_seq) and 0.77 and 0.26 ns (hrd_seq_pair) at the slow and fast corners, 3.34 and 3.64 ns from the clock to lo at ss_n40C_1v60, and sin-to-cos skew of 2.5 ps (flow and flow_pair benches, `signoff sim`).

@@ -15,7 +15,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # clk to the outputs
 set_output_delay -clock clk -max 0.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
-set_load 0.062 [get_ports {lo[*] lob[*]}]
+# a lo line carries two quad switches of W 1.68 and L 7 (92 fF each with the gate at vdd, from
+# an AC run at tt) and 50 fF of wire
+set_load 0.233 [get_ports {lo[*] lob[*]}]
 
 # a chop line carries two commutator gates of W 4 and L 0.5 (34 fF when on) and a lo line's wire
 set_load 0.085 [get_ports {chop chopb}]
