@@ -1,4 +1,4 @@
-CELLS := hrd_gm hrd_quad hrd_core hrd_bias hrd_tia hrd_decap
+CELLS := hrd_gm hrd_quad hrd_core hrd_pair_core hrd_bias hrd_tia hrd_decap
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -52,17 +52,22 @@ build/seq/hrd_seq_reset_gates.vvp: build/seq/hrd_seq.v tb/hrd_seq_reset_tb.sv
 flow:
 	bash scripts/flow_seq.sh
 
-layout: build/layout/hrd_core.gds
+layout: build/layout/hrd_core.gds build/layout/hrd_pair_core.gds
 
 build/layout/hrd_core.gds: layout/hrd_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/hrd_core.log
 	@grep -q '^hrd_core bbox' build/layout/hrd_core.log
 
-# needs a Python with the klayout module
-png: doc/hrd_core_layout.png
+# two cores mirrored, placed from the core's own GDS
+build/layout/hrd_pair_core.gds: layout/hrd_pair_core.tcl build/layout/hrd_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/hrd_pair_core.log
+	@grep -q '^hrd_pair_core bbox' build/layout/hrd_pair_core.log
 
-doc/hrd_core_layout.png: build/layout/hrd_core.gds scripts/layout_png.py
+# needs a Python with the klayout module
+png: doc/hrd_core_layout.png doc/hrd_pair_core_layout.png
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(LAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # long records of the model at tt for the datasheet; results and misses are written to
