@@ -45,6 +45,9 @@ The function, testmode and loops benches run the whole synthesised sequencer as 
    * - core_dc
      - ratio (twice), gm_a_us, gm_b_us, gm_c_us
      - hrd_core alone (signoff/hrd_core.toml): 5 uA into ibgm, inputs at 0.4 V with a 10 mV differential step, sump and sumn held at 0.30 V, lo and lob in the test-mode pattern for each path in turn. Each path's transconductance is the change of the summing-node current difference over the step, and the ratio is the middle path's over each outer path's.
+   * - pair_core_dc
+     - ratio, gm_sin_us, gm_cos_us
+     - hrd_pair_core alone (signoff/hrd_pair_core.toml), extracted with wire resistance: 5 uA into each core's ibgm, both cores' inputs at 0.4 V with a 10 mV differential step, every summing node held at 0.30 V, every lo high and every lob low, so each quad passes straight. Each core's transconductance is the change of its summing-node current difference over the step, and the ratio is the sin core's over the cos core's. The operating points are solved with reltol=1e-6, because the default tolerance alone moves the ratio by several parts in 1e4 (Design failures, under Pair ratio set by the solver's tolerance).
    * - gm_pair
      - gm_ratio
      - .dc of hrd_gm alone with its drains held at 0.3 V. The outer pair's transconductance over 2/(1.35 x 7 Ru), with Ru read from a unit resistor in the same deck.

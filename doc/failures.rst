@@ -130,3 +130,8 @@ After the sinks became 16 x 16 um, fast transistors with high resistors and capa
 - Widening MP10 to W 160 made it worse (16 mV), because its lower Vsg gives MP8 more of the room.
 
 The cascode bias is now a diode MP5 of W 7.5 and L 2, so MP8 sees 0.14 V cold to 0.22 V hot, and the fold nodes' bias is a diode MN2 of W 1 and L 7 instead of a resistor drop. The least margin in hrd_tia over the three locked corners and ten crossings is 65.6 mV, at sf_cold in MP8 (sat bench, `signoff sim` on the tia change before it joined the core and sink changes, schematic blocks and extracted core). Rf of 2.85 um units no longer tracks the narrower degeneration resistors across the resistor corners, so the gain moves about 3 % more between ss_cold and ff_hot, within the gain rows.
+
+Pair ratio set by the solver's tolerance
+----------------------------------------
+
+The first pair_core_dc deck gave a sin over cos ratio of 1.00027 at tt on the extracted pair, a little over half of the row's window of 0.05 %, although the two cores' extracted devices agreed in every model and size (`signoff sim signoff/hrd_pair_core.toml pair_core_dc --corner tt`). A copy of that run's deck with every wire resistance scaled by 1e-6 gave 1.00071, so the wires did not set it. The 20 mV step moves the summing-node difference by about 0.28 uA, which ngspice's default reltol of 1e-3 resolves only to a few nA, and the error differs between the two cores because their nodes are solved in a different order. With reltol=1e-6, abstol=1e-15 and vntol=1e-9 both copies gave a ratio of 1 to six digits and 13.9912 uS for each core, and the deck now sets those tolerances.

@@ -65,11 +65,27 @@ for {set index 1} {$index <= [port last]} {incr index} {
     lappend ports $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $layer
 }
 
-# floorplan (um): the sin core left of the centre line and the cos core mirrored right of it
-set gap 6.0
+# where each pin leaves the core: supplies to their tracks, pins on the lower edge straight
+# down, the rest sideways to the nearer side, outwards or into the gap and then down
+set inner 0
+foreach {name x y layer} $ports {
+    if {$name in {vdd vss}} {
+        set exit($name) supply
+    } elseif {$y - $cy1 < 0.5} {
+        set exit($name) down
+    } elseif {$x < ($cx1 + $cx2) / 2.0} {
+        set exit($name) outer
+    } else {
+        set exit($name) inner
+        incr inner
+    }
+}
+
+# floorplan (um): the sin core left of the centre line and the cos core mirrored right of it,
+# with a gap wide enough for both cores' inner drops
+set gap [expr {1.8 * ($inner + 1) + 0.6}]
 set xshift [expr {-$gap / 2.0 - $cx2}]
 set xcore [expr {$cx1 + $xshift}]
-set xcentre [expr {($cx1 + $cx2) / 2.0 + $xshift}]
 set xedge [expr {$xcore - 4.0}]
 set track(vdd) [expr {$xcore - 1.2}]
 set track(vss) [expr {$xcore - 2.4}]
@@ -91,36 +107,40 @@ line metal4 0 $track(vss) $yvss [expr {-$track(vss)}] $yvss 0.5
 pin vdd 1 metal3 0 0 $yvdd
 pin vss 2 metal4 0 0 $yvss
 
-# each core's pins: supplies to their tracks, pins on the lower edge straight down,
-# the rest sideways, outwards or into the gap and down
+# each core's pins; the lower inner pins take the tracks nearer the core, so no drop
+# crosses another inner stub
 set index 3
 foreach channel {sin cos} mirror {0 1} {
-    set inner 0
+    set track(inner) [expr {-$gap / 2.0}]
     foreach {name x y layer} [lsort -stride 4 -index 2 -real $ports] {
         set x [expr {$x + $xshift}]
-        if {$name in {vdd vss}} {
-            line $layer $mirror $x $y $track($name) $y
-            stack $mirror $track($name) $y $layer metal3
-            line metal3 $mirror $track($name) $y $track($name) [set y$name]
-            if {$name eq "vss"} {
-                stack $mirror $track($name) $yvss metal3 metal4
+        switch $exit($name) {
+            supply {
+                line $layer $mirror $x $y $track($name) $y
+                stack $mirror $track($name) $y $layer metal3
+                line metal3 $mirror $track($name) $y $track($name) [set y$name]
+                if {$name eq "vss"} {
+                    stack $mirror $track($name) $yvss metal3 metal4
+                }
+                continue
             }
-            continue
-        }
-        if {$y - $cy1 < 0.5} {
-            line $layer $mirror $x $y $x $yedge
-            set end [list $x $yedge]
-        } elseif {$x < $xcentre} {
-            line $layer $mirror $x $y $xedge $y
-            set end [list $xedge $y]
-        } else {
-            incr inner
-            set xdrop [expr {-$gap / 2.0 + 0.9 * $inner}]
-            line $layer $mirror $x $y $xdrop $y
-            stack $mirror $xdrop $y $layer metal3
-            line metal3 $mirror $xdrop $y $xdrop $yedge
-            set end [list $xdrop $yedge]
-            set layer metal3
+            down {
+                line $layer $mirror $x $y $x $yedge
+                set end [list $x $yedge]
+            }
+            outer {
+                line $layer $mirror $x $y $xedge $y
+                set end [list $xedge $y]
+            }
+            inner {
+                set xdrop [expr {$track(inner) + 0.9}]
+                set track(inner) $xdrop
+                line $layer $mirror $x $y $xdrop $y
+                stack $mirror $xdrop $y $layer metal3
+                line metal3 $mirror $xdrop $y $xdrop $yedge
+                set end [list $xdrop $yedge]
+                set layer metal3
+            }
         }
         set label($channel,$name) [list $layer $mirror {*}$end]
     }

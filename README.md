@@ -69,6 +69,7 @@ signoff/pending is empty. The ten crossed corners, run once outside CI after the
 | hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors of 0.69 um (52.2 kOhm) |
 | hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches of W 1.68 and L 7 for a 0.1 % conductance match, Ron about 21 kOhm |
 | hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
+| hrd_pair_core | xschem/hrd_pair_core.sch, layout/hrd_pair_core.tcl | the quadrature pair's two cores, xsin and xcos, sharing vdd and vss, drawn as one cell mirrored about its centre line |
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um) and trim leg commutated between sump and sumn by four switches at lo1's timing, integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, input pair of W 1000 and L 0.7, Rf 270 kOhm of 2.85 um units (6730 um2) and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
@@ -79,6 +80,10 @@ signoff/pending is empty. The ten crossed corners, run once outside CI after the
 The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, the links between them drawn from a literal table of links and tracks, and the ten reference diodes lie in one row beneath them. The three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 110.3 um (20347 um2).
 
 ![hrd_core layout](doc/hrd_core_layout.png)
+
+The pair's two channels set their gains by the ratio of each core's degeneration strings to its feedback resistors, so the two cores are drawn as one cell, hrd_pair_core, mirrored about its centre line. The two cores are then drawn and routed alike, and a gradient along the centre line moves both alike. A gradient across it still moves the two cores' strings apart by its slope times the 190 um between the cores' centres, which only the placement of each channel's feedback resistors beside its own strings can cancel. layout/hrd_pair_core.tcl reads the drawn core from build/layout/hrd_core.gds, takes its outline and its ports from its labels when it runs, and places the sin core left of the centre line and the cos core mirrored right of it. Every route is drawn once for the sin core and mirrored for the cos core. The lo lines drop straight from each core's lower edge to the pair's ports on metal 3, all of the same length, the inputs and ibgm leave on metal 2 at the outer sides, and the summing nodes run into the gap between the cores and down to the lower edge. vdd is joined across the top on metal 3 and vss across the bottom on metal 4. The cell measures 383.4 by 116.9 um (44821 um2), and its extraction holds 306 devices, exactly twice the core's 153.
+
+![hrd_pair_core layout](doc/hrd_pair_core_layout.png)
 
 The xschem schematics are the sources, written in xschem's file format with no script and netlisted by xschem. Each sheet is drawn with wires in signal-flow order, supply at the top and the signal from left to right, with labels only on ports and on nets that would cross the sheet. Repeated units are instance arrays (XMa[5:1] and the like), so every unit is its own instance with its own mismatch draw.
 
@@ -118,9 +123,9 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core and then hrd_pair_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png and doc/hrd_pair_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
 
-There are two sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
+There are three sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. signoff/hrd_pair_core.toml holds the pair cell: DRC, LVS, extraction with wire resistance, the sin over cos transconductance ratio from a DC bench with every quad passing straight, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
