@@ -7,10 +7,6 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
-proc i2um {value} {
-    return [magic::i2u $value]
-}
-
 # every shape of the routing is drawn for the sin core and mirrored about x = 0 for the cos core
 proc rect {layer mirror x1 y1 x2 y2} {
     if {$mirror} {
@@ -53,12 +49,12 @@ proc pin {name index layer mirror x y} {
 # the core's outline and labelled ports, as drawn by hrd_core.tcl
 load hrd_core
 select top cell
-lassign [lmap value [box values] {i2um $value}] cx1 cy1 cx2 cy2
+lassign [lmap value [box values] {magic::i2u $value}] cx1 cy1 cx2 cy2
 set ports {}
 for {set index 1} {$index <= [port last]} {incr index} {
     set name [port $index name]
     findlabel $name
-    lassign [lmap value [box values] {i2um $value}] x1 y1 x2 y2
+    lassign [lmap value [box values] {magic::i2u $value}] x1 y1 x2 y2
     select area labels
     set layer [lindex [lindex [what -list] 1] 0 1]
     select clear
