@@ -105,6 +105,8 @@ The figures below come from one whole run of .ci/run in a fresh clone of commit 
 
 The whole of .ci/run took 1165 s: about 25 s to build and run the unit tests, 984 s for the rows of signoff/hrd.toml, 125 s for its three planted faults and about 40 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr from about 500 s, and the short benches from 834 s on. The function runs ended at 834 s and the flow, which started at 881 s, set the end of the spec check at 1000 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. The run took 7860 CPU seconds in all, so a machine with 2 cores would take a little over an hour.
 
+signoff/hrd_pair_core.toml came after that run. Alone, with two jobs, it took 192 s of wall time and 283 CPU seconds (commit 45ab5fc): 78 s of DRC, 35 s of LVS, 112 s to extract the pair with wire resistance, about 15 s for each corner of pair_core_dc and 51 s for its fault. CI will take about that much longer, less what runs beside the channel's longer benches.
+
 The changes of the offset and test-mode work added ten testmode samples at tt (about 200 CPU seconds), four more AC runs in each loops run, and the centroid bench. The hr runs took about 4 s longer on average than before, with the commutator's edges, and the startup and model runs about 10 s shorter.
 
 Four changes brought the CI time from 56 minutes to 20:
