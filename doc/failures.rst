@@ -140,3 +140,8 @@ The pair's flow (scripts/flow_seq.sh hrd_seq_pair) gives each lo and lob line tw
 - With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner.
 
 Every lo and lob line of both sequencers is now driven by a sky130_fd_sc_hd__buf_6, rated for 0.363 pF at ss_n40C_1v60, which leaves room for the drawn wire, and flow/hrd_seq.sdc takes the same 0.233 pF per line. The channel and each channel of the pair keep the same drive as each other. chop and chopb keep their buf_2 drivers (85 fF). Both flows then report no violation, with slacks of 0.81 and 0.27 ns (hrd_seq) and 0.77 and 0.26 ns (hrd_seq_pair) at the slow and fast corners, 3.34 and 3.64 ns from the clock to lo at ss_n40C_1v60, and sin-to-cos skew of 2.5 ps (flow and flow_pair benches, `signoff sim`).
+
+Pair ratio set by the solver's tolerance
+----------------------------------------
+
+The first pair_core_dc deck gave a sin over cos ratio of 1.00027 at tt on the extracted pair, a little over half of the row's window of 0.05 %, although the two cores' extracted devices agreed in every model and size (`signoff sim signoff/hrd_pair_core.toml pair_core_dc --corner tt`). A copy of that run's deck with every wire resistance scaled by 1e-6 gave 1.00071, so the wires did not set it. The 20 mV step moves the summing-node difference by about 0.28 uA, which ngspice's default reltol of 1e-3 resolves only to a few nA, and the error differs between the two cores because their nodes are solved in a different order. With reltol=1e-6, abstol=1e-15 and vntol=1e-9 both copies gave a ratio of 1 to six digits and 13.9912 uS for each core, and the deck now sets those tolerances.
