@@ -657,9 +657,7 @@ def read_values(path):
 
 def run(bench, folder):
     path = lambda name: os.path.join(folder, name)
-    if bench == "function":
-        figures = function_figures(*differential(load(path("function.dat"))))
-    elif bench == "gain":
+    if bench == "gain":
         vectors = load(path("gain.dat"))
         time, diff = differential(vectors)
         common = (column(vectors, "v(outp)") + column(vectors, "v(outn)")) / 2

@@ -18,16 +18,21 @@ def inline(path, root, parents=()):
         raise measure.MeasureError("%s includes itself" % path)
     if not os.path.exists(path):
         raise measure.MeasureError("missing deck file " + path)
-    lines = []
     with open(path) as handle:
-        for line in handle:
-            line = line.replace("$ROOT", root)
-            words = line.split()
-            if words and words[0].lower() == ".include":
-                target = os.path.join(os.path.dirname(path), words[1].strip("\"'"))
-                lines.extend(inline(os.path.normpath(target), root, parents + (path,)))
-            else:
-                lines.append(line)
+        return expand(handle.readlines(), os.path.dirname(path), root, parents + (path,))
+
+
+def expand(source, directory, root, parents=()):
+    """The lines of a deck held in memory, with includes taken relative to DIRECTORY."""
+    lines = []
+    for line in source:
+        line = line.replace("$ROOT", root)
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = os.path.join(directory, words[1].strip("\"'"))
+            lines.extend(inline(os.path.normpath(target), root, parents))
+        else:
+            lines.append(line)
     return lines
 
 
