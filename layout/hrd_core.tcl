@@ -72,22 +72,23 @@ proc ring {well x1 y1 x2 y2} {
 }
 
 set unit [generate sky130_fd_pr__pfet_01v8 w 40 l 0.25 nf 2]
-set tail [generate sky130_fd_pr__pfet_01v8 w 4 l 4 nf 1]
+set tail [generate sky130_fd_pr__pfet_01v8 w 8 l 8 nf 1]
 set switch [generate sky130_fd_pr__nfet_01v8 w 1.68 l 7 nf 1]
-set resistor [generate sky130_fd_pr__res_high_po_0p69 l 109.72]
+set resistor [generate sky130_fd_pr__res_high_po_1p41 l 225.45]
 
 # floorplan (um)
 set pitch 5.0
 set yunit 0.0
-set ytail 25.0
-set ydiode 32.0
-set yres 47.5
-set rpitch 1.17
+set ytail 27.0
+set ytail2 36.5
+set ydiode 46.5
+set yres 71.6
+set rpitch 1.89
 set xmid [expr {17.5 * $pitch}]
 set first 1
 set last 34
-set xwell1 [expr {($first - 1) * $pitch - 4.5}]
-set xwell2 [expr {($last + 1) * $pitch + 4.5}]
+set xwell1 [expr {$xmid - 120.5}]
+set xwell2 [expr {$xmid + 120.5}]
 set ywell1 [expr {$yunit - 23.0}]
 set ywell2 [expr {$yres + 10 * $rpitch + 2.2}]
 
@@ -102,8 +103,10 @@ for {set i 0} {$i < 6} {incr i} {
 set ybus(inp) [expr {$yunit + 21.0}]
 set ybus(inn) [expr {$yunit + 21.7}]
 set ybus(vdd_unit) [expr {$yunit - 21.1}]
-set ybus(ibgm) [expr {$ytail - 2.32}]
+set ybus(ibgm) [expr {$ytail - 4.32}]
 set ybus(vdd_tail) [expr {$ytail + 1.2}]
+set ybus(ibgm2) [expr {$ytail2 - 4.32}]
+set ybus(vdd_tail2) [expr {$ytail2 + 1.2}]
 
 # common-centroid order, from the centre outwards on the left half
 # the right half mirrors it with the sides swapped, so every path is centred
@@ -170,63 +173,82 @@ for {set col $first} {$col <= $last} {incr col} {
 
 set left [expr {($first - 0.45) * $pitch}]
 set right [expr {($last + 0.45) * $pitch}]
-foreach net [concat $drains $sources inp inn] {
+foreach net [concat $drains inp inn] {
     hbus m2 $ybus($net) $left $right
 }
 
-# tail row: a tail under every unit, a dummy at each end
-for {set col [expr {$first - 1}]} {$col <= $last + 1} {incr col} {
+# source buses reach out to the first tail's drain, left of the first unit
+foreach net $sources {
+    hbus m2 $ybus($net) [expr {($first - 0.9) * $pitch}] $right
+}
+
+# tails: one in every unit's column, even columns in the lower row and odd ones in the
+# upper row, since an 8 um tail is wider than the pitch; a dummy at each end of each row
+for {set col [expr {$first - 2}]} {$col <= $last + 2} {incr col} {
     set x [expr {$col * $pitch}]
-    place $tail tail$col $x $ytail
+    if {$col % 2 == 0} {
+        set y $ytail
+        set gate ibgm
+        set supply vdd_tail
+    } else {
+        set y $ytail2
+        set gate ibgm2
+        set supply vdd_tail2
+    }
+    place $tail tail$col $x $y
     if {$col < $first || $col > $last} {
-        rect m1 [expr {$x - 2.26}] [expr {$ytail - 2.435}] [expr {$x + 2.26}] [expr {$ytail + 2.435}]
-        via1 $x $ybus(vdd_tail)
+        rect m1 [expr {$x - 4.26}] [expr {$y - 4.435}] [expr {$x + 4.26}] [expr {$y + 4.435}]
+        via1 $x $ybus($supply)
         continue
     }
-    via1 $x $ybus(ibgm)
-    via1 [expr {$x + 2.145}] $ybus(vdd_tail)
+    via1 $x $ybus($gate)
+    via1 [expr {$x + 4.145}] $ybus($supply)
 
     # tail drain straight down to its own unit's source bus
     set source [lindex [unit_nets $role($col)] 1]
-    via1 [expr {$x - 2.16}] $ytail
-    via2 [expr {$x - 2.16}] $ytail
-    via2 [expr {$x - 2.16}] $ybus($source)
-    vline m3 [expr {$x - 2.16}] $ytail $ybus($source)
+    via1 [expr {$x - 4.145}] $y
+    via2 [expr {$x - 4.145}] $y
+    via2 [expr {$x - 4.145}] $ybus($source)
+    vline m3 [expr {$x - 4.145}] $y $ybus($source)
 }
-hbus m2 $ybus(ibgm) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $pitch}]
+foreach net {ibgm ibgm2} {
+    hbus m2 $ybus($net) [expr {($first - 1.45) * $pitch}] [expr {($last + 1.45) * $pitch}]
+}
 
 # reference diodes: ten in a row under the strings, between dummies
-set ybus(ibgm_diode) [expr {$ydiode - 2.32}]
+set dpitch 10.0
+set ybus(ibgm_diode) [expr {$ydiode - 4.32}]
 set ybus(vdd_diode) [expr {$ydiode + 1.2}]
-for {set col 12} {$col <= 23} {incr col} {
-    set x [expr {$col * $pitch}]
-    place $tail diode$col $x $ydiode
-    if {$col == 12 || $col == 23} {
-        rect m1 [expr {$x - 2.26}] [expr {$ydiode - 2.435}] [expr {$x + 2.26}] [expr {$ydiode + 2.435}]
+for {set k 0} {$k <= 11} {incr k} {
+    set x [expr {$xmid + ($k - 5.5) * $dpitch}]
+    place $tail diode$k $x $ydiode
+    if {$k == 0 || $k == 11} {
+        rect m1 [expr {$x - 4.26}] [expr {$ydiode - 4.435}] [expr {$x + 4.26}] [expr {$ydiode + 4.435}]
         via1 $x $ybus(vdd_diode)
         continue
     }
     via1 $x $ybus(ibgm_diode)
-    via1 [expr {$x + 2.145}] $ybus(vdd_diode)
-    via1 [expr {$x - 2.16}] $ydiode
-    rect m2 [expr {$x - 2.29}] $ybus(ibgm_diode) [expr {$x - 2.03}] [expr {$ydiode + 0.18}]
+    via1 [expr {$x + 4.145}] $ybus(vdd_diode)
+    via1 [expr {$x - 4.145}] $ydiode
+    rect m2 [expr {$x - 4.275}] $ybus(ibgm_diode) [expr {$x - 4.015}] [expr {$ydiode + 0.18}]
 }
-hbus m2 $ybus(ibgm_diode) [expr {12.55 * $pitch}] [expr {22.45 * $pitch}]
+hbus m2 $ybus(ibgm_diode) [expr {$xmid - 4.5 * $dpitch - 4.6}] [expr {$xmid + 4.5 * $dpitch + 0.5}]
 hbus m2 $ybus(vdd_diode) $xwell1 $xwell2
 via1 $xwell1 $ybus(vdd_diode)
 via1 $xwell2 $ybus(vdd_diode)
 
-# diode link up from the tail row's bias bus, clear of the tail drains
-set xlink [expr {$xmid - 1.5}]
-via2 $xlink $ybus(ibgm)
-via2 $xlink $ybus(ibgm_diode)
+# diode link up through both tail rows' bias buses, clear of the tail drains
+set xlink [expr {$xmid - 0.5}]
+foreach net {ibgm ibgm2 ibgm_diode} {
+    via2 $xlink $ybus($net)
+}
 vline m3 $xlink $ybus(ibgm) $ybus(ibgm_diode)
 
 # degeneration strings, lying across the array and interdigitated about its middle
 # slots -10 and 10 are dummies; a takes -7 -5 -4 -2 1 8 9 in that order,
 # b sits on 0, +-3 and +-6, and c mirrors a
-set rhead 55.86
-set xtrack 57.5
+set rhead 113.725
+set xtrack 115.365
 for {set slot -10} {$slot <= 10} {incr slot} {
     place $resistor res$slot $xmid [expr {$yres + $rpitch * $slot}] 90
 }
@@ -263,14 +285,14 @@ foreach {path from to end track} $links {
 }
 
 # string ends: slot, end, source bus and the x where it drops to that bus,
-# past the tracks and between two tail drains
+# inside the heads and between two tail drains
 set ends {
-    -7 left  src_a_p 24.2
-     9 right src_a_n 150.8
-    -6 left  src_b_p 25.0
-     6 right src_b_n 150.0
-     7 left  src_c_p 25.8
-    -9 right src_c_n 149.2
+    -7 left  src_a_p 22.55
+     9 right src_a_n 149.15
+    -6 left  src_b_p 23.35
+     6 right src_b_n 148.35
+     7 left  src_c_p 24.15
+    -9 right src_c_n 147.55
 }
 foreach {slot end bus x} $ends {
     set sign [expr {$end eq "right" ? 1 : -1}]
@@ -295,11 +317,11 @@ vline m1 $xmid [expr {$yres + 10 * $rpitch}] $ywell2 0.125
 ring n $xwell1 $ywell1 $xwell2 $ywell2
 
 # tap strip above the tails, which are too far from the ring for latch-up
-set ystrip [expr {$ytail + 3.3}]
+set ystrip [expr {$ytail2 + 5.0}]
 rect li $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
 rect nsc [expr {$xwell1 + 0.3}] [expr {$ystrip - 0.085}] [expr {$xwell2 - 0.3}] [expr {$ystrip + 0.085}]
 rect nsd $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
-foreach net {vdd_unit vdd_tail} {
+foreach net {vdd_unit vdd_tail vdd_tail2} {
     hbus m2 $ybus($net) $xwell1 $xwell2
     via1 $xwell1 $ybus($net)
     via1 $xwell2 $ybus($net)
