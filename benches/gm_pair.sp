@@ -21,7 +21,7 @@ vcn ic_n 0 0.3
 * its size must stay equal to Ru in hrd_gm, because the limit below is taken from it
 vrtop rtop 0 1.25
 vrbottom rbottom 0 1.15
-xru rtop rbottom vdd sky130_fd_pr__res_high_po W=0.69 L=109.72 mult=1 m=1
+xru rtop rbottom vdd sky130_fd_pr__res_high_po W=1.41 L=225.45 mult=1 m=1
 
 .control
 set num_threads=1

@@ -72,17 +72,17 @@ proc ring {well x1 y1 x2 y2} {
 }
 
 set unit [generate sky130_fd_pr__pfet_01v8 w 40 l 0.25 nf 2]
-set tail [generate sky130_fd_pr__pfet_01v8 w 8 l 8 nf 1]
+set tail [generate sky130_fd_pr__pfet_01v8 w 10 l 8 nf 1]
 set switch [generate sky130_fd_pr__nfet_01v8 w 1.68 l 7 nf 1]
 set resistor [generate sky130_fd_pr__res_high_po_1p41 l 225.45]
 
 # floorplan (um)
 set pitch 5.0
 set yunit 0.0
-set ytail 27.0
-set ytail2 36.5
-set ydiode 46.5
-set yres 71.6
+set ytail 28.0
+set ytail2 39.5
+set ydiode 51.5
+set yres 77.6
 set rpitch 1.89
 set xmid [expr {17.5 * $pitch}]
 set first 1
@@ -103,9 +103,9 @@ for {set i 0} {$i < 6} {incr i} {
 set ybus(inp) [expr {$yunit + 21.0}]
 set ybus(inn) [expr {$yunit + 21.7}]
 set ybus(vdd_unit) [expr {$yunit - 21.1}]
-set ybus(ibgm) [expr {$ytail - 4.32}]
+set ybus(ibgm) [expr {$ytail - 5.32}]
 set ybus(vdd_tail) [expr {$ytail + 1.2}]
-set ybus(ibgm2) [expr {$ytail2 - 4.32}]
+set ybus(ibgm2) [expr {$ytail2 - 5.32}]
 set ybus(vdd_tail2) [expr {$ytail2 + 1.2}]
 
 # common-centroid order, from the centre outwards on the left half
@@ -183,7 +183,7 @@ foreach net $sources {
 }
 
 # tails: one in every unit's column, even columns in the lower row and odd ones in the
-# upper row, since an 8 um tail is wider than the pitch; a dummy at each end of each row
+# upper row, since a tail of L 8 is wider than the pitch; a dummy at each end of each row
 for {set col [expr {$first - 2}]} {$col <= $last + 2} {incr col} {
     set x [expr {$col * $pitch}]
     if {$col % 2 == 0} {
@@ -197,7 +197,7 @@ for {set col [expr {$first - 2}]} {$col <= $last + 2} {incr col} {
     }
     place $tail tail$col $x $y
     if {$col < $first || $col > $last} {
-        rect m1 [expr {$x - 4.26}] [expr {$y - 4.435}] [expr {$x + 4.26}] [expr {$y + 4.435}]
+        rect m1 [expr {$x - 4.26}] [expr {$y - 5.435}] [expr {$x + 4.26}] [expr {$y + 5.435}]
         via1 $x $ybus($supply)
         continue
     }
@@ -217,13 +217,13 @@ foreach net {ibgm ibgm2} {
 
 # reference diodes: ten in a row under the strings, between dummies
 set dpitch 10.0
-set ybus(ibgm_diode) [expr {$ydiode - 4.32}]
+set ybus(ibgm_diode) [expr {$ydiode - 5.32}]
 set ybus(vdd_diode) [expr {$ydiode + 1.2}]
 for {set k 0} {$k <= 11} {incr k} {
     set x [expr {$xmid + ($k - 5.5) * $dpitch}]
     place $tail diode$k $x $ydiode
     if {$k == 0 || $k == 11} {
-        rect m1 [expr {$x - 4.26}] [expr {$ydiode - 4.435}] [expr {$x + 4.26}] [expr {$ydiode + 4.435}]
+        rect m1 [expr {$x - 4.26}] [expr {$ydiode - 5.435}] [expr {$x + 4.26}] [expr {$ydiode + 5.435}]
         via1 $x $ybus(vdd_diode)
         continue
     }
@@ -317,7 +317,7 @@ vline m1 $xmid [expr {$yres + 10 * $rpitch}] $ywell2 0.125
 ring n $xwell1 $ywell1 $xwell2 $ywell2
 
 # tap strip above the tails, which are too far from the ring for latch-up
-set ystrip [expr {$ytail2 + 5.0}]
+set ystrip [expr {$ytail2 + 6.0}]
 rect li $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]
 rect nsc [expr {$xwell1 + 0.3}] [expr {$ystrip - 0.085}] [expr {$xwell2 - 0.3}] [expr {$ystrip + 0.085}]
 rect nsd $xwell1 [expr {$ystrip - 0.085}] $xwell2 [expr {$ystrip + 0.085}]

@@ -19,21 +19,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {outer weight unit, wide and short for low Vsg} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mta[5:1] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mta[5:1] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 40 -250 0 0 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 40 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 1 {name=Ma[10:6] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {outer weight unit, wide and short for low Vsg} 660 140 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 1 {name=Mta[10:6] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 1 {name=Mta[10:6] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 660 -250 0 1 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 660 -250 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 110 -100 3 0 {name=Ra1 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 190 -100 3 0 {name=Ra2 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 270 -100 3 0 {name=Ra3 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
@@ -47,21 +47,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {middle weight unit, wide and short for low Vsg} 1000 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=Mtb[7:1] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=Mtb[7:1] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 1000 -250 0 0 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 1000 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 80 0 1 {name=Mb[14:8] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {middle weight unit, wide and short for low Vsg} 1620 140 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 1 {name=Mtb[14:8] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 1 {name=Mtb[14:8] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 1620 -250 0 1 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 1620 -250 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1150 -100 3 0 {name=Rb1 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1230 -100 3 0 {name=Rb2 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=Rb3 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
@@ -73,21 +73,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {outer weight unit, wide and short for low Vsg} 1960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -300 0 0 {name=Mtc[5:1] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -300 0 0 {name=Mtc[5:1] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 1960 -250 0 0 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 1960 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 80 0 1 {name=Mc[10:6] L=0.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {outer weight unit, wide and short for low Vsg} 2580 140 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 -300 0 1 {name=Mtc[10:6] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -300 0 1 {name=Mtc[10:6] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.5 uA unit tail, W/L of 1 for small Vsd(sat), 8 by 8 so its current spread halves} 2580 -250 0 1 0.2 0.2 {}
+T {0.5 uA unit tail, five times the area of W 4 L 4 for half the current spread, W/L of 1.25 to keep the old Vsg in the L 8 model bin} 2580 -250 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2030 -100 3 0 {name=Rc1 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2110 -100 3 0 {name=Rc2 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2190 -100 3 0 {name=Rc3 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
@@ -96,7 +96,7 @@ C {sky130_fd_pr/res_high_po.sym} 2350 -100 3 0 {name=Rc5 W=1.41 L=225.45 model=r
 C {sky130_fd_pr/res_high_po.sym} 2430 -100 3 0 {name=Rc6 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2510 -100 3 0 {name=Rc7 W=1.41 L=225.45 model=res_high_po spiceprefix=X mult=1}
 T {Ru of 52.2k, 7 in series across the outer pair, 1.41 um wide, four times the area of a 0.69 unit for half its mismatch} 2180 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 1 {name=Md[10:1] L=8 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 1 {name=Md[10:1] L=8 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
