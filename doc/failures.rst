@@ -130,3 +130,47 @@ After the sinks became 16 x 16 um, fast transistors with high resistors and capa
 - Widening MP10 to W 160 made it worse (16 mV), because its lower Vsg gives MP8 more of the room.
 
 The cascode bias is now a diode MP5 of W 7.5 and L 2, so MP8 sees 0.14 V cold to 0.22 V hot, and the fold nodes' bias is a diode MN2 of W 1 and L 7 instead of a resistor drop. The least margin in hrd_tia over the three locked corners and ten crossings is 65.6 mV, at sf_cold in MP8 (sat bench, `signoff sim` on the tia change before it joined the core and sink changes, schematic blocks and extracted core). Rf of 2.85 um units no longer tracks the narrower degeneration resistors across the resistor corners, so the gain moves about 3 % more between ss_cold and ff_hot, within the gain rows.
+
+Gain spread of the core
+-----------------------
+
+One channel's conversion gain had a sigma of 0.118 % over 30 draws at tt (gain bench), where the pair's gain match needs about 0.07 %. The core's part was broken down on its extraction with core_dc, 30 draws at tt, through G = gm_b + (gm_a + gm_c)/sqrt 2, each path's transconductance weighted by its share of the fundamental. Each group of devices was then simulated again with its mismatch multiplied by zero in a scratch copy of the kit's model. That keeps every random draw in its place, so a group's term is the spread of the change in G from draw to draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma of G
+     - Before: strings of 0.69 um, tails W 4 L 4
+     - After: strings of 1.41 um, tails W 10 L 8
+   * - all mismatch
+     - 0.128 %
+     - 0.103 %
+   * - degeneration strings
+     - 0.073 %
+     - 0.024 %
+   * - tails and reference diodes
+     - 0.046 %
+     - 0.026 %
+   * - transconductor units
+     - 0.001 %
+     - 0.010 %
+   * - quad switches
+     - 0.090 %
+     - 0.083 %
+
+Both columns are `signoff sim signoff/hrd_core.toml core_dc --corner tt --samples 30 -j 2` on the extracted core, before on 2e1a8ea and after on the design described here, and with 30 draws each figure is good to about 13 %. A first breakdown left each group's draws out altogether, which moves every later device onto other random numbers, so a term was only the difference of two variances. It read 0.100 % for the strings and 0.073 % for the tails, and did not look at the switches.
+
+The switches are a term of the test mode that core_dc uses. Both switches of the two quads that are not selected conduct, and their mismatch splits that path's current between sump and sumn. In the channel one switch of each pair is on at a time, in series with the units' drain current, so this term is not expected in the channel's gain. Without it, the core's own terms fell from 0.086 to 0.037 %.
+
+The string units are now 1.41 by 225.45 um, 4.2 times the area, and give 52.2 kOhm at tt as before (op deck with the kit's models). The tails and the ten reference diodes are W 10 and L 8, five times the area. At W 8 and L 8, with the old W/L of 1, the devices fall in the model's L 8 bin, whose threshold is higher. The reference's Vsg at ss_cold rose from 1.232 to 1.247 V, which took 14 mV from the Vds of hrd_bias's M12, the sink of ibgm (sat bench at ss_cold). A W/L of 1.25 brings it back to 1.234 V.
+
+The longer tails have less output conductance, so G is 1.2 % higher and the channel's gain 0.1 dB higher. They also carry a little less current than the diodes at the tails' lower Vsd, so the core's DC current into the summing nodes fell by 1.7 % at tt and 3.5 % at ss_cold, and not at ff_hot (op deck of hrd_gm's schematic with the summing nodes at 0.3 V). The servo takes up the difference. At ss_cold its amplifier's M61 in hrd_bias keeps 66 mV above Vdsat instead of 120 mV, the least in the channel at that corner, and with 125 C and 1.62 V at the ss corner and high passives, a combination that no row judges, 45 mV instead of 62 mV (sat bench, schematic blocks and extracted core).
+
+Drawn core for the larger strings and tails
+-------------------------------------------
+
+Three problems were met while redrawing hrd_core for the new strings and tails (layout/hrd_core.tcl, `signoff run signoff/hrd_core.toml --only drc,lvs`, then `--only pex,spec`).
+
+- A tail of L 8 is 8.6 um wide, more than the units' 5 um pitch. The tails of even columns now form one row and those of odd columns a second row above it, each in its unit's column and each row with a dummy at both ends. The ten reference diodes lie at a 10 um pitch.
+- The first redraw put the drain of column 1's tail, now left of the first unit, beyond the end of the source buses. LVS found one tail too many in the layout, with its drain open. The source buses now reach the first dummy's column.
+- The 225.45 um strings are longer than the array is wide, so the n-well and its ring widen to 241.5 um. The core measures 241.5 by 147.6 um (35641 um2), against 184.5 by 110.3 um (20347 um2) before. The planted middle-string fault keeps its form: two more slots, and the faulted array moved up one slot.

@@ -66,7 +66,7 @@ signoff/pending is empty. The ten crossed corners, run once outside CI after the
 
 | Cell | Source | Contents |
 |---|---|---|
-| hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA, degeneration strings of 7, 5 and 7 unit resistors of 0.69 um (52.2 kOhm) |
+| hrd_gm | xschem/hrd_gm.sch | three split-tail PMOS pairs of 5, 7 and 5 units per side, unit tails of 0.5 uA (W 10, L 8), degeneration strings of 7, 5 and 7 unit resistors of 1.41 by 225.45 um (52.2 kOhm) |
 | hrd_quad | xschem/hrd_quad.sch | four nfet_01v8 switches of W 1.68 and L 7 for a 0.1 % conductance match, Ron about 21 kOhm |
 | hrd_core | xschem/hrd_core.sch, layout/hrd_core.tcl | hrd_gm and three hrd_quad, drawn in common centroid by a Magic Tcl script |
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um) and trim leg commutated between sump and sumn by four switches at lo1's timing, integrating servo to 0.30 V |
@@ -76,7 +76,7 @@ signoff/pending is empty. The ten crossed corners, run once outside CI after the
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
 | hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
 
-The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors lie across the array with dummies at both ends, the links between them drawn from a literal table of links and tracks, and the ten reference diodes lie in one row beneath them. The three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 184.5 by 110.3 um (20347 um2).
+The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end, each path centred on the row and each side within a tenth of a pitch of it. Every unit's tail lies in its column. A tail of L 8 is wider than the 5 um pitch, so the tails of even columns form one row and those of odd columns a second row above it, each with a dummy at both ends. The 19 string resistors of 1.41 by 225.45 um lie across the array with dummies at both ends, the links between them drawn from a literal table of links and tracks, and the ten reference diodes lie in one row beneath them at twice the unit pitch. The three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 241.5 by 147.6 um (35641 um2).
 
 ![hrd_core layout](doc/hrd_core_layout.png)
 
