@@ -164,7 +164,9 @@ The switches are a term of the test mode that core_dc uses. Both switches of the
 
 The string units are now 1.41 by 225.45 um, 4.2 times the area, and give 52.2 kOhm at tt as before (op deck with the kit's models). The tails and the ten reference diodes are W 10 and L 8, five times the area. At W 8 and L 8, with the old W/L of 1, the devices fall in the model's L 8 bin, whose threshold is higher. The reference's Vsg at ss_cold rose from 1.232 to 1.247 V, which took 14 mV from the Vds of hrd_bias's M12, the sink of ibgm (sat bench at ss_cold). A W/L of 1.25 brings it back to 1.234 V.
 
-The longer tails have less output conductance, so G is 1.2 % higher and the channel's gain 0.1 dB higher. They also carry a little less current than the diodes at the tails' lower Vsd, so the core's DC current into the summing nodes fell by 1.7 % at tt and 3.5 % at ss_cold, and not at ff_hot (op deck of hrd_gm's schematic with the summing nodes at 0.3 V). The servo takes up the difference. At ss_cold its amplifier's M61 in hrd_bias keeps 66 mV above Vdsat instead of 120 mV, the least in the channel at that corner, and with 125 C and 1.62 V at the ss corner and high passives, a combination that no row judges, 45 mV instead of 62 mV (sat bench, schematic blocks and extracted core).
+The longer tails have less output conductance, so G is 1.2 % higher and the channel's gain 0.1 dB higher. They also carry a little less current than the diodes at the tails' lower Vsd, so the core's DC current into the summing nodes fell by 1.7 % at tt and 3.5 % at ss_cold, and not at ff_hot (op deck of hrd_gm's schematic with the summing nodes at 0.3 V). The servo takes up the difference. At ss_cold its amplifier's M61 in hrd_bias keeps 66 mV above Vdsat instead of 120 mV, the least in the channel at that corner, and with 125 C and 1.62 V at the ss corner and high passives, a combination that no row judges, 45 mV instead of 62 mV (sat bench, schematic blocks and extracted core). The least margins at the crossings ss_hot_lv and ss_hot_lv_lowrc of doc/corners.rst did not move (80.6 and 79.1 mV, sat bench at those two corners added in a configuration under build/).
+
+In the channel the gain's sigma is now 0.061 % over 30 draws at tt, 2.0001 to 2.0059 V/V, against 0.118 % before (gain bench, `signoff sim signoff/hrd.toml gain --corner tt --samples 30 -j 2`, schematic blocks and extracted core).
 
 Drawn core for the larger strings and tails
 -------------------------------------------
