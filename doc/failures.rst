@@ -191,3 +191,13 @@ Three problems were met while redrawing hrd_core for the new strings and tails (
 - A tail of L 8 is 8.6 um wide, more than the units' 5 um pitch. The tails of even columns now form one row and those of odd columns a second row above it, each in its unit's column and each row with a dummy at both ends. The ten reference diodes lie at a 10 um pitch.
 - The first redraw put the drain of column 1's tail, now left of the first unit, beyond the end of the source buses. LVS found one tail too many in the layout, with its drain open. The source buses now reach the first dummy's column.
 - The 225.45 um strings are longer than the array is wide, so the n-well and its ring widen to 241.5 um. The core measures 241.5 by 147.6 um (35641 um2), against 184.5 by 110.3 um (20347 um2) before. The planted middle-string fault keeps its form: two more slots, and the faulted array moved up one slot.
+
+Pair's reference mirror out of headroom at ss_cold
+--------------------------------------------------
+
+hrd_iref takes the pair's 10 uA into an NMOS diode and sources 10 uA into each channel's hrd_bias iref pin, which sits at 0.98 V at ss_cold, through a cascoded PMOS mirror. At ss_cold and -40 C the PMOS threshold is about 1.2 V, so the mirror's input leg has little room (scratch decks of the mirror loaded by two hrd_bias schematics, ss_cold and ff_hot):
+
+- The first cut biased the cascodes from a resistor in the reference leg (W 1, L 62, about 20 kOhm) and used mirror devices of W 40 and L 10. The reference leg needed 1.37 V of Vsg, its NMOS sink fell into triode at 84 mV, and each output gave 7.6 uA instead of 10.
+- A separate cascode-bias leg, a diode of W 2 and L 20 at 5 uA, needed more than 1.6 V of Vsg, and its sink fell into triode too. W 4 and W 8 at L 8 left that sink 50 and 24 mV short.
+
+The mirror devices are now W 160 and L 10 (W/L 16, in weak inversion, so their Vdsat is about 0.11 V at ss_cold) and the bias diode W 12 and L 8, which puts its Vsg between the cascodes' Vsg plus the mirror's Vdsat and vdd less its sink's Vdsat. The pair_iref bench gives a least margin of 72 mV at ss_cold, 94 mV at tt and 118 mV at ff_hot, with 9.71, 9.89 and 10.03 uA into each channel (`signoff sim signoff/hrd.toml pair_iref`, schematic blocks and extracted pair cell).
