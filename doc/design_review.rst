@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3, and a reading of the first cut added R11 to R14. The crossed corners (X1 to X8) and the saturation figure (Q1) were worked by simulation after the first cut. Once the specification stood, a reading of the landed design and its sign-off run added R15 to R21, and a review of the plan's work beyond the specification added R22. Each row names the fix that the design carries and the run or test that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked the cases below by hand; nothing was simulated for the review itself. A second reading of the plan added cases S1 to S3, and a reading of the first cut added R11 to R14. The crossed corners (X1 to X8) and the saturation figure (Q1) were worked by simulation after the first cut. Once the specification stood, a reading of the landed design and its sign-off run added R15 to R21, and a review of the plan's work beyond the specification added R22 to R25. A review of the landed angle-grade channel added R35, which the quadrature pair answers. Each row names the fix that the design carries and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - Each Rf is six res_high_po units of 2.85 um (6730 um2 a half). The OTA's input pair has four times the area (W 1000, L 0.7), and its fold sinks, CMFB sinks and PMOS sources were sized for offset too, which they set as much as the pair did.
      - benches/hr.sp (row offset), benches/loops.sp (rows loops_pm and cmfb_pm)
+   * - R23
+     - Two channels each at the 2 mV offset row move atan2 by 2.83 mV / 390 mV, 25 arcmin at the worst angle, over the 20 arcmin first planned for the pair before any gain mismatch.
+     - moderate
+     - The pair's angle row is 30 arcmin, 25 from the offsets and 5 from a gain match of 0.3 %, with an aim of 10.
+     - benches/pair.sp (rows pair_angle, 10 samples at tt, and pair_angle_corners), tests/test_pair.py (offsets and gain mismatch against the known angle error)
+   * - R24
+     - A pair run simulates two channels, so pair rows with samples at all three corners would add about as much CPU time as the channel's whole sign-off and pass 30 minutes.
+     - moderate
+     - The pair's samples run at tt only and its other corners nominal, the long angle sweeps are model records (`make pair-records`), and the function bench runs the co-simulated sequencer at ss_cold and ff_hot, keeping the transistor sequencer at tt.
+     - .ci/run within 30 minutes on 8 cores, doc/timing.rst
+   * - R25
+     - The pair's iref pin takes current into an NMOS diode, as each hrd_bias does, so an NMOS copy tied to a channel's iref pin would sink against that channel's own diode and leave it unbiased.
+     - moderate
+     - hrd_iref takes the pin's 10 uA into an NMOS diode and sources 10 uA into each channel's iref pin through a cascoded PMOS mirror, sized for 72 mV of headroom at ss_cold (Design failures, Pair's reference mirror out of headroom at ss_cold).
+     - benches/pair_iref.sp (row pair_iref_margin at every corner), benches/pair.sp at ss_cold
+   * - R35
+     - The gain bench with 30 draws at tt gave a conversion gain sigma of 0.118 %, so two channels differ by about 0.17 % sigma and the worst of ten draws lies near the 0.3 % row.
+     - serious
+     - The degeneration string units are 1.41 by 225.45 um and the tails and reference diodes W 10 and L 8, four to five times their old areas, and the core is redrawn for them. The same 30 draws now give 0.061 % (Design failures, Gain spread of the core).
+     - benches/pair.sp (row pair_gain_match, 10 samples at tt, and pair_gain_match_corners), signoff/hrd_core.toml (core_ratio, centroid and its faults on the redrawn core)

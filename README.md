@@ -73,8 +73,8 @@ signoff/pending was empty for that run. It now holds one row, the pair sequencer
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um) and trim leg commutated between sump and sumn by four switches at lo1's timing, integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, input pair of W 1000 and L 0.7, Rf 270 kOhm of 2.85 um units (6730 um2) and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
-| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer and a buf_2 on each lo line and on chop and chopb |
-| hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers and two chop drivers (buf_2) for each of the sin and cos channels; no pair level uses it yet |
+| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer, a buf_6 on each lo line and a buf_2 on chop and chopb |
+| hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers (buf_6) and two chop drivers (buf_2) for each of the sin and cos channels |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
 | hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
 
