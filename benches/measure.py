@@ -619,7 +619,7 @@ def sat_figures(cases):
     return figures, "worst device %s (%s) at %s" % (worst[1], worst[2], worst[3])
 
 
-IREF_MIRROR = "m.xa.xiref."
+IREF_MIRROR = "m.xdut.xana.xiref."
 
 
 def iref_figures(devices, values):

@@ -3,16 +3,14 @@ pair_iref: headroom and output currents of the pair's reference mirror
 .include stimulus.spice
 .include ../spice/hrd_pair.spice
 
-* the pair's analog part in the sequencer's reset state, every quad crossed and the sinks
-* unchopped, with both windings at their common mode
+* the whole pair with its sequencer as transistors, held in reset, so every quad crosses and the
+* sinks are not chopped, with both windings at their common mode
 xlegcp cosp_s cosp resolver_leg
 xlegcn cosn_s cosn resolver_leg
 ccosp cos_outp 0 5p
 ccosn cos_outn 0 5p
-xa vdd 0 inp inn cosp cosn outp outn cos_outp cos_outn vcm iref
-+ low low low high high high low high low low low high high high low high hrd_pair_analog
-vlow low 0 0
-vhigh high 0 {vdd}
+xdut vdd 0 inp inn cosp cosn outp outn cos_outp cos_outn vcm iref clk rst_n test_en test_sel0 test_sel1
++ hrd_pair
 vsup vdd_s 0 {vdd}
 vrst rst_s 0 0
 vten ten_s 0 0
@@ -27,8 +25,8 @@ vcosn cosn_s 0 0.4
 set num_threads=1
 op
 show m : vds vdsat vgs > pair_iref.txt
-let sin_current = 1e6 * @m.xa.xiref.xmp4.msky130_fd_pr__pfet_01v8[id]
-let cos_current = 1e6 * @m.xa.xiref.xmp6.msky130_fd_pr__pfet_01v8[id]
+let sin_current = 1e6 * @m.xdut.xana.xiref.xmp4.msky130_fd_pr__pfet_01v8[id]
+let cos_current = 1e6 * @m.xdut.xana.xiref.xmp6.msky130_fd_pr__pfet_01v8[id]
 echo "sin_ua = $&sin_current"
 echo "cos_ua = $&cos_current"
 .endc

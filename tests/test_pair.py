@@ -142,8 +142,8 @@ def show_text(devices):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_iref_margin_takes_the_least_mirror_device(tmp_path, order):
-    devices = [("m.xa.xiref.xmp3.msky130_fd_", -0.30, 0.11), ("m.xa.xiref.xmn3.msky130_fd_", 0.20, 0.13),
-               ("m.xa.xsin.xbias.xm1.msky130", 0.01, 0.2)][::order]
+    devices = [("m.xdut.xana.xiref.xmp3.msky1", -0.30, 0.11), ("m.xdut.xana.xiref.xmn3.msky1", 0.20, 0.13),
+               ("m.xdut.xana.xsin.xbias.xm1.", 0.01, 0.2)][::order]
     (tmp_path / "pair_iref.txt").write_text(show_text(devices))
     (tmp_path / "run.log").write_text("sin_ua = 9.9\ncos_ua = 10.0\n")
     lines = measure.run("pair_iref", str(tmp_path))
