@@ -147,37 +147,130 @@ The unselected quads cancel their currents only as well as their switches' condu
 Sequencer
 ---------
 
-A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo line has a sky130_fd_sc_hd__buf_2 driver, and a clkbuf_2 sharpens the clock ahead of the counter. chop follows lo1 and chopb is its complement, each with a buf_2 driver of its own, so lo1 carries the same load as lo0 and lo2. In reset and in test mode chop is low and chopb high.
+A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo and lob line carries two quad switch gates of 92 fF and its wire, about 0.233 pF, and has a sky130_fd_sc_hd__buf_6 driver, rated for 0.363 pF at ss_n40C_1v60, and a clkbuf_2 sharpens the clock ahead of the counter. chop follows lo1 and chopb is its complement, each with a buf_2 driver of its own for the commutator's two gates, so lo1 carries the same load as lo0 and lo2. The pair's sequencer (hrd_seq_pair) has the same counter and clock buffer and gives each channel its own six lo drivers and two chop drivers. In reset and in test mode chop is low and chopb high.
 
-The sequencer was taken through the stock OpenROAD flow for sky130hd and timed on the routed layout with a 5 % derate (flow bench, in the sign-off run named above). Its timing to the lo lines does not limit the channel, because the carrier phase moves by only 0.01 degree for each 2.8 ns of delay, and the same delay reaches all three paths.
+Both sequencers were taken through the stock OpenROAD flow for sky130hd and timed on the routed layout with a 5 % derate, each lo and lob line loaded with 0.233 pF and each chop line with 85 fF (flow and flow_pair benches, in the sign-off run named above). Their timing to the lo lines does not limit the channel, because the carrier phase moves by only 0.01 degree for each 2.8 ns of delay, and the same delay reaches all three paths and both channels.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Clock to lo, ss_n40C_1v60, 62 fF load
-     - 3.00 ns
+     - hrd_seq
+     - hrd_seq_pair
+   * - Clock to lo, ss_n40C_1v60
+     - 3.34 ns
+     - 3.64 ns
    * - Clock to lo, ff_n40C_1v95
-     - 0.67 ns
-   * - chop or chopb against lo1, 85 fF load, ss_n40C_1v60 and ff_n40C_1v95
-     - 0.41 ns and 0.05 ns
+     - 0.73 ns
+     - 0.76 ns
+   * - Worst skew of chop or chopb to lo1, ss_n40C_1v60 and ff_n40C_1v95
+     - 0.24 ns and 0.05 ns
+     - 0.28 ns and 0.06 ns
+   * - Worst skew of a cos line to its sin line, both corners
+     - 
+     - 2.5 ps
    * - Worst slack at the slow corner (hold)
-     - 0.79 ns
+     - 0.81 ns
+     - 0.77 ns
    * - Worst slack at the fast corner (hold)
      - 0.27 ns
-   * - Setup slack at 80 kHz
-     - above 12 us at both corners
-   * - Routing, DRC and antenna violations
+     - 0.26 ns
+   * - Routing, DRC, antenna, slew and capacitance violations
+     - 0
      - 0
    * - Cells, excluding taps
-     - 43 (344 um2) on a 50 x 50 um die, with the eight buf_2 drivers kept as drawn
+     - 43 (382 um2)
+     - 51 (459 um2)
 
-The self-checking testbench checked the Johnson sequence, its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output, chop and chopb included.
+The self-checking testbench checked the Johnson sequence, its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output, chop and chopb included. The pair's testbench compared all eight cos lines with their sin lines after every clock edge, in the sequence, in test mode and in reset, on the RTL and on the gates, and its reset test counted the sixteen lines, with no failure.
+
+Quadrature pair
+---------------
+
+hrd_pair holds two channels, sin and cos, for the resolver's two secondary windings, and its output is the angle that the customer's chip computes as atan2(sin, cos). Both windings carry the same carrier, so one Johnson counter serves both channels, and each channel has its own six lo drivers and two chop drivers, so each core sees the same drive as the single channel. The two cores are drawn as one cell, hrd_pair_core, mirrored about its centre line. One iref pin takes 10 uA into an NMOS diode, and hrd_iref, a cascoded PMOS mirror, sources 10 uA into each channel's hrd_bias. vcm, clk, rst_n and the test pins are shared, so test mode selects the same path in both channels and a tester reads both channels' ratios at once.
+
+::
+
+  sinp, sinn --> [ hrd_pair_core: xsin ] --> hrd_bias, hrd_tia (sin) --> sin_outp, sin_outn
+                          ^ sin lo, lob        ^ sin chop, chopb
+  clk, rst_n,             |                    |
+  test_en,  ---> hrd_seq_pair (one counter, each channel's own drivers)
+  test_sel[1:0]           |                    |
+                          v cos lo, lob        v cos chop, chopb
+  cosp, cosn --> [ hrd_pair_core: xcos ] --> hrd_bias, hrd_tia (cos) --> cos_outp, cos_outn
+  iref --------> hrd_iref (NMOS diode, cascoded PMOS mirror) --> each hrd_bias's iref
+  vcm, vdd, vss  shared
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - both channels and the sequencer
+   * - sinp, sinn, cosp, cosn
+     - input
+     - 0.4 V common mode, 200 mV peak differential each
+     - the resolver's sin and cos windings
+   * - sin_outp, sin_outn, cos_outp, cos_outn
+     - output
+     - 0.9 V common mode
+     - the two baseband outputs, 0 to 5 pF each
+   * - vcm, iref, clk, rst_n, test_en, test_sel0, test_sel1
+     - input
+     - as for one channel
+     - shared by both channels
+
+A channel's gain is 0.527 Gm Rf, and Gm is set mostly by the degeneration strings, so each gain is a ratio of two res_high_po values and the two gains differ by the random mismatch of those resistors and of the tails that bias the units. The strings are 1.41 by 225.45 um units and the tails and reference diodes W 10 and L 8, so one channel's gain spreads with a sigma of 0.061 % over 30 draws at tt (gain bench, `signoff sim`, schematic blocks and extracted core), against 0.118 % before, and two channels differ by about 0.09 % sigma. At the worst angle the two offsets move the angle by sqrt(os^2 + oc^2) over the full-scale output, and a gain mismatch y by up to y/2 radians.
+
+The pair bench drives the sin winding with 200 mV times sin(theta) and the cos winding with 200 mV times cos(theta) at eight rotor angles 45 degrees apart, each for 0.2 ms of one run, and takes the angle from each segment's last carrier-period mean, offsets included (Benches). Over ten fixed-seed mismatch draws at tt, from the sign-off run named under Electrical characteristics (schematic bias, TIA and sequencer buffers, the pair cell extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ten draws at tt
+     - Nominal at tt, ss_cold, ff_hot
+     - Row
+   * - Gain match, sin gain over cos gain less one
+     - -0.120 to +0.154 %, sigma 0.084 %
+     - 0.003, 0.014, 0.000 %
+     - at most 0.3 %
+   * - Angle error, worst of eight angles
+     - 2.4 to 10.3 arcmin
+     - 0.57, 2.66, 0.18 arcmin
+     - at most 30 arcmin
+   * - Crosstalk, the other winding at full scale, worse direction
+     - 127.0 to 144.7 dB below
+     - 182.4, 159.5, 188.8 dB below
+     - at least 60 dB
+   * - Output offset, each channel
+     - -0.64 to +1.20 mV
+     - below 0.25 mV
+     - at most 2 mV (channel's offset row)
+   * - Conversion gain, each channel
+     - 2.0004 to 2.0050 V/V
+     - 2.0025, 2.018, 1.954 V/V
+     -
+
+The nominal figures are the method's own error. With two identical channels the period mean that ends each segment still holds a little of the settling from the segment before, which gives about 0.6 arcmin at tt and 2.7 arcmin at ss_cold, where the summing stage's pole lies lower, and 0.003 % of gain match. The crosstalk comes from what the channels share in the simulation, the supply through its bond, vcm, iref and the sequencer, and from the capacitance between the two cores' wires in the drawn cell. Coupling through the substrate is not modelled. hrd_iref keeps at least 72 mV of headroom over its devices' saturation at ss_cold and sources 9.7 to 10.0 uA into each channel over the corners (pair_iref bench, row pair_iref_margin).
+
+.. image:: plots/pair_angle.png
+
+The records in doc/records (`make pair-records`) take the pair's model, each channel's transconductances from the drawn pair cell and its summing stage from the channel's deck, scale each channel's gain and set its offset to those of each of the ten draws above, and turn the rotor through a whole electrical turn at 50 Hz and at 1 kHz with 5 % third and 3 % fifth harmonic in both windings. pair_records.txt gives, for each draw and rate, the worst angle error of the carrier-period means, the mean error (the lag that the summing stage's pole gives a rotating angle) and the worst error about that lag, each against the 30 arcmin row.
 
 Layout
 ------
 
-The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end and every unit's tail in its column, each path centred on the row and each side within a tenth of a pitch of it. The 19 string resistors of 0.69 um lie across the array, interdigitated about its centre with dummies at both ends, and the ten reference diodes lie in one row beneath them. The quads' switches of W 1.68 and L 7 are mirrored about the summing buses. The core measures 184.5 by 110.3 um (20347 um2). In `signoff run signoff/hrd_core.toml` of the same CI run it passed the kit's KLayout DRC deck and Magic's full rules, matched its schematic in LVS, and met the centroid row, which reads every path's and side's centroid from the layout's own extraction: paths and strings centred, sides within 0.1 pitch. The planted swap of two units of different paths, which LVS passes, failed that row.
+The core (hrd_gm and the three quads) is drawn by a Magic Tcl script in common centroid. The 34 transconductor units of two fingers lie in one row with a dummy at each end, each path centred on the row and each side within a tenth of a pitch of it. Every unit's tail lies in its column, the tails of even and odd columns in two rows because a tail of L 8 is wider than the units' pitch. The 19 string resistors of 1.41 by 225.45 um lie across the array, interdigitated about its centre with dummies at both ends, and the ten reference diodes lie in one row beneath them. The quads' switches of W 1.68 and L 7 are mirrored about the summing buses. The core measures 241.5 by 147.6 um (35641 um2). In `signoff run signoff/hrd_core.toml` of the same CI run it passed the kit's KLayout DRC deck and Magic's full rules, matched its schematic in LVS, and met the centroid row, which reads every path's and side's centroid from the layout's own extraction: paths and strings centred, sides within 0.1 pitch. The planted swap of two units of different paths, which LVS passes, failed that row.
 
 .. image:: hrd_core_layout.png
+
+The pair cell hrd_pair_core places two drawn cores mirrored about its centre line and routes each route once for the sin core and mirrored for the cos core, with every lo line dropping to the cell's edge on metal 3 at the same length (layout/hrd_pair_core.tcl). It measures 497.4 by 154.2 um (76700 um2) and its extraction holds 310 devices, twice the core's 155. In `signoff run signoff/hrd_pair_core.toml` of the same CI run it passed both DRC decks and LVS, and its extraction with wire resistance gave a sin over cos transconductance ratio of 1 to six digits at the three corners, every quad passing straight. That row sees only what the drawn cell adds, because no gradient is simulated. Mirroring makes the two cores and their routes alike, and a gradient along the centre line moves both alike, but a gradient across it still moves the two cores' strings apart by its slope times the distance between the cores' centres. The planted fault, the cos core's lo lines drawn without the mirror, failed LVS.
+
+.. image:: hrd_pair_core_layout.png
+

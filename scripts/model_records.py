@@ -113,9 +113,9 @@ def rejection_db(fundamental, gain):
     return 20 * math.log10(fundamental / gain)
 
 
-def write_csv(path, header, rows):
+def write_csv(path, header, rows, generated=GENERATED):
     with open(path, "w") as handle:
-        handle.write(GENERATED)
+        handle.write(generated)
         handle.write(",".join(header) + "\n")
         for row in rows:
             handle.write(",".join("%.6g" % value for value in row) + "\n")

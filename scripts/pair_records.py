@@ -22,6 +22,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import model_run  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_records  # noqa: E402
+
 RATES_HZ = (50.0, 1000.0)
 WINDING_H3 = 0.05
 WINDING_H5 = 0.03
@@ -107,11 +110,7 @@ def verdict(error):
 
 
 def write_csv(path, header, rows):
-    with open(path, "w") as handle:
-        handle.write(GENERATED)
-        handle.write(",".join(header) + "\n")
-        for row in rows:
-            handle.write(",".join("%.6g" % value for value in row) + "\n")
+    model_records.write_csv(path, header, rows, GENERATED)
 
 
 def main(argv):

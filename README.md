@@ -1,6 +1,6 @@
 # arowana-demod
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one resolver winding, drawn for SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with 6 dB of conversion gain, and rejects the carrier's third and fifth harmonics. Three current-commutating sub-mixers are driven by square waves at 0, 45 and 90 degrees, and their currents are summed with weights 5 : 7 : 5 made of unit devices, so the weighted local oscillator is a three-level staircase whose (8n-5)th and (8n-3)th harmonics cancel. The summing nodes' DC sinks are commutated with the carrier too, and the feedback resistors and the OTA are sized for matching, so the output offset stays within 0.5 % of full scale, the error that counts most in the angle that a resolver interface computes from two such channels.
+arowana-demod is a harmonic-rejection synchronous demodulator for one resolver winding, drawn for SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with 6 dB of conversion gain, and rejects the carrier's third and fifth harmonics. Three current-commutating sub-mixers are driven by square waves at 0, 45 and 90 degrees, and their currents are summed with weights 5 : 7 : 5 made of unit devices, so the weighted local oscillator is a three-level staircase whose (8n-5)th and (8n-3)th harmonics cancel. The summing nodes' DC sinks are commutated with the carrier too, and the feedback resistors and the OTA are sized for matching, so the output offset stays within 0.5 % of full scale, the error that counts most in the angle that a resolver interface computes from two such channels. hrd_pair is that interface's quadrature pair: a sin and a cos channel on one sequencer, with their cores drawn as one mirrored cell and their gains matched to about 0.1 %.
 
 ```
                  +------------------------------ hrd_core ------------------------+
@@ -76,7 +76,10 @@ signoff/pending was empty for that run. It now holds one row, the pair sequencer
 | hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer, a buf_6 on each lo line and a buf_2 on chop and chopb |
 | hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers (buf_6) and two chop drivers (buf_2) for each of the sin and cos channels |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
+| hrd_iref | xschem/hrd_iref.sch | the pair's reference mirror: iref into an NMOS diode, 10 uA sourced into each channel's hrd_bias by a cascoded PMOS mirror of W 160 and L 10 devices |
+| hrd_pair | spice/hrd_pair.spice, spice/hrd_pair_cosim.spice | the quadrature pair: hrd_pair_core, each channel's hrd_bias, hrd_tia and hrd_decap, hrd_iref and hrd_seq_pair; the second form co-simulates the sequencer's logic |
 | hrd_channel_model | model/hrd_channel.sv | real-number SystemVerilog model of the channel, with its parameters from block decks at each corner |
+| hrd_pair_model | model/hrd_pair.sv | two channel models on one counter, each with its own parameters |
 
 The layout of hrd_core places the 34 transconductor units of 2 fingers in one common-centroid row with a dummy at each end, each path centred on the row and each side within a tenth of a pitch of it. Every unit's tail lies in its column. A tail of L 8 is wider than the 5 um pitch, so the tails of even columns form one row and those of odd columns a second row above it, each with a dummy at both ends. The 19 string resistors of 1.41 by 225.45 um lie across the array with dummies at both ends, the links between them drawn from a literal table of links and tracks, and the ten reference diodes lie in one row beneath them at twice the unit pitch. The three quads are mirrored about the summing buses, with each lo line crossing sump and sumn once. It measures 241.5 by 147.6 um (35641 um2).
 
@@ -92,13 +95,26 @@ The xschem schematics are the sources, written in xschem's file format with no s
 
 model/hrd_channel.sv reads as the channel's equations. The summing current is the sum over the three paths of each path's transconductance times its quad's sign (+1 through the lo switches, -1 through the lob switches, 0 with both on) times the input voltage, and the differential output follows it through a first-order low-pass of the summing stage's transimpedance and pole, about the output common mode plus the offset. The model bench (benches/model_run.py) takes those parameters at each corner from two block decks: the analog part with the quads frozen gives the transimpedance, its pole, the output common mode and offset (benches/model_tia.sp), and the core alone gives each path's transconductance (benches/model_core.sp). It then runs the model with the sequencer's RTL in Icarus under the gain and hr benches' stimuli, runs the transistor channel's gain deck again, and prints the model's gain and rejection with its gain error against the transistors.
 
+model/hrd_pair.sv places two channel models on one counter. The model bench also runs the drawn pair cell alone (benches/model_pair_core.sp) for each core's transconductances, runs the pair's model and the transistor pair (benches/pair_gain.sp) with both windings at full scale, and its agreement figure is the worst over the channel and the pair's two channels.
+
 `make records` runs the model bench at tt and then the records too long for CI on the model (scripts/model_records.py): rejection against harmonic order to the 15th, a full electrical turn of the resolver with harmonics in the winding, the output ripple and the settling after an envelope reversal. The results, misses included, are written to doc/records.
 
 ## Sequencer
 
 rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer, the six lo drivers and the two drivers of the sink commutator (chop and chopb). The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh hrd_seq, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow/hrd_seq, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
 
-rtl/hrd_seq_pair.sv drives the quadrature pair's two channels from one hrd_seq_logic, with each channel's own eight drivers, and `make` builds its transistor netlist and co-simulated form beside hrd_seq's (build/seq/hrd_seq_pair.spice, build/seq/hrd_seq_pair_cosim.spice, with pins vdd, vss, the five inputs, then the sin lines and the cos lines). In the co-simulated form one d_cosim block, the same compiled logic as hrd_seq_cosim, feeds both channels' drivers. The seq bench also runs tb/hrd_seq_pair_tb.sv, which checks every cos line against its sin line and the sin lines against the sequence, and the pair's reset test, on its RTL and gates, and the flow_pair bench (scripts/flow_seq.sh hrd_seq_pair) takes it through the same flow with each line's load from its switch gates and wire. That flow reports the lo drivers past the kit's capacitance and slew limits at the slow corner (Design failures, Pair sequencer's lines past the drivers' limits), and the row is pending.
+rtl/hrd_seq_pair.sv drives the quadrature pair's two channels from one hrd_seq_logic, with each channel's own six lo drivers and two chop drivers, and `make` builds its transistor netlist and co-simulated form beside hrd_seq's (build/seq/hrd_seq_pair.spice, build/seq/hrd_seq_pair_cosim.spice, with pins vdd, vss, the five inputs, then the sin lines and the cos lines). In the co-simulated form one d_cosim block, the same compiled logic as hrd_seq_cosim, feeds both channels' drivers. The seq bench also runs tb/hrd_seq_pair_tb.sv, which checks every cos line against its sin line and the sin lines against the sequence, and the pair's reset test, on its RTL and gates, and the flow_pair bench (scripts/flow_seq.sh hrd_seq_pair) takes it through the same flow. Both flows load each lo and lob line with its two quad switch gates and wire, 0.233 pF, which is why every lo and lob driver is a buf_6 (Design failures, Pair sequencer's lines past the drivers' limits).
+
+## Quadrature pair
+
+hrd_pair (spice/hrd_pair.spice) holds a sin and a cos channel for the resolver's two secondary windings. The two cores are the drawn pair cell hrd_pair_core, each channel has its own hrd_bias, hrd_tia and hrd_decap, hrd_iref feeds both channels' bias from the pair's one iref pin, and hrd_seq_pair drives both channels from one counter with each channel's own drivers. The pair bench runs the pair with the co-simulated sequencer and the pair cell extracted at eight rotor angles, and prints the gain match of the two channels, the angle error with the offsets included, and the crosstalk between them (doc/datasheet.rst, Quadrature pair). `make pair-records` runs the pair's model over whole electrical turns at 50 Hz and 1 kHz with the gains and offsets of the pair bench's ten draws at tt, and writes the angle error to doc/records.
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | both channels and the sequencer |
+| sinp, sinn, cosp, cosn | in | 0.4 V common mode, 200 mV peak differential each | the sin and cos windings |
+| sin_outp, sin_outn, cos_outp, cos_outn | out | 0.9 V common mode | the two baseband outputs, 5 pF load each |
+| vcm, iref, clk, rst_n, test_en, test_sel0, test_sel1 | in | as for hrd_channel | shared by both channels |
 
 ## Ports of hrd_channel
 
@@ -126,7 +142,7 @@ bash scripts/setup.sh && make tt      # the channel demodulating at tt, with its
 bash scripts/setup.sh && make test    # unit tests, then signoff run on every configuration
 ```
 
-`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core and then hrd_pair_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png and doc/hrd_pair_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The function, testmode and loops benches run the whole sequencer as transistors, and the gain, hr, psrr, startup and model benches run the co-simulated form.
+`make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core and then hrd_pair_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png and doc/hrd_pair_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The testmode and loops benches and the function bench at tt run the whole sequencer as transistors, and the gain, hr, psrr, startup, model and pair benches and the function bench at ss_cold and ff_hot run the co-simulated form. The pair_iref bench holds the pair's transistor sequencer in reset at its operating point.
 
 There are three sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. signoff/hrd_pair_core.toml holds the pair cell: DRC, LVS, extraction with wire resistance, the sin over cos transconductance ratio from a DC bench with every quad passing straight, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
