@@ -250,6 +250,29 @@ def testmode_figures(values):
     return figures
 
 
+def pair_testmode_figures(values):
+    """Both channels' test-mode ratios, each channel's path gains, and the sin over cos match of
+    each path's gain, less one, in %."""
+    figures = []
+    gains = {}
+    for side in ("sin", "cos"):
+        prefix = side + "_"
+        own = {name[len(prefix):]: value for name, value in values.items() if name.startswith(prefix + "tm_")}
+        missing = ["%stm_%s_%s" % (prefix, path, sign) for path in "abc" for sign in ("plus", "minus")
+                   if "tm_%s_%s" % (path, sign) not in own]
+        if missing:
+            raise MeasureError("no %s" % ", ".join(missing))
+        for name, value in testmode_figures(own):
+            if name == "ratio":
+                figures.append(("ratio", value))
+            elif name.startswith("gain_"):
+                gains[(side, name[5:])] = value
+                figures.append(("%s_%s" % (side, name), value))
+    for path in "abc":
+        figures.append(("match_%s_pct" % path, 100 * (gains[("sin", path)] / gains[("cos", path)] - 1)))
+    return figures
+
+
 def startup_figures(ramp, reference, log_text):
     """Error of the ramped run's period mean at 1 ms against the reference run."""
     if re.search(r"transient op", log_text, re.IGNORECASE):
@@ -677,6 +700,8 @@ def run(bench, folder):
                                 for name, _ in LOOPS})
     elif bench == "testmode":
         figures = testmode_figures(read_values(path("run.log")))
+    elif bench == "pair_testmode":
+        figures = pair_testmode_figures(read_values(path("run.log")))
     elif bench == "sat":
         figures, note = sat_figures({label: read_show(path("sat_%s.txt" % case)) for case, label in SAT_CASES.items()})
     elif bench == "pair_iref":

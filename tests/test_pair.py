@@ -167,3 +167,38 @@ def test_pair_deck_angles_match():
         gain = handle.read()
     assert "ton={tlo1+0.2m}" in gain and "tran 0.2u 0.66875m" in gain
     assert measure.PAIR_GAIN_ON + 4e-4 == pytest.approx(0.66875e-3)
+
+
+def path_gain_values(sin_gains, cos_gains):
+    values = {}
+    for side, gains in (("sin", sin_gains), ("cos", cos_gains)):
+        for path, gain in zip("abc", gains):
+            values["%s_tm_%s_plus" % (side, path)] = 0.01 + gain * measure.AMP
+            values["%s_tm_%s_minus" % (side, path)] = 0.01 - gain * measure.AMP
+    return values
+
+
+def test_pair_testmode_ratios_of_both_channels():
+    figures = measure.pair_testmode_figures(path_gain_values((1.0, 1.4, 1.0), (1.0, 1.4, 1.02)))
+    ratios = [value for name, value in figures if name == "ratio"]
+    assert ratios == pytest.approx([1.4, 1.4, 1.4, 1.4 / 1.02])
+    matches = dict(figures)
+    assert matches["match_c_pct"] == pytest.approx(100 * (1 / 1.02 - 1))
+    assert matches["match_a_pct"] == pytest.approx(0)
+    assert matches["cos_gain_b"] == pytest.approx(1.4)
+
+
+def test_pair_testmode_with_the_cos_paths_rotated_reads_a_ratio_of_one():
+    # the cos quads take the next path's lines: selecting a, b, c turns on c, a, b
+    figures = measure.pair_testmode_figures(path_gain_values((1.0, 1.4, 1.0), (1.0, 1.0, 1.4)))
+    ratios = [value for name, value in figures if name == "ratio"]
+    assert ratios[2] == pytest.approx(1.0)
+
+
+def test_pair_testmode_missing_value_fails(tmp_path):
+    values = path_gain_values((1.0, 1.4, 1.0), (1.0, 1.4, 1.0))
+    del values["cos_tm_b_minus"]
+    with pytest.raises(measure.MeasureError):
+        measure.pair_testmode_figures(values)
+    (tmp_path / "run.log").write_text("".join("%s = %g\n" % item for item in values.items()))
+    assert measure.main(["measure.py", "pair_testmode", str(tmp_path)]) == 1
