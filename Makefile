@@ -133,15 +133,27 @@ tt: all
 
 SIGNOFF_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/hrd.toml,$(CONFIGS))
+BLOCK_JOBS ?= 2
 
 # only a last line of SIGNOFF PASS is signed off; OPEN leaves the pending rows open
+# the drawn blocks' configurations are small and run beside the channel's, whose planted faults
+# run one after another and leave cores idle; each log is printed whole once all have ended
 test: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config -j $(SIGNOFF_JOBS) | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
-	done
+	@for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j $(BLOCK_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	echo "signoff run signoff/hrd.toml"; \
+	signoff run signoff/hrd.toml -j $(SIGNOFF_JOBS) | tee build/hrd.signoff.log; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    if [ $$config != signoff/hrd.toml ]; then echo; echo "signoff run $$config"; cat $$log; fi; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -512,7 +512,9 @@ def pair_figures(time, sin_diff, cos_diff):
     return figures
 
 
-PAIR_GAIN_ON = TLO1 + 2e-4
+# the zero-input period ends 0.15 ms after lo1 first rises, and the carrier's last period 0.3 ms
+# after it starts, some twenty time constants of the summing stage
+PAIR_GAIN_ON = TLO1 + 1.5e-4
 
 
 def pair_gain_figures(time, sin_diff, cos_diff):
@@ -520,7 +522,7 @@ def pair_gain_figures(time, sin_diff, cos_diff):
     figures = {}
     for side, diff in (("sin", sin_diff), ("cos", cos_diff)):
         zero = period_mean(time, diff, PAIR_GAIN_ON)
-        carrier = period_mean(time, diff, PAIR_GAIN_ON + 4e-4)
+        carrier = period_mean(time, diff, PAIR_GAIN_ON + 3e-4)
         if carrier - zero <= 0:
             raise MeasureError("the %s channel's gain is not positive" % side)
         figures["%s_gain_vv" % side] = (carrier - zero) / AMP

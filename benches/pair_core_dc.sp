@@ -25,8 +25,9 @@ xpair vdd 0
 + hrd_pair_core
 
 * the operating point is solved far below the default tolerances, because at reltol=1e-3 two
-* identical cores came out 0.03 to 0.07 % apart, as large as the row's window
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* identical cores came out 0.03 to 0.07 % apart, as large as the row's window; klu for the
+* extraction's thousands of wire resistors
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu
 
 .control
 set num_threads=1

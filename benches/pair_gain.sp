@@ -17,8 +17,8 @@ vten ten_s 0 0
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
 
-* zero input, then a clean 200 mV carrier on both windings from tlo1 + 0.2 ms
-.param amp=0.2 ton={tlo1+0.2m}
+* zero input, then a clean 200 mV carrier on both windings from tlo1 + 0.15 ms
+.param amp=0.2 ton={tlo1+0.15m}
 bsrc srcd 0 v = time < ton ? 0 : amp * sin(2*pi*fcar*(time-tlo1))
 binp inp_s 0 v = 0.4 + 0.5*v(srcd)
 binn inn_s 0 v = 0.4 - 0.5*v(srcd)
@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn cos_outp cos_outn
-tran 0.2u 0.66875m 0 0.5u
+tran 0.2u 0.51875m 0 0.5u
 wrdata pair_gain.dat v(outp) v(outn) v(cos_outp) v(cos_outn)
 .endc
 .end

@@ -59,7 +59,7 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - A command (scripts/seq_bench.py) that runs the Icarus benches of both sequencers and adds up their counts. tb/hrd_seq_tb.sv drives rtl/hrd_seq_logic.sv and the channel model and checks the Johnson sequence and its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from each of the eight illegal states within four clocks, every test-mode select with the unused code, and the sign of the demodulated output. tb/hrd_seq_pair_tb.sv drives the pair's sequencer (rtl/hrd_seq_pair.sv, with the kit cells' models) and compares all eight cos lines with their sin lines, settled, 50 ns after every clock edge. It checks the sin lines against the Johnson sequence for 32 clocks after each release, every test-mode select in every state and in reset, and the reset state, and on the RTL alone, where the state register can be forced, recovery from each illegal state. It runs on the RTL and on the synthesised gate netlist. tb/hrd_seq_reset_tb.sv releases rst_n at twelve phases of the clock, a few ps from each edge among them, and counts x or z on lo, lob, chop and chopb while reset is held and after it, on the RTL with the kit cells' models and on the synthesised gate netlist. tb/hrd_seq_pair_reset_tb.sv does the same on the pair's sixteen lines.
    * - flow
      - slack_slow_ns, slack_fast_ns, violations
-     - A command (scripts/flow_seq.sh hrd_seq) that takes the synthesised hrd_seq, with each lo and lob line loaded with 0.233 pF and each chop line with 85 fF, through the stock OpenROAD flow for sky130hd in build/flow/hrd_seq, runs the kit's KLayout DRC deck on its GDS, and times the routed design with its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/timing.tcl). The slack is the worst of setup and hold at each corner, and violations counts routing DRC, KLayout DRC, antenna, slew and capacitance violations. A do-not-touch hook keeps the kit clock buffer, the six buf_6 lo drivers and the two buf_2 chop drivers of the RTL, and the nets that the drivers drive, so that the flow neither resizes them nor buffers their lines. The timing script also prints chop's worst skew to lo1 at each corner.
+     - A command (scripts/flow_seq.sh hrd_seq) that takes the synthesised hrd_seq, with each lo and lob line loaded with 0.233 pF and each chop line with 85 fF, through the stock OpenROAD flow for sky130hd in build/flow/hrd_seq, runs the kit's KLayout DRC deck on its GDS, and times the routed design with its parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/timing.tcl). The slack is the worst of setup and hold at each corner, and violations counts routing DRC, KLayout DRC, antenna, slew and capacitance violations. A do-not-touch hook keeps the kit clock buffer, the six buf_4 lo drivers and the two buf_2 chop drivers of the RTL, and the nets that the drivers drive, so that the flow neither resizes them nor buffers their lines. The timing script also prints chop's worst skew to lo1 at each corner.
    * - flow_pair
      - slack_slow_ns, slack_fast_ns, violations
      - The same flow on hrd_seq_pair (scripts/flow_seq.sh hrd_seq_pair, in build/flow/hrd_seq_pair), with its own constraints (flow/hrd_seq_pair.sdc). Each lo and lob line is loaded with 0.233 pF, two quad switch gates of 92 fF each when on and 50 fF of wire, and each chop line with 85 fF. chop's skew is taken to its own channel's lo1, and channel_skew_slow_ns and channel_skew_fast_ns give the largest difference in arrival between a cos line and its sin line.

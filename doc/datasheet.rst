@@ -147,7 +147,7 @@ The unselected quads cancel their currents only as well as their switches' condu
 Sequencer
 ---------
 
-A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo and lob line carries two quad switch gates of 92 fF and its wire, about 0.233 pF, and has a sky130_fd_sc_hd__buf_6 driver, rated for 0.363 pF at ss_n40C_1v60, and a clkbuf_2 sharpens the clock ahead of the counter. chop follows lo1 and chopb is its complement, each with a buf_2 driver of its own for the commutator's two gates, so lo1 carries the same load as lo0 and lo2. The pair's sequencer (hrd_seq_pair) has the same counter and clock buffer and gives each channel its own six lo drivers and two chop drivers. In reset and in test mode chop is low and chopb high.
+A four-stage Johnson counter advances on each rising clock edge, so each lo line is a square wave at a eighth of the clock, with lo0 leading lo1 and lo1 leading lo2 by one clock period (45 degrees of the carrier). lob is the complement of lo outside test mode. Any of the eight illegal counter states returns to 0000 on the next clock. After rst_n is released, lo1 first rises on the second rising clock edge, and the output is positive for an input in phase with lo1. Each lo and lob line carries two quad switch gates of 92 fF and its wire, about 0.233 pF, and has a sky130_fd_sc_hd__buf_4 driver, rated for 0.259 pF at ss_n40C_1v60, and a clkbuf_2 sharpens the clock ahead of the counter. chop follows lo1 and chopb is its complement, each with a buf_2 driver of its own for the commutator's two gates, so lo1 carries the same load as lo0 and lo2. The pair's sequencer (hrd_seq_pair) has the same counter and clock buffer and gives each channel its own six lo drivers and two chop drivers. In reset and in test mode chop is low and chopb high.
 
 Both sequencers were taken through the stock OpenROAD flow for sky130hd and timed on the routed layout with a 5 % derate, each lo and lob line loaded with 0.233 pF and each chop line with 85 fF (flow and flow_pair benches, in the sign-off run named above). Their timing to the lo lines does not limit the channel, because the carrier phase moves by only 0.01 degree for each 2.8 ns of delay, and the same delay reaches all three paths and both channels.
 
@@ -158,29 +158,29 @@ Both sequencers were taken through the stock OpenROAD flow for sky130hd and time
      - hrd_seq
      - hrd_seq_pair
    * - Clock to lo, ss_n40C_1v60
-     - 3.34 ns
-     - 3.64 ns
+     - 3.49 ns
+     - 3.70 ns
    * - Clock to lo, ff_n40C_1v95
-     - 0.73 ns
+     - 0.74 ns
      - 0.76 ns
    * - Worst skew of chop or chopb to lo1, ss_n40C_1v60 and ff_n40C_1v95
-     - 0.24 ns and 0.05 ns
-     - 0.28 ns and 0.06 ns
-   * - Worst skew of a cos line to its sin line, both corners
+     - 0.24 ns and 0.09 ns
+     - 0.19 ns and 0.09 ns
+   * - Worst skew of a cos line to its sin line, ss_n40C_1v60 and ff_n40C_1v95
      - 
-     - 2.5 ps
+     - 1.7 ps and 0.4 ps
    * - Worst slack at the slow corner (hold)
-     - 0.81 ns
-     - 0.77 ns
+     - 0.82 ns
+     - 0.79 ns
    * - Worst slack at the fast corner (hold)
      - 0.27 ns
-     - 0.26 ns
+     - 0.27 ns
    * - Routing, DRC, antenna, slew and capacitance violations
      - 0
      - 0
    * - Cells, excluding taps
-     - 43 (382 um2)
-     - 51 (459 um2)
+     - 43 (359 um2)
+     - 51 (414 um2)
 
 The self-checking testbench checked the Johnson sequence, its 45 degree spacing, chop and chopb against lo1 in every state and static in reset and test mode, recovery from all eight illegal states within four clocks, the four test-mode selects and the sign of the demodulated output through the model, with no failure. The reset test released rst_n at twelve clock phases on the RTL and on the synthesised gates and saw no unknown or floating output, chop and chopb included. The pair's testbench compared all eight cos lines with their sin lines after every clock edge, in the sequence, in test mode and in reset, on the RTL and on the gates, and its reset test counted the sixteen lines, with no failure.
 

@@ -4,7 +4,7 @@ Run times
 Sequencer forms
 ---------------
 
-The channel benches run the sequencer in one of two forms. Both have the kit clock buffer (sky130_fd_sc_hd__clkbuf_2), the six lo drivers (sky130_fd_sc_hd__buf_6) and the two chop drivers (sky130_fd_sc_hd__buf_2) as transistors, with the instances and junction areas of the synthesised netlist, so the quads and the sink commutator see the same gate drive in either form.
+The channel benches run the sequencer in one of two forms. Both have the kit clock buffer (sky130_fd_sc_hd__clkbuf_2), the six lo drivers (sky130_fd_sc_hd__buf_4) and the two chop drivers (sky130_fd_sc_hd__buf_2) as transistors, with the instances and junction areas of the synthesised netlist, so the quads and the sink commutator see the same gate drive in either form.
 
 .. list-table::
    :header-rows: 1

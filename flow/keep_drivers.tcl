@@ -2,7 +2,7 @@
 # so the flow must neither remove them as synthesis buffers nor resize them
 foreach inst [[ord::get_db_block] getInsts] {
     set master [[$inst getMaster] getName]
-    set driver [expr {$master == "sky130_fd_sc_hd__buf_2" || $master == "sky130_fd_sc_hd__buf_6"}]
+    set driver [expr {$master == "sky130_fd_sc_hd__buf_2" || $master == "sky130_fd_sc_hd__buf_4"}]
     if { $master == "sky130_fd_sc_hd__clkbuf_2" || $driver } {
         $inst setDoNotTouch 1
         puts "kept [$inst getName] ($master)"

@@ -108,7 +108,7 @@ module hrd_pair_run #(
         if (t < TLO1)
             return 0.0;
         if (stimulus == GAIN)
-            return t < TLO1 + 0.2e-3 ? 0.0 : amp;
+            return t < TLO1 + 0.15e-3 ? 0.0 : amp;
         return amp;
     endfunction
 
@@ -132,7 +132,7 @@ module hrd_pair_run #(
         void'($value$plusargs("h5=%f", h5));
         if (name == "gain") begin
             stimulus = GAIN;
-            stop = TLO1 + 0.6e-3;
+            stop = TLO1 + 0.45e-3;
         end else if (name == "angles") begin
             stimulus = ANGLES;
             stop = TLO1 + 8.0 * SEGMENT;

@@ -32,12 +32,13 @@ module hrd_seq (
         .chopb    (chopb_logic)
     );
 
-    // a lo line carries two quad switch gates of 92 fF and about 50 fF of wire, 0.233 pF in
-    // all, past the 0.149 pF that buf_2 is rated for at ss_n40C_1v60, so every line gets a
-    // buf_6 (0.363 pF), which leaves room for the drawn wire
+    // a lo line carries two quad switch gates of 92 fF and at most 50 fF of wire, 0.233 pF,
+    // past the 0.149 pF that buf_2 is rated for at ss_n40C_1v60, so every line gets a buf_4
+    // (0.259 pF); a buf_6 costs the channel benches about a tenth more run time for its
+    // sharper edges
     for (genvar k = 0; k < 3; k++) begin : drivers
-        sky130_fd_sc_hd__buf_6 lo_driver  (.A(lo_logic[k]),  .X(lo[k]));
-        sky130_fd_sc_hd__buf_6 lob_driver (.A(lob_logic[k]), .X(lob[k]));
+        sky130_fd_sc_hd__buf_4 lo_driver  (.A(lo_logic[k]),  .X(lo[k]));
+        sky130_fd_sc_hd__buf_4 lob_driver (.A(lob_logic[k]), .X(lob[k]));
     end
 
     // the sink commutator's own drivers leave lo1 with the load of lo0 and lo2

@@ -39,15 +39,15 @@ module hrd_seq_pair (
     // each channel keeps the drivers of hrd_seq, so its quads and sink commutator see the
     // signed-off channel's drive; the two channels share only the logic's outputs
     for (genvar k = 0; k < 3; k++) begin : sin_drivers
-        sky130_fd_sc_hd__buf_6 lo_driver  (.A(lo_logic[k]),  .X(sin_lo[k]));
-        sky130_fd_sc_hd__buf_6 lob_driver (.A(lob_logic[k]), .X(sin_lob[k]));
+        sky130_fd_sc_hd__buf_4 lo_driver  (.A(lo_logic[k]),  .X(sin_lo[k]));
+        sky130_fd_sc_hd__buf_4 lob_driver (.A(lob_logic[k]), .X(sin_lob[k]));
     end
     sky130_fd_sc_hd__buf_2 sin_chop_driver  (.A(chop_logic),  .X(sin_chop));
     sky130_fd_sc_hd__buf_2 sin_chopb_driver (.A(chopb_logic), .X(sin_chopb));
 
     for (genvar k = 0; k < 3; k++) begin : cos_drivers
-        sky130_fd_sc_hd__buf_6 lo_driver  (.A(lo_logic[k]),  .X(cos_lo[k]));
-        sky130_fd_sc_hd__buf_6 lob_driver (.A(lob_logic[k]), .X(cos_lob[k]));
+        sky130_fd_sc_hd__buf_4 lo_driver  (.A(lo_logic[k]),  .X(cos_lo[k]));
+        sky130_fd_sc_hd__buf_4 lob_driver (.A(lob_logic[k]), .X(cos_lob[k]));
     end
     sky130_fd_sc_hd__buf_2 cos_chop_driver  (.A(chop_logic),  .X(cos_chop));
     sky130_fd_sc_hd__buf_2 cos_chopb_driver (.A(chopb_logic), .X(cos_chopb));

@@ -121,7 +121,7 @@ def test_pair_bench_reads_its_file(tmp_path):
 
 
 def test_pair_gain_against_zero_input():
-    time = grid(measure.PAIR_GAIN_ON + 5e-4)
+    time = grid(measure.PAIR_GAIN_ON + 3e-4)
     level = settled(time, np.where(time < measure.PAIR_GAIN_ON, 1e-3, 1e-3 + 0.4))
     ripple = 0.03 * np.sin(4 * math.pi * 1e4 * (time - measure.TLO1))
     figures = measure.pair_gain_figures(time, level + ripple, 0.99 * level)
@@ -165,8 +165,8 @@ def test_pair_deck_angles_match():
     assert measure.TLO1 + 8 * measure.PAIR_SEGMENT == pytest.approx(1.66875e-3)
     with open(os.path.join(ROOT, "benches", "pair_gain.sp")) as handle:
         gain = handle.read()
-    assert "ton={tlo1+0.2m}" in gain and "tran 0.2u 0.66875m" in gain
-    assert measure.PAIR_GAIN_ON + 4e-4 == pytest.approx(0.66875e-3)
+    assert "ton={tlo1+0.15m}" in gain and "tran 0.2u 0.51875m" in gain
+    assert measure.PAIR_GAIN_ON + 3e-4 == pytest.approx(0.51875e-3)
 
 
 def path_gain_values(sin_gains, cos_gains):

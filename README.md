@@ -73,8 +73,8 @@ signoff/pending was empty for that run. It now holds one row, the pair sequencer
 | hrd_bias | xschem/hrd_bias.sch | cascode mirrors from iref, summing-node sinks (18 units of 16 x 16 um) and trim leg commutated between sump and sumn by four switches at lo1's timing, integrating servo to 0.30 V |
 | hrd_tia | xschem/hrd_tia.sch | folded-cascode OTA with resistive-sense CMFB, input pair of W 1000 and L 0.7, Rf 270 kOhm of 2.85 um units (6730 um2) and Cf 56 pF per half, 6 pF from each output to vss for the CMFB loop's margin |
 | hrd_decap | xschem/hrd_decap.sch | 200 pF of gate capacitance |
-| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer, a buf_6 on each lo line and a buf_2 on chop and chopb |
-| hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers (buf_6) and two chop drivers (buf_2) for each of the sin and cos channels |
+| hrd_seq | rtl/hrd_seq.sv, rtl/hrd_seq_logic.sv | four-stage Johnson counter with test-mode override, synthesised to sky130_fd_sc_hd, with a kit clock buffer, a buf_4 on each lo line and a buf_2 on chop and chopb |
+| hrd_seq_pair | rtl/hrd_seq_pair.sv, rtl/hrd_seq_logic.sv | the quadrature pair's sequencer: the same counter and clock buffer, with its own six lo drivers (buf_4) and two chop drivers (buf_2) for each of the sin and cos channels |
 | hrd_channel | spice/hrd_channel.spice, spice/hrd_channel_cosim.spice | the level above, with the extracted core and estimated wire loads for the other blocks in spice/wires/; the second form co-simulates the sequencer's logic |
 | hrd_iref | xschem/hrd_iref.sch | the pair's reference mirror: iref into an NMOS diode, 10 uA sourced into each channel's hrd_bias by a cascoded PMOS mirror of W 160 and L 10 devices |
 | hrd_pair | spice/hrd_pair.spice, spice/hrd_pair_cosim.spice | the quadrature pair: hrd_pair_core, each channel's hrd_bias, hrd_tia and hrd_decap, hrd_iref and hrd_seq_pair; the second form co-simulates the sequencer's logic |
@@ -103,7 +103,7 @@ model/hrd_pair.sv places two channel models on one counter. The model bench also
 
 rtl/hrd_seq_logic.sv is a four-stage Johnson counter with a test-mode override, and rtl/hrd_seq.sv adds the kit clock buffer, the six lo drivers and the two drivers of the sink commutator (chop and chopb). The seq bench (scripts/seq_bench.py) runs tb/hrd_seq_tb.sv, a self-checking testbench around the logic and the channel model, and tb/hrd_seq_reset_tb.sv, a reset test that releases rst_n at twelve clock phases and counts unknown or floating outputs on the RTL and on the synthesised gates. The flow bench (scripts/flow_seq.sh hrd_seq, `make flow`) takes the synthesised netlist through the stock OpenROAD flow for sky130hd in build/flow/hrd_seq, checks the routed GDS with the kit's KLayout deck, and times it at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (flow/).
 
-rtl/hrd_seq_pair.sv drives the quadrature pair's two channels from one hrd_seq_logic, with each channel's own six lo drivers and two chop drivers, and `make` builds its transistor netlist and co-simulated form beside hrd_seq's (build/seq/hrd_seq_pair.spice, build/seq/hrd_seq_pair_cosim.spice, with pins vdd, vss, the five inputs, then the sin lines and the cos lines). In the co-simulated form one d_cosim block, the same compiled logic as hrd_seq_cosim, feeds both channels' drivers. The seq bench also runs tb/hrd_seq_pair_tb.sv, which checks every cos line against its sin line and the sin lines against the sequence, and the pair's reset test, on its RTL and gates, and the flow_pair bench (scripts/flow_seq.sh hrd_seq_pair) takes it through the same flow. Both flows load each lo and lob line with its two quad switch gates and wire, 0.233 pF, which is why every lo and lob driver is a buf_6 (Design failures, Pair sequencer's lines past the drivers' limits).
+rtl/hrd_seq_pair.sv drives the quadrature pair's two channels from one hrd_seq_logic, with each channel's own six lo drivers and two chop drivers, and `make` builds its transistor netlist and co-simulated form beside hrd_seq's (build/seq/hrd_seq_pair.spice, build/seq/hrd_seq_pair_cosim.spice, with pins vdd, vss, the five inputs, then the sin lines and the cos lines). In the co-simulated form one d_cosim block, the same compiled logic as hrd_seq_cosim, feeds both channels' drivers. The seq bench also runs tb/hrd_seq_pair_tb.sv, which checks every cos line against its sin line and the sin lines against the sequence, and the pair's reset test, on its RTL and gates, and the flow_pair bench (scripts/flow_seq.sh hrd_seq_pair) takes it through the same flow. Both flows load each lo and lob line with its two quad switch gates and wire, 0.233 pF, which is why every lo and lob driver is a buf_4 (Design failures, Pair sequencer's lines past the drivers' limits).
 
 ## Quadrature pair
 
