@@ -139,7 +139,7 @@ The pair's flow (scripts/flow_seq.sh hrd_seq_pair) gives each lo and lob line tw
 - The first run reported no violation, because repair_design had put a buf_16 between each of the twelve lo and lob drivers and its line. The routed block then drove the lines with buf_16, unlike the netlists that the benches simulate. The do-not-touch hook (flow/keep_drivers.tcl) now marks the buf_2 drivers' output nets too, so the flow leaves them as drawn in the RTL.
 - With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner.
 
-Every lo and lob line of both sequencers was then driven by a sky130_fd_sc_hd__buf_6, rated for 0.363 pF at ss_n40C_1v60, and flow/hrd_seq.sdc took the same 0.233 pF per line. Both flows reported no violation. The sharper edges cost every co-simulated bench run time, though: the hr bench at tt without mismatch took 117 s with buf_2, 131 s with buf_4 and 144 s with buf_6 (`signoff sim`, three copies run side by side), and the whole CI run passed 30 minutes. The drawn lo wires inside the core and the pair cell hold 8.1 to 8.6 fF of capacitance per line in the extraction, well inside the 50 fF that the constraints allow, so the lines are now driven by buf_4, rated for 0.259 pF. The channel and each channel of the pair keep the same drive as each other, and chop and chopb keep their buf_2 drivers (85 fF). Both flows report no violation, with slacks of 0.82 and 0.27 ns (hrd_seq) and 0.79 and 0.27 ns (hrd_seq_pair) at the slow and fast corners, 3.49 and 3.70 ns from the clock to lo at ss_n40C_1v60, and at most 1.7 ps between a cos line and its sin line (flow and flow_pair benches, `signoff sim`).
+Every lo and lob line of both sequencers was then driven by a sky130_fd_sc_hd__buf_6, rated for 0.363 pF at ss_n40C_1v60, and flow/hrd_seq.sdc took the same 0.233 pF per line. Both flows reported no violation. The sharper edges cost every co-simulated bench run time, though: the hr bench at tt without mismatch took 117 s with buf_2, 131 s with buf_4 and 144 s with buf_6 (`signoff sim`, three copies run side by side), and the first whole CI run with the pair took 41 minutes. The drawn lo wires inside the core and the pair cell hold 8.1 to 8.6 fF of capacitance per line in the extraction, well inside the 50 fF that the constraints allow, so the lines are now driven by buf_4, rated for 0.259 pF. The channel and each channel of the pair keep the same drive as each other, and chop and chopb keep their buf_2 drivers (85 fF). Both flows report no violation, with slacks of 0.82 and 0.27 ns (hrd_seq) and 0.79 and 0.27 ns (hrd_seq_pair) at the slow and fast corners, 3.49 and 3.70 ns from the clock to lo at ss_n40C_1v60, and at most 1.7 ps between a cos line and its sin line (flow and flow_pair benches, `signoff sim`).
 
 Pair ratio set by the solver's tolerance
 ----------------------------------------
