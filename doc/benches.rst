@@ -66,8 +66,11 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
    * - pair
      - gain_match_pct, angle_err_arcmin, crosstalk_db, each channel's gain and offset, the error at each angle
      - The quadrature pair (spice/hrd_pair_cosim.spice) with the drawn pair cell extracted and the co-simulated sequencer. benches/stimulus.spice serves the sin winding and outputs, and the cos winding and outputs get the same leg models and loads. From lo1's first rise the sin winding carries 200 mV times sin(theta) and the cos winding 200 mV times cos(theta) on one carrier, in 0.2 ms segments at theta = 0, 180, 45, 90, 315, 270, 135 and 225 degrees, each boundary at a carrier zero crossing. The order puts 90 and 270 after angles of equal cosine, and 0 and 180 after the zero-input start and each other, so that what is left of the previous segment's settling drops out of the crosstalk. Each segment's last carrier-period mean gives the angle atan2(sin, cos), offsets included, and angle_err_arcmin is the worst error over the eight angles. Each channel's gain is fitted over all eight angles, in which the sines and cosines sum to zero and the offsets drop out, and gain_match_pct is the sin gain over the cos gain less one, with its sign in gain_match_signed_pct. crosstalk_db is the worse of the two channels' output for the other winding at full scale (90 against 270 degrees for the cos output, 0 against 180 for the sin output) below its own. With two identical channels the model reads 0.003 % and 0.56 arcmin, the method's own error from the settling left at each segment's end.
+   * - pair_testmode
+     - ratio (four times), each channel's path gains, match_a_pct, match_b_pct, match_c_pct
+     - As testmode, on the whole pair with its sequencer as transistors held in reset and test mode applied to both channels, the same DC input on both windings. The ratio is printed for both outer paths of both channels, and each path's sin gain over its cos gain less one in %.
    * - pair_iref
      - vds_margin, sin_ua, cos_ua, match_pct
-     - Operating point of the pair's analog part in the sequencer's reset state, windings at their common mode. The margin is the least abs(Vds) - Vdsat over hrd_iref's devices, and the currents are its two outputs into the channels' iref pins.
+     - Operating point of the whole pair with its sequencer as transistors held in reset, windings at their common mode. The margin is the least abs(Vds) - Vdsat over hrd_iref's devices, and the currents are its two outputs into the channels' iref pins.
 
 Measured by voltage injection alone at tt, the CMFB loop read 64.4 degrees where double injection gives 48.9 degrees for the same circuit, because near the 5 MHz crossover the impedance of the diode-connected CMFB output and that of the gates it drives were within a factor of about one. The differential loop read 86.8 degrees against 79.5, and the servo 75.2 degrees by both methods (schematic, before the CMFB was recompensated).
