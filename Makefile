@@ -133,16 +133,17 @@ tt: all
 
 SIGNOFF_JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK_CONFIGS := $(filter-out signoff/hrd.toml,$(CONFIGS))
-BLOCK_JOBS ?= 2
+OTHER_CONFIGS := $(filter-out signoff/hrd.toml,$(CONFIGS))
+OTHER_JOBS ?= 4
 
 # only a last line of SIGNOFF PASS is signed off; OPEN leaves the pending rows open
-# the drawn blocks' configurations are small and run beside the channel's, whose planted faults
-# run one after another and leave cores idle; each log is printed whole once all have ended
+# the other configurations run beside the channel's, so that the pair's long runs do not wait for
+# the channel's rows, and the drawn blocks' checks fill the cores that the channel's planted faults,
+# run one after another, leave idle; each log is printed whole once all have ended
 test: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(BLOCK_CONFIGS); do \
-	    signoff run $$config -j $(BLOCK_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	@for config in $(OTHER_CONFIGS); do \
+	    signoff run $$config -j $(OTHER_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
 	done; \
 	echo "signoff run signoff/hrd.toml"; \
 	signoff run signoff/hrd.toml -j $(SIGNOFF_JOBS) | tee build/hrd.signoff.log; \
