@@ -149,7 +149,7 @@ def hr_figures(time, diff, outp, outn, vsum):
 
 
 # 100 us holds whole periods of the carrier (10 kHz), the clock (80 kHz) and the ripple (100 kHz)
-PSRR_WINDOW = (TLO1 + 2e-4, TLO1 + 3e-4)
+PSRR_WINDOW = (TLO1 + 1e-4, TLO1 + 2e-4)
 PSRR_RIPPLE = 0.05
 
 

@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 0.1u 0.36875m 0 0.1u
+tran 0.1u 0.26875m 0 0.1u
 wrdata psrr.dat v(outp) v(outn)
 .endc
 .end

@@ -23,7 +23,7 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - Segments of 0.2 ms: zero, 3 fc at 0 and 90 degrees, 5 fc at 0 and 90, fc at 0 and 90, all at 200 mV. Each harmonic's response is the magnitude of its two segment means less the zero mean. offset_mv is the magnitude of the zero segment's last period mean of the differential output, with the signed value beside it as offset_signed_mv. vsum is the summing nodes' mean in the zero segment, and the output peaks are taken over the fundamental segments.
    * - psrr
      - psrr_db
-     - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 100 us from 0.2 ms after lo1 first rises. The two runs are two ngspice processes on the same netlist and seed (benches/psrr_pair.py), because the co-simulated logic cannot start a second simulation in one process.
+     - Zero input, run twice in one sample, without and with 50 mV at 100 kHz on the supply. The rejection is the ripple's rms over the rms of the difference of the differential outputs, over 100 us from 0.1 ms after lo1 first rises. The two runs are two ngspice processes on the same netlist and seed (benches/psrr_pair.py), because the co-simulated logic cannot start a second simulation in one process.
    * - loops
      - pm (three times), cm_pm, cm_pm_unloaded
      - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees. The differential and common-mode loops are then run again with both 5 pF output loads set to 0 pF, the lightest load that the datasheet allows, and the differential margin there is a third pm.

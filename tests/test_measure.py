@@ -547,5 +547,5 @@ def test_deck_timing_matches():
     hr = params("hr.sp")
     assert "hs={tlo1+0.2m} seg=0.2m" in hr and "tran 0.2u 1.66875m" in hr
     assert measure.HR_START == pytest.approx(68.75e-6 + 0.2e-3)
-    assert "tran 0.1u 0.36875m" in params("psrr.sp")
-    assert measure.PSRR_WINDOW[1] == pytest.approx(0.36875e-3)
+    assert "tran 0.1u 0.26875m" in params("psrr.sp")
+    assert measure.PSRR_WINDOW[1] == pytest.approx(0.26875e-3)

@@ -144,7 +144,7 @@ bash scripts/setup.sh && make test    # unit tests, then signoff run on every co
 
 `make` alone netlists every schematic with xschem and builds into build/ the sequencer's transistor netlist, its co-simulated form (the same kit buffers around the compiled RTL, which spice/hrd_channel_cosim.spice uses), the compiled RTL and the sequencer's testbenches. `make layout` (part of `make`) draws hrd_core and then hrd_pair_core into build/layout with Magic, and `make png` redraws doc/hrd_core_layout.png and doc/hrd_pair_core_layout.png with a Python that has the klayout module ($PYTHON_EXE). The testmode and loops benches and the function bench at tt run the whole sequencer as transistors, and the gain, hr, psrr, startup, model and pair benches and the function bench at ss_cold and ff_hot run the co-simulated form. The pair_iref bench holds the pair's transistor sequencer in reset at its operating point.
 
-There are three sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. signoff/hrd_pair_core.toml holds the pair cell: DRC, LVS, extraction with wire resistance, the sin over cos transconductance ratio from a DC bench with every quad passing straight, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
+There are four sign-off configurations. signoff/hrd.toml holds every row of the specification on the channel, with the core extracted from its layout, and the model's agreement for the pair. signoff/hrd_pair.toml holds the quadrature pair's rows: gain match, angle error and crosstalk over ten draws at tt and nominal at ss_cold and ff_hot, both channels' test-mode ratios, the reference mirror's headroom, and the planted fault of the pair's sequencer. `make test` runs the other three beside signoff/hrd.toml, so that the pair's long runs start at once. signoff/hrd_core.toml holds the core alone: DRC, LVS, extraction, its middle-to-outer weight ratio from a DC bench, the common centroid of its units and strings read from the drawn layout's own connectivity (benches/centroid.py), and two planted layout faults. signoff/hrd_pair_core.toml holds the pair cell: DRC, LVS, extraction with wire resistance, the sin over cos transconductance ratio from a DC bench with every quad passing straight, and a planted layout fault. Benches are in benches/, their measurements in benches/measure.py, and the tests of those measurements in tests/.
 
 ## Documents
 
