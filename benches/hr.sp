@@ -10,9 +10,9 @@ vten ten_s 0 0
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
 
-* 0.2 ms segments from tlo1 + 0.2 ms: zero, 3 fc at 0 and 90 deg, 5 fc at 0 and 90, fc at 0 and 90
+* 0.2 ms segments from tlo1 + 0.1 ms: zero, 3 fc at 0 and 90 deg, 5 fc at 0 and 90, fc at 0 and 90
 * small outputs first, so that no large mean precedes a small one
-.param amp=0.2 hs={tlo1+0.2m} seg=0.2m
+.param amp=0.2 hs={tlo1+0.1m} seg=0.2m
 bsrc srcd 0 v = amp * (time < hs+seg ? 0
 + : time < hs+2*seg ? sin(6*pi*fcar*(time-tlo1))
 + : time < hs+3*seg ? cos(6*pi*fcar*(time-tlo1))
@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn xdut.sump xdut.sumn clk xdut.lo1
-tran 0.2u 1.66875m 0 0.5u
+tran 0.2u 1.56875m 0 0.5u
 let vsum = (v(xdut.sump) + v(xdut.sumn))/2
 wrdata hr.dat v(outp) v(outn) vsum
 * lo1's first rise after the clock edge that it follows; a measure that finds no edge voids the run

@@ -117,7 +117,7 @@ def gain_figures(time, diff, common, power):
 
 
 HR_SEGMENT = 2e-4
-HR_START = TLO1 + 2e-4
+HR_START = TLO1 + 1e-4
 HR_ORDER = ["zero", "h3_0", "h3_90", "h5_0", "h5_90", "h1_0", "h1_90"]
 
 

@@ -219,6 +219,8 @@ The hr segments stay at 0.2 ms. Inside each segment the output settles from the 
 
 Shorter segments would therefore lower both figures by 0.4 to 3.5 dB, and even at 0.2 ms the figures still rise by about 0.15 dB over the last 10 us, so the printed rejection is slightly pessimistic.
 
+The hr bench's zero segment starts 0.1 ms after lo1 first rises, where it first started 0.2 ms after. In the 30 hr runs of the same CI run with the pair (commit dc37b3e), the zero-input period mean ending 0.1 ms sooner differed from the one that the bench then took by at most 0.47 uV of offset, and the summing nodes' mean not at all, so each hr run is now 0.1 ms shorter.
+
 The psrr rms is taken over 100 us from tlo1 + 0.1 ms, which holds whole periods of the carrier (10 kHz), the clock (80 kHz) and the ripple (100 kHz), and each run ends at 0.269 ms. On two mismatch samples at tt and two at ss_cold of an earlier design, every 100 us window from tlo1 + 0.1 ms to tlo1 + 0.5 ms gave a figure within 0.5 dB of a 200 us window, and the window first sat at tlo1 + 0.2 ms with runs ending at 0.369 ms. Over the 30 sample runs of a whole CI run with the pair (commit dc37b3e, schematic blocks and extracted core), the window from tlo1 + 0.1 ms gave 72.32 to 78.65 dB and the window from tlo1 + 0.2 ms 72.29 to 78.55 dB, at most 0.29 dB apart in any run, so the runs now end 0.1 ms sooner, which takes about a quarter off the psrr bench's time. The margin to the row is at least 27 dB.
 
 The function bench's +1 envelope and the startup bench's reference run both start from a converged operating point with the carrier at lo1's first rise, and need only reach their settled level. In the reference run of the startup bench at ff_hot (schematic core, before the records were cut) the period mean of the differential output was 0.38573 V for the period ending at 0.2 ms, 0.388733 V at 0.3 ms, and 0.3887344 V at 0.4 ms, 0.5 ms and 1 ms alike, so the output is settled to a few ppm by 0.3 ms. The function bench therefore reverses the envelope 0.5 ms after lo1 first rises and holds -1 for the 2 ms that the settling figure needs, and the startup reference's last period ends at 0.4 ms.

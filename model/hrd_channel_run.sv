@@ -81,7 +81,7 @@ module hrd_channel_run #(
             GAIN: return t < TLO1 + 0.3e-3 ? 0.0 : amp * carrier(1, t, 0.0);
             HR: begin
                 // zero, then 3, 5 and 1 times the carrier at 0 and 90 degrees
-                start = TLO1 + 0.2e-3;
+                start = TLO1 + 0.1e-3;
                 segment = t < start ? -1 : $rtoi((t - start) / SEGMENT);
                 case (segment)
                     1: return amp * carrier(3, t, 0.0);
@@ -135,7 +135,7 @@ module hrd_channel_run #(
             stop = 1.06875e-3;
         end else if (name == "hr") begin
             stimulus = HR;
-            stop = 1.66875e-3;
+            stop = 1.56875e-3;
         end else if (name == "order") begin
             stimulus = ORDER;
             stop = TLO1 + 0.2e-3 + 3.0 * SEGMENT;

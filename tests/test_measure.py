@@ -545,7 +545,7 @@ def test_deck_timing_matches():
     assert measure.STARTUP_REF_END <= 0.41e-3
     assert "ton={tlo1+0.3m}" in params("gain.sp") and "tran 0.2u 1.06875m" in params("gain.sp")
     hr = params("hr.sp")
-    assert "hs={tlo1+0.2m} seg=0.2m" in hr and "tran 0.2u 1.66875m" in hr
-    assert measure.HR_START == pytest.approx(68.75e-6 + 0.2e-3)
+    assert "hs={tlo1+0.1m} seg=0.2m" in hr and "tran 0.2u 1.56875m" in hr
+    assert measure.HR_START == pytest.approx(68.75e-6 + 0.1e-3)
     assert "tran 0.1u 0.26875m" in params("psrr.sp")
     assert measure.PSRR_WINDOW[1] == pytest.approx(0.26875e-3)
