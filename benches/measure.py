@@ -512,21 +512,26 @@ def pair_figures(time, sin_diff, cos_diff):
     return figures
 
 
-# the zero-input period ends 0.15 ms after lo1 first rises, and the carrier's last period 0.3 ms
-# after it starts, some twenty time constants of the summing stage
-PAIR_GAIN_ON = TLO1 + 1.5e-4
+# the short gain runs of the model bench: the zero-input period ends 0.15 ms after lo1 first rises,
+# and the carrier's last period 0.3 ms after the carrier starts, some twenty time constants of the
+# summing stage
+SHORT_GAIN_ON = TLO1 + 1.5e-4
+SHORT_GAIN_END = SHORT_GAIN_ON + 3e-4
+
+
+def short_gain(time, diff, name="the channel's"):
+    """Gain of a short run against its own zero-input mean."""
+    zero = period_mean(time, diff, SHORT_GAIN_ON)
+    carrier = period_mean(time, diff, SHORT_GAIN_END)
+    if carrier - zero <= 0:
+        raise MeasureError("%s gain is not positive" % name)
+    return (carrier - zero) / AMP
 
 
 def pair_gain_figures(time, sin_diff, cos_diff):
     """Each channel's gain against its own zero-input mean, both windings at full scale."""
-    figures = {}
-    for side, diff in (("sin", sin_diff), ("cos", cos_diff)):
-        zero = period_mean(time, diff, PAIR_GAIN_ON)
-        carrier = period_mean(time, diff, PAIR_GAIN_ON + 3e-4)
-        if carrier - zero <= 0:
-            raise MeasureError("the %s channel's gain is not positive" % side)
-        figures["%s_gain_vv" % side] = (carrier - zero) / AMP
-    return figures
+    return {"%s_gain_vv" % side: short_gain(time, diff, "the %s channel's" % side)
+            for side, diff in (("sin", sin_diff), ("cos", cos_diff))}
 
 
 def pair_differentials(vectors):

@@ -22,6 +22,8 @@ from spicerun import command_main, inline, simulate, with_cells  # noqa: E402
 MODEL_SOURCES = ["model/hrd_channel.sv", "model/hrd_channel_run.sv", "rtl/hrd_seq_logic.sv"]
 PAIR_SOURCES = ["model/hrd_channel.sv", "model/hrd_pair.sv", "model/hrd_pair_run.sv", "rtl/hrd_seq_logic.sv"]
 SUMMING_STAGE = ("RT", "FP", "VOCM", "VOS")
+SHORT_GAIN_LINES = ((re.compile(r"^\.param\s+amp=0\.2\s+ton=\{tlo1\+0\.3m\}\s*$"), ".param amp=0.2 ton={tlo1+0.15m}"),
+                    (re.compile(r"^tran\s+0\.2u\s+1\.06875m\s+0\s+0\.5u\s*$"), "tran 0.2u 0.51875m 0 0.5u"))
 CORE_PARAMS = re.compile(r"^\.param\s+ibgm\s*=\s*\S+\s+vsum\s*=\s*\S+\s*$", re.IGNORECASE)
 STEP_DB = 3.0103
 
@@ -123,29 +125,32 @@ def run_model(compiled, folder, stimulus, *plusargs, label=None):
 
 
 def model_figures(compiled, folder):
-    vectors = run_model(compiled, folder, "gain")
-    time, diff = measure.differential(vectors)
-    common = (measure.column(vectors, "v(outp)") + measure.column(vectors, "v(outn)")) / 2
-    gain = measure.gain_figures(time, diff, common, np.zeros_like(time))
+    gain = measure.short_gain(*measure.differential(run_model(compiled, folder, "gain")), "the model's")
     vectors = run_model(compiled, folder, "hr")
     time, diff = measure.differential(vectors)
     outp, outn = measure.column(vectors, "v(outp)"), measure.column(vectors, "v(outn)")
     rejection = measure.hr_figures(time, diff, outp, outn, np.zeros_like(time))
-    if "gain_db" not in gain:
-        raise measure.MeasureError("the model's gain is not positive")
-    return {"gain_db": gain["gain_db"], "hr3_db": rejection["hr3_db"], "hr5_db": rejection["hr5_db"]}
+    return {"gain_db": 20 * math.log10(gain), "hr3_db": rejection["hr3_db"], "hr5_db": rejection["hr5_db"]}
+
+
+def short_gain_deck(lines):
+    """The gain bench's deck with the carrier from 0.15 ms after lo1 first rises and the run ending
+    0.3 ms later, as the pair's gain deck and the model's gain stimulus have it."""
+    lines = list(lines)
+    for pattern, replacement in SHORT_GAIN_LINES:
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise measure.MeasureError("gain.sp must hold exactly one line matching %s" % pattern.pattern)
+        lines[found[0]] = replacement + "\n"
+    return lines
 
 
 def transistor_gain(root, folder, header, netlist):
-    lines = inline(os.path.join(root, "benches", "gain.sp"), root)
+    lines = short_gain_deck(inline(os.path.join(root, "benches", "gain.sp"), root))
     simulate(folder, "gain", with_cells(lines, header, netlist))
-    vectors = measure.load(os.path.join(folder, "gain.dat"))
-    time, diff = measure.differential(vectors)
-    common = (measure.column(vectors, "v(outp)") + measure.column(vectors, "v(outn)")) / 2
-    figures = measure.gain_figures(time, diff, common, measure.column(vectors, "psup"))
-    if "gain_db" not in figures:
-        raise measure.MeasureError("the transistor channel's gain is not positive")
-    return figures["gain_db"]
+    gain = measure.short_gain(*measure.differential(measure.load(os.path.join(folder, "gain.dat"))),
+                              "the transistor channel's")
+    return 20 * math.log10(gain)
 
 
 def pair_gains(root, folder, header, netlist, parameters):

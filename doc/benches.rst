@@ -38,7 +38,7 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - .noise with the eight states of the counter each frozen by DC lo levels (chop follows lo1), at 1 kHz and at 10 to 150 kHz, with every device's share written out. Sources that reach the summing nodes directly (hrd_tia, the rest of hrd_bias, the quad switches) are taken at 1 kHz. Commutated sources (the core's PMOS and strings ahead of the quads, and hrd_bias's summing-node sinks and trim units behind the sink commutator) reach baseband only through a square wave, so each is taken at the carrier's odd harmonics n fc up to the 15th with the weight 8/(n pi)^2, referred back to 1 kHz by the ratio of the state's gain at 1 kHz to that at n fc, and the rest of the series (2.5 %) is taken at the 15th harmonic. The rms over the states is divided by the demodulated gain that the frozen gains give. vn_all_1k_nv is the older figure with every source at 1 kHz, commutated_share_pct the share of the commutated sources in the estimate and sink_share_pct that of the sinks and trim units, and noise_breakdown.txt in the run folder lists every block's share. Both figures are estimates, because ngspice has no periodic noise analysis.
    * - model
      - gain_db, hr3_db, hr5_db, gain_err_db, gain_err_signed_db, transistor_gain_db, the model's parameters
-     - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating points with chop low and with chop high give the output common mode, the offset as their mean (the commutated sinks spend half of each period in either state), the summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the gain and hr stimuli, measured as in those benches, and the gain deck runs again on the transistors. The pair's model (model/hrd_pair.sv, two channel models on one counter) takes each core's transconductances from the drawn pair cell (benches/model_pair_core.sp) and the summing stage's parameters from the channel's deck, because the two summing stages are the same schematic blocks and the bench draws no mismatch. It runs with both windings at full scale, and so does the transistor pair (benches/pair_gain.sp), each channel's gain taken against its own zero-input mean. gain_err_db is the worst magnitude, over the channel and the pair's two channels, of the model's gain less the transistors' in dB, and channel_gain_err_db, pair_sin_gain_err_db and pair_cos_gain_err_db give each with its sign.
+     - A command (benches/model_run.py) at each corner. The summing-stage deck (benches/model_tia.sp) runs the analog part with the quads frozen in the reset state: its operating points with chop low and with chop high give the output common mode, the offset as their mean (the commutated sinks spend half of each period in either state), the summing-node level and the core's bias current, and a unit differential current pushed into the summing nodes gives the transimpedance at 1 Hz and its -3 dB frequency. The core deck (benches/model_core.sp) runs hrd_core alone at that bias current and summing-node level, and gives each path's transconductance from a 20 mV differential step in test mode. The model (model/hrd_channel.sv) then runs with the sequencer's RTL in Icarus under the hr stimulus, measured as in that bench, and under a short gain stimulus, and the gain deck runs again on the transistors, shortened alike: the carrier starts 0.15 ms after lo1 first rises, and the gain is the period mean 0.3 ms later less the zero-input mean before it. The pair's model (model/hrd_pair.sv, two channel models on one counter) takes each core's transconductances from the drawn pair cell (benches/model_pair_core.sp) and the summing stage's parameters from the channel's deck, because the two summing stages are the same schematic blocks and the bench draws no mismatch. It runs with both windings at full scale, and so does the transistor pair (benches/pair_gain.sp), each channel's gain taken against its own zero-input mean. gain_err_db is the worst magnitude, over the channel and the pair's two channels, of the model's gain less the transistors' in dB, and channel_gain_err_db, pair_sin_gain_err_db and pair_cos_gain_err_db give each with its sign.
    * - sat
      - vds_margin, one figure for each block, devices, tied_devices
      - Operating points in reset, where every quad crosses. The input of each sign is scaled, from a small step and two corrections, until the differential output is 0.7 V, which puts the outputs at 0.55 and 1.25 V. That range is the one that rows out_high and out_low hold the full-scale peaks to, so it bounds the real extremes. show lists Vds, Vdsat and Vgs of every MOSFET, and the figure is the least abs(Vds) - Vdsat over hrd_gm, hrd_bias and hrd_tia at either sign. The quad switches work in triode and are left out, by their instance names in the schematic and by polarity in a drawn core, whose names are flat. hrd_decap's gate capacitors and the sequencer are left out too, and so are a drawn core's dummies, whose terminals are all on one net (tied_devices counts them).

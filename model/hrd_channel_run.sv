@@ -78,7 +78,7 @@ module hrd_channel_run #(
         real start;
         int  segment;
         case (stimulus)
-            GAIN: return t < TLO1 + 0.3e-3 ? 0.0 : amp * carrier(1, t, 0.0);
+            GAIN: return t < TLO1 + 0.15e-3 ? 0.0 : amp * carrier(1, t, 0.0);
             HR: begin
                 // zero, then 3, 5 and 1 times the carrier at 0 and 90 degrees
                 start = TLO1 + 0.1e-3;
@@ -132,7 +132,7 @@ module hrd_channel_run #(
         void'($value$plusargs("h5=%f", h5));
         if (name == "gain") begin
             stimulus = GAIN;
-            stop = 1.06875e-3;
+            stop = TLO1 + 0.45e-3;
         end else if (name == "hr") begin
             stimulus = HR;
             stop = 1.56875e-3;

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+import model_run  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
@@ -121,8 +122,8 @@ def test_pair_bench_reads_its_file(tmp_path):
 
 
 def test_pair_gain_against_zero_input():
-    time = grid(measure.PAIR_GAIN_ON + 3e-4)
-    level = settled(time, np.where(time < measure.PAIR_GAIN_ON, 1e-3, 1e-3 + 0.4))
+    time = grid(measure.SHORT_GAIN_END)
+    level = settled(time, np.where(time < measure.SHORT_GAIN_ON, 1e-3, 1e-3 + 0.4))
     ripple = 0.03 * np.sin(4 * math.pi * 1e4 * (time - measure.TLO1))
     figures = measure.pair_gain_figures(time, level + ripple, 0.99 * level)
     assert figures["sin_gain_vv"] == pytest.approx(2.0, rel=1e-4)
@@ -166,7 +167,7 @@ def test_pair_deck_angles_match():
     with open(os.path.join(ROOT, "benches", "pair_gain.sp")) as handle:
         gain = handle.read()
     assert "ton={tlo1+0.15m}" in gain and "tran 0.2u 0.51875m" in gain
-    assert measure.PAIR_GAIN_ON + 3e-4 == pytest.approx(0.51875e-3)
+    assert measure.SHORT_GAIN_END == pytest.approx(0.51875e-3)
 
 
 def path_gain_values(sin_gains, cos_gains):
@@ -202,3 +203,15 @@ def test_pair_testmode_missing_value_fails(tmp_path):
         measure.pair_testmode_figures(values)
     (tmp_path / "run.log").write_text("".join("%s = %g\n" % item for item in values.items()))
     assert measure.main(["measure.py", "pair_testmode", str(tmp_path)]) == 1
+
+
+def test_model_bench_shortens_the_gain_deck():
+    with open(os.path.join(ROOT, "benches", "gain.sp")) as handle:
+        lines = handle.readlines()
+    short = "".join(model_run.short_gain_deck(lines))
+    assert ".param amp=0.2 ton={tlo1+0.15m}\n" in short and "tran 0.2u 0.51875m 0 0.5u\n" in short
+    assert "ton={tlo1+0.3m}" not in short and "1.06875m" not in short
+    assert measure.SHORT_GAIN_ON == pytest.approx(68.75e-6 + 0.15e-3)
+    without = [line for line in lines if not line.startswith("tran ")]
+    with pytest.raises(measure.MeasureError):
+        model_run.short_gain_deck(without)

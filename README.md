@@ -93,7 +93,7 @@ The xschem schematics are the sources, written in xschem's file format with no s
 
 ## Model
 
-model/hrd_channel.sv reads as the channel's equations. The summing current is the sum over the three paths of each path's transconductance times its quad's sign (+1 through the lo switches, -1 through the lob switches, 0 with both on) times the input voltage, and the differential output follows it through a first-order low-pass of the summing stage's transimpedance and pole, about the output common mode plus the offset. The model bench (benches/model_run.py) takes those parameters at each corner from two block decks: the analog part with the quads frozen gives the transimpedance, its pole, the output common mode and offset (benches/model_tia.sp), and the core alone gives each path's transconductance (benches/model_core.sp). It then runs the model with the sequencer's RTL in Icarus under the gain and hr benches' stimuli, runs the transistor channel's gain deck again, and prints the model's gain and rejection with its gain error against the transistors.
+model/hrd_channel.sv reads as the channel's equations. The summing current is the sum over the three paths of each path's transconductance times its quad's sign (+1 through the lo switches, -1 through the lob switches, 0 with both on) times the input voltage, and the differential output follows it through a first-order low-pass of the summing stage's transimpedance and pole, about the output common mode plus the offset. The model bench (benches/model_run.py) takes those parameters at each corner from two block decks: the analog part with the quads frozen gives the transimpedance, its pole, the output common mode and offset (benches/model_tia.sp), and the core alone gives each path's transconductance (benches/model_core.sp). It then runs the model with the sequencer's RTL in Icarus under the hr bench's stimulus and a shortened gain stimulus, runs the transistor channel's gain deck again, shortened alike, and prints the model's gain and rejection with its gain error against the transistors.
 
 model/hrd_pair.sv places two channel models on one counter. The model bench also runs the drawn pair cell alone (benches/model_pair_core.sp) for each core's transconductances, runs the pair's model and the transistor pair (benches/pair_gain.sp) with both windings at full scale, and its agreement figure is the worst over the channel and the pair's two channels.
 
