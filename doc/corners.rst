@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. The shorter benches were also run once, outside CI, at ten crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNER --samples 0`, where build/crossed.toml includes signoff/hrd.toml and adds the ten corners (core_dc from the same corners added to a copy of signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made on the design with the commutated sinks, the matched feedback resistors and OTA, the quad switches of W 1.68 and L 7 and the 0.69 um degeneration resistors, after the two repairs that the last two crossings called for.
+The sign-off configuration holds the channel to its rows at tt, ss_cold and ff_hot, where process, supply, temperature and the passives move together. The shorter benches were also run once, outside CI, at ten crossings of those corners. Every figure below comes from `signoff sim build/crossed.toml BENCH --corner CORNER --samples 0`, where build/crossed.toml includes signoff/hrd.toml and adds the ten corners (core_dc from the same corners added to a copy of signoff/hrd_core.toml). The core is Magic's extraction of layout/hrd_core.tcl, and the other blocks are schematics. The runs were made on the design with the commutated sinks, the matched feedback resistors and OTA, the quad switches of W 1.68 and L 7 and the 0.69 um degeneration resistors, after the two repairs that the last two crossings called for. These runs predate the core's larger strings and tails, the buf_4 lo drivers and the quadrature pair, and were not made again for them. After the core's change, the sat bench at ss_hot_lv and ss_hot_lv_lowrc gave 80.6 and 79.1 mV, as before, and at the ss corner with 125 C, 1.62 V and high passives, which is not one of the ten, the servo amplifier's M61 in hrd_bias kept 45 mV, below the 50 mV that the saturation row asks at its corners (Design failures, Gain spread of the core).
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 arowana-demod datasheet
 =======================
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 52.2 and 56.5 dB over the corners and mismatch samples of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Its output offset stays below 0.7 mV, under 0.2 % of the full-scale output, over the same corners and samples. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
+arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 53.0 and 57.2 dB over the corners and mismatch draws of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Its output offset stays below 1.2 mV, 0.3 % of the full-scale output, over the same corners and draws. Two such channels form the quadrature pair hrd_pair, whose gains match within 0.16 % and whose angle error, offsets included, stays below 11 arcmin over ten draws at tt. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
 
 Block diagram
 -------------
@@ -76,7 +76,7 @@ The characteristics below hold at the three corners of the sign-off, typical (tt
 Electrical characteristics
 --------------------------
 
-The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit d228bfa (1165 s on 8 cores, SIGNOFF PASS), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
+The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit ec7590e (1531 s and 10182 CPU seconds on 8 cores, SIGNOFF PASS on all four configurations), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
 
 .. include:: characteristics.rst
 
@@ -103,16 +103,16 @@ The summing stage's pole lies near 10.5 kHz, so the demodulated output carries a
 Output offset
 -------------
 
-The zero-input output offset is the mean of the differential output over a carrier period with the winding at its common mode. Over ten fixed-seed mismatch samples at each of the three corners (hr bench, in the sign-off run named above, schematic blocks and extracted core) it lay between -0.68 and +0.31 mV, with a sigma of 0.31 mV over the 30 samples. The full-scale output is the gain of 1.98 times the 200 mV peak input, 0.396 V, so the worst sample is 0.17 % of full scale. An angle computed as atan2(sin, cos) from two channels moves by up to x/100 rad for an offset of x % of full scale, so the worst sample is worth 0.10 degree (5.9 arcmin) and the sigma 2.7 arcmin. Before the sinks were commutated, the zero-input segments of the same bench's 30 runs in the sign-off of the earlier design (schematic blocks, extracted core) gave -12.6 to +9.1 mV.
+The zero-input output offset is the mean of the differential output over a carrier period with the winding at its common mode. Over ten fixed-seed mismatch draws, each at the three corners (hr bench, in the sign-off run named above, schematic blocks and extracted core), it lay between -1.20 and +0.60 mV. The full-scale output is the gain of 2.00 times the 200 mV peak input, 0.40 V, so the worst draw is 0.30 % of full scale. An angle computed as atan2(sin, cos) from two channels moves by up to x/100 rad for an offset of x % of full scale, so the worst draw is worth 0.17 degree (10.3 arcmin). Before the core's strings and tails were enlarged, the same seeds gave -0.68 to +0.31 mV (CI run of commit d228bfa), because every mismatch draw falls on other devices when the netlist changes. Before the sinks were commutated, the zero-input segments of the same bench's runs in the sign-off of the earlier design (schematic blocks, extracted core) gave -12.6 to +9.1 mV.
 
 What remains comes after the commutator: each Rf carries (0.9 - 0.3) V / Rf at all times, so the mismatch of the two Rf (0.035 % sigma between the halves) gives about 0.2 mV sigma, and the OTA's own offset, 0.34 mV sigma referred to its input, appears at the output at a noise gain near 1. Both sigmas come from 30 samples at tt of a testbench of hrd_tia alone with ideal, equal sinks (schematic), which is not part of CI. The commutated sinks' mismatch current becomes a square wave at the carrier, of about the size of the old offset (an estimate from those figures, not measured apart), which the carrier-period mean removes and which rows out_high and out_low bound with the rest of the ripple. In test mode chop is held static, and the tester's two opposite DC inputs cancel the offset.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen, chop with lo1. Sources that reach the summing nodes directly (hrd_tia, the servo and mirrors of hrd_bias) are taken at 1 kHz. Sources that reach them through a square wave, the core's transconductor units, tails and strings ahead of the quads and the summing-node sinks and trim units behind the sink commutator, are taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 604 nV/rtHz at tt, 617 at ss_cold and 594 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. Before the sinks were commutated the same method gave 887, 951 and 829 nV/rtHz (CI run of commit 3a19feb, schematic blocks and extracted core).
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with each of the eight switch states frozen, chop with lo1. Sources that reach the summing nodes directly (hrd_tia, the servo and mirrors of hrd_bias) are taken at 1 kHz. Sources that reach them through a square wave, the core's transconductor units, tails and strings ahead of the quads and the summing-node sinks and trim units behind the sink commutator, are taken at the carrier's odd harmonics up to the 15th, weighted by the square wave's coefficients 8/(n pi)^2 and referred to 1 kHz through the summing stage's own gain, with the remainder of the series at the 15th harmonic's density. The estimate is the rms over the states, divided by the demodulated gain of the frozen states. It is 577 nV/rtHz at tt, 587 at ss_cold and 570 at ff_hot (schematic blocks, extracted core, in the sign-off run named above), far above the 80 nV/rtHz stretch row. Before the sinks were commutated the same method gave 887, 951 and 829 nV/rtHz (CI run of commit 3a19feb, schematic blocks and extracted core).
 
-The sinks still hold 76 % of the output noise power at tt, against 20 % for the core's transconductor units and 3 % for its strings. Commutation moved their flicker noise, about half of their noise before, to the carrier and its odd harmonics, where the period mean removes it, and what remains is their thermal noise, folded down from the harmonics. With every source taken at 1 kHz, as if nothing were commutated, the same runs give 1024, 1115 and 941 nV/rtHz. Lower sink gm needs more headroom than the 0.30 V summing nodes leave, so the stretch row stays out of reach with this architecture.
+The sinks still hold 80 % of the output noise power at tt, against 16 % for the core's transconductor units and 3 % for its strings. Commutation moved their flicker noise, about half of their noise before, to the carrier and its odd harmonics, where the period mean removes it, and what remains is their thermal noise, folded down from the harmonics. With every source taken at 1 kHz, as if nothing were commutated, the same runs give 882, 950 and 825 nV/rtHz. Lower sink gm needs more headroom than the 0.30 V summing nodes leave, so the stretch row stays out of reach with this architecture.
 
 Test mode
 ---------
@@ -140,7 +140,7 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
 
 In test mode chop is held low, so the sinks stay on fixed summing nodes and their offset is cancelled by the two inputs below. A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical (1.38572 to 1.44228). The weights are 7 : 5 by construction, so the ratio is 1.3976 at tt without mismatch (testmode bench, sign-off run named above, schematic blocks and extracted core).
 
-The unselected quads cancel their currents only as well as their switches' conductances match, so the switches are W 1.68 and L 7, about four times the matching of the minimum device at the same Ron. Ten fixed-seed samples at tt (row test_ratio_samples, same run) gave 1.3932 to 1.4030 over both outer paths, with a mean of 1.3971 and a sigma of 0.0023 (0.17 %). Before the switches and the degeneration resistors were enlarged, ten samples of the same bench at tt (`make records` on commit 3a19feb, schematic blocks and extracted core) gave 1.3833 to 1.4121, with 2 of 20 values below the window. A production tester can use the specification's window as its limits: the lower limit lies 4.9 sigma below the mean and the upper limit 19 sigma above it. For a normal spread that loses under 1 ppm of good parts, though a sigma from 20 values is itself uncertain by about 16 %, and at 4.1 sigma the loss would be about 20 ppm.
+The unselected quads cancel their currents only as well as their switches' conductances match, so the switches are W 1.68 and L 7, about four times the matching of the minimum device at the same Ron. Ten fixed-seed draws at tt (row test_ratio_samples, same run) gave 1.3950 to 1.4013 over both outer paths, with a mean of 1.3974 and a sigma of 0.0017 (0.12 %) over the 20 values. Before the switches and the degeneration resistors were enlarged, ten samples of the same bench at tt (`make records` on commit 3a19feb, schematic blocks and extracted core) gave 1.3833 to 1.4121, with 2 of 20 values below the window. A production tester can use the specification's window as its limits: the lower limit lies 6.9 sigma below the mean and the upper limit 26 sigma above it. For a normal spread that loses far under 1 ppm of good parts, though a sigma from 20 values is itself uncertain by about 16 %, and even at 5.8 sigma the loss would stay under 0.01 ppm.
 
 .. image:: plots/testmode_ratio.png
 
@@ -227,26 +227,26 @@ hrd_pair holds two channels, sin and cos, for the resolver's two secondary windi
 
 A channel's gain is 0.527 Gm Rf, and Gm is set mostly by the degeneration strings, so each gain is a ratio of two res_high_po values and the two gains differ by the random mismatch of those resistors and of the tails that bias the units. The strings are 1.41 by 225.45 um units and the tails and reference diodes W 10 and L 8, so one channel's gain spreads with a sigma of 0.061 % over 30 draws at tt (gain bench, `signoff sim`, schematic blocks and extracted core), against 0.118 % before, and two channels differ by about 0.09 % sigma. At the worst angle the two offsets move the angle by sqrt(os^2 + oc^2) over the full-scale output, and a gain mismatch y by up to y/2 radians.
 
-The pair bench drives the sin winding with 200 mV times sin(theta) and the cos winding with 200 mV times cos(theta) at eight rotor angles 45 degrees apart, each for 0.2 ms of one run, and takes the angle from each segment's last carrier-period mean, offsets included (Benches). Over ten fixed-seed mismatch draws at tt, from the sign-off run named under Electrical characteristics (schematic bias, TIA and sequencer buffers, the pair cell extracted):
+The pair bench drives the sin winding with 200 mV times sin(theta) and the cos winding with 200 mV times cos(theta) at eight rotor angles 45 degrees apart, each for 0.2 ms of one run, and takes the angle from each segment's last carrier-period mean, offsets included (Benches). The figures below come from `signoff run signoff/hrd_pair.toml` in the CI run named under Electrical characteristics, ten fixed-seed mismatch draws at tt and the nominal pair at ss_cold and ff_hot (schematic bias, TIA and sequencer buffers, the pair cell extracted):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Ten draws at tt
-     - Nominal at tt, ss_cold, ff_hot
+     - Nominal at ss_cold, ff_hot
      - Row
    * - Gain match, sin gain over cos gain less one
-     - -0.120 to +0.154 %, sigma 0.084 %
-     - 0.003, 0.014, 0.000 %
+     - -0.120 to +0.153 %, sigma 0.084 %
+     - 0.013, 0.000 %
      - at most 0.3 %
    * - Angle error, worst of eight angles
      - 2.4 to 10.3 arcmin
-     - 0.57, 2.66, 0.18 arcmin
+     - 2.66, 0.18 arcmin
      - at most 30 arcmin
    * - Crosstalk, the other winding at full scale, worse direction
-     - 127.0 to 144.7 dB below
-     - 182.4, 159.5, 188.8 dB below
+     - 126.4 to 144.4 dB below
+     - 160.6, 196.9 dB below
      - at least 60 dB
    * - Output offset, each channel
      - -0.64 to +1.20 mV
@@ -254,10 +254,14 @@ The pair bench drives the sin winding with 200 mV times sin(theta) and the cos w
      - at most 2 mV (channel's offset row)
    * - Conversion gain, each channel
      - 2.0004 to 2.0050 V/V
-     - 2.0025, 2.018, 1.954 V/V
+     - 2.018, 1.954 V/V
      -
+   * - Test-mode ratio, both channels, both outer paths
+     - 
+     - 1.3976 at tt
+     - 1.38572 to 1.44228
 
-The nominal figures are the method's own error. With two identical channels the period mean that ends each segment still holds a little of the settling from the segment before, which gives about 0.6 arcmin at tt and 2.7 arcmin at ss_cold, where the summing stage's pole lies lower, and 0.003 % of gain match. The crosstalk comes from what the channels share in the simulation, the supply through its bond, vcm, iref and the sequencer, and from the capacitance between the two cores' wires in the drawn cell. Coupling through the substrate is not modelled. hrd_iref keeps at least 72 mV of headroom over its devices' saturation at ss_cold and sources 9.7 to 10.0 uA into each channel over the corners (pair_iref bench, row pair_iref_margin).
+The nominal figures are mostly the method's own error. With two identical channels the period mean that ends each segment still holds a little of the settling from the segment before: the pair's model with two identical channels reads 0.56 arcmin and 0.003 % of gain match at tt, and the transistor pair 2.7 arcmin at ss_cold, where the summing stage's pole lies lower. The crosstalk comes from what the channels share in the simulation, the supply through its bond, vcm, iref and the sequencer, and from the capacitance between the two cores' wires in the drawn cell. Coupling through the substrate is not modelled. hrd_iref keeps at least 72 mV of headroom over its devices' saturation at ss_cold and sources 9.7 to 10.0 uA into each channel over the corners (pair_iref bench, row pair_iref_margin).
 
 .. image:: plots/pair_angle.png
 

@@ -14,12 +14,12 @@ The channel benches run the sequencer in one of two forms. Both have the kit clo
      - Benches
    * - transistors
      - build/seq/hrd_seq.spice, the whole synthesised sequencer
-     - function, testmode, loops
+     - function at tt, testmode, loops
    * - co-simulated
      - build/seq/hrd_seq_cosim.spice, the kit buffers around rtl/hrd_seq_logic.sv compiled by Icarus and run in d_cosim
-     - gain, hr, psrr, startup, model
+     - function at ss_cold and ff_hot, gain, hr, psrr, startup, model
 
-The pair's sequencer has the same two forms (build/seq/hrd_seq_pair.spice and build/seq/hrd_seq_pair_cosim.spice), whose one d_cosim block feeds both channels' drivers. No bench runs them yet. In scratch decks at tt, with two quad gates' worth of capacitance on each lo line, both forms raised lo0, lo1 and lo2 first at 56.25, 68.75 and 81.25 us after a release at 50 us, chop with lo1, and every cos line stayed within 1e-13 V of its sin line. The transistor form took 58 s for 0.28 ms and the co-simulated form 5 s.
+The pair's sequencer has the same two forms (build/seq/hrd_seq_pair.spice and build/seq/hrd_seq_pair_cosim.spice), whose one d_cosim block feeds both channels' drivers. The pair bench and the model bench's pair gain deck run the co-simulated form, and pair_testmode and pair_iref hold the transistor form in reset at their operating points. In scratch decks at tt, with two quad gates' worth of capacitance on each lo line, both forms raised lo0, lo1 and lo2 first at 56.25, 68.75 and 81.25 us after a release at 50 us, chop with lo1, and every cos line stayed within 1e-13 V of its sin line. The transistor form took 58 s for 0.28 ms and the co-simulated form 5 s.
 
 The flip-flops' internal nodes set the step count of a run with the transistor sequencer. Its transient decks include benches/clock_points.spice, which puts a time point every 0.5 ns across each clock edge and for 2 ns after it, and sets chgtol=1e-16, for the reasons given in Design failures, under Sequencer miscounted in the channel. The co-simulated form needs neither. testmode and loops run only operating points and AC analyses, where the sequencer costs little, and d_cosim gives no output at an operating point, so they keep the transistor form. The noise bench drives the quads from DC sources and has no sequencer.
 
@@ -34,98 +34,98 @@ The startup bench ran the transistor sequencer until its three runs, which signo
 Measured run times
 ------------------
 
-The figures below come from one whole run of .ci/run in a fresh clone of commit d228bfa, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. signoff ran eight simulations at once, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl and the other blocks were schematics. Each run's time is taken from the times of the files in its run folder, from its command line to its last file.
+The figures below come from one whole run of .ci/run in a fresh clone of commit ec7590e, with ../shared beside it and an empty HOME, on the 8-core machine with nothing else running. It took 1531 s of wall time and 10182 CPU seconds (9996 s user and 186 s system, from /usr/bin/time), so a machine with 2 cores would take about 85 minutes. `make test` runs signoff/hrd.toml with eight jobs and the three other configurations beside it with four jobs each, so up to twenty simulations share the eight cores at first, each with one ngspice thread. The core was Magic's extraction of layout/hrd_core.tcl, the pair's two cores the extraction of layout/hrd_pair_core.tcl, and the other blocks schematics. Each run's time is taken from the times of the files in its run folder, from its command line to its last file, and is a wall time on shared cores, which is up to twice a run's time alone: the hr run at tt without mismatch took 72 s alone (`signoff sim`) against 103 to 194 s here.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration, bench
      - Sequencer
      - Simulated time
      - Runs
      - Time of one run
-   * - function
+   * - hrd, function at tt
      - transistors
      - 2.57 ms
+     - 1
+     - 1148 s
+   * - hrd, function at ss_cold and ff_hot
+     - co-simulated
+     - 2.57 ms
+     - 2
+     - 293 and 309 s
+   * - hrd, hr
+     - co-simulated
+     - 1.57 ms
+     - 30
+     - 103 to 194 s, 145 s mean
+   * - hrd, psrr
+     - co-simulated
+     - 2 x 0.27 ms
+     - 30
+     - 46 to 83 s, 68 s mean
+   * - hrd, model
+     - co-simulated, the model in Icarus
+     - block decks, 2 x 0.52 ms (channel and pair)
      - 3
-     - 772 to 806 s
-   * - hr
-     - co-simulated
-     - 1.67 ms
-     - 30
-     - 71 to 89 s, 80 s mean
-   * - psrr
-     - co-simulated
-     - 2 x 0.37 ms
-     - 30
-     - 49 to 71 s, 57 s mean
-   * - startup
+     - 94 to 96 s
+   * - hrd, startup
      - co-simulated
      - 0.41 ms and 1.01 ms
      - 3
-     - 60 to 61 s
-   * - model
-     - co-simulated, and the model in Icarus
-     - block decks, 1.07 ms
-     - 3
-     - 51 to 55 s
-   * - gain
+     - 69 to 71 s
+   * - hrd, gain
      - co-simulated
      - 1.07 ms
      - 3
-     - 40 to 53 s
-   * - flow
-     - the gate netlist in OpenROAD
+     - 59 to 74 s
+   * - hrd, flow and flow_pair
+     - the gate netlists in OpenROAD
      - place, route, DRC and timing
-     - 1
-     - 120 s
-   * - flow_pair
-     - the pair's gate netlist in OpenROAD
-     - place, route, DRC and timing
-     - 1
-     - 136 s (measured apart, below)
-   * - loops
-     - transistors
-     - AC, at 5 pF and 0 pF
-     - 3
-     - 36 to 40 s
-   * - testmode
-     - transistors
+     - 1 each
+     - 110 and 97 s
+   * - hrd, loops, testmode, sat, noise
+     - transistors, none for noise
+     - AC, operating points, .noise
+     - 21
+     - 18 to 40 s
+   * - hrd_pair, pair
+     - co-simulated
+     - 1.67 ms
+     - 12 (10 draws at tt, ss_cold, ff_hot)
+     - 249 to 383 s, 312 s mean
+   * - hrd_pair, pair_testmode and pair_iref
+     - transistors, held in reset
      - operating points
-     - 11 (10 samples at tt)
-     - 16 to 21 s
-   * - noise, sat
-     - none, transistors
-     - .noise, operating points
-     - 7
-     - 17 to 28 s
-   * - seq, gm_pair
-     - RTL and gates in Icarus, none
-     - logic, DC
      - 4
-     - 1 to 5 s
-   * - centroid (signoff/hrd_core.toml)
+     - 13 to 56 s
+   * - hrd_core, core_dc and centroid
      - none
-     - Magic extraction of the GDS
+     - DC, Magic extraction
+     - 6
+     - 5 to 12 s
+   * - hrd_pair_core, pair_core_dc
+     - none
+     - DC on the extraction with wire resistance
      - 3
-     - 3 s
+     - 13 to 18 s
 
-The flow_pair row was not part of that run. It was measured with `signoff sim signoff/hrd.toml flow_pair --corner tt` while the flow bench ran beside it by the same command, on the same machine with other work running. Both took 136 s, and 142 s in a second such run, against 120 s for the flow bench in the CI run. It adds one OpenROAD run of about two minutes of two cores to CI. signoff can start it beside the flow bench, which set the end of the spec check in that run, but its effect on the whole CI time was not measured.
+signoff/hrd.toml took 1297 s for its rows and 202 s for its three planted faults. The function run at tt set the end of its rows (1148 s), and the model, flows and short benches filled the cores around it. signoff/hrd_pair.toml ran beside it and took 1033 s for its rows and 80 s for its fault, whose catching row is an operating-point bench. signoff/hrd_core.toml and signoff/hrd_pair_core.toml ended about 2 and 6 minutes into the checks; the pair cell's extraction with wire resistance and its DRC are most of the latter.
 
-The whole of .ci/run took 1165 s: about 25 s to build and run the unit tests, 984 s for the rows of signoff/hrd.toml, 125 s for its three planted faults and about 40 s for signoff/hrd_core.toml. signoff started the three function runs and the hr samples at once, then gain and psrr from about 500 s, and the short benches from 834 s on. The function runs ended at 834 s and the flow, which started at 881 s, set the end of the spec check at 1000 s. The function run is the only one longer than the 5 minutes aimed at for a single run, because it simulates the whole sequencer as transistors, and at about 13 minutes it is the longest single piece of CI. The run took 7860 CPU seconds in all, so a machine with 2 cores would take a little over an hour.
+Several choices pay for the pair's benches, which add twelve runs of two channels each:
 
-signoff/hrd_pair_core.toml came after that run. Alone, with two jobs, it took 192 s of wall time and 283 CPU seconds (commit 45ab5fc): 78 s of DRC, 35 s of LVS, 112 s to extract the pair with wire resistance, about 15 s for each corner of pair_core_dc and 51 s for its fault. CI will take about that much longer, less what runs beside the channel's longer benches.
+- The function bench runs the co-simulated sequencer at ss_cold and ff_hot (benches/function_run.py), and keeps the whole sequencer as transistors at tt, where it shows the netlist counting. The transistor runs at ss_cold and ff_hot had taken about 13 minutes each.
+- The lo and lob lines are driven by buf_4 rather than buf_6, whose sharper edges cost every co-simulated run about a tenth more time (Design failures, Pair sequencer's lines past the drivers' limits).
+- The psrr runs end 0.1 ms sooner and the hr runs start their zero segment 0.1 ms sooner (Record lengths).
+- The model bench compares the model with the transistors on runs of 0.52 ms, for the channel and for the pair, instead of the gain bench's 1.07 ms.
+- The pair's planted fault is caught by its test-mode row, from operating points, instead of by rerunning the pair bench.
+- The pair's rows are a configuration of their own, which `make test` runs beside the channel's, so that its long runs start at once instead of after every row of the channel.
 
-The changes of the offset and test-mode work added ten testmode samples at tt (about 200 CPU seconds), four more AC runs in each loops run, and the centroid bench. The hr runs took about 4 s longer on average than before, with the commutator's edges, and the startup and model runs about 10 s shorter.
-
-Four changes brought the CI time from 56 minutes to 20:
-
-- gain, hr and psrr co-simulate the sequencer's logic, about 5 times faster than with the transistor sequencer (hr at tt, 94 s against 495 s on the schematic at the same load).
-- The input units of the drawn core are two fingers of 40 um instead of eight of 10 um. Magic extracts each finger as its own device, so the eight-finger core doubled the channel's MOS count and made the gain bench 2.3 times slower than on the schematic. With two fingers the extracted core costs 1.18 times the schematic's run time (gain bench at tt, transistor sequencer, 343 s against 291 s one after the other).
-- The startup bench co-simulates the sequencer's logic (above), and takes 74 s a corner instead of about 385 s. Its three runs had started only after every psrr sample and set the end of CI.
-- The function bench holds the +1 envelope for 0.5 ms instead of 1 ms, and the startup reference ends at 0.41 ms instead of 1.01 ms. On the extracted core the function run at tt took 16.7 minutes with the 3.07 ms record and 12.0 minutes with 2.57 ms (`signoff sim` at a load of 3 to 6).
+A whole CI run before the last four of these, on commit dc37b3e, took 2110 s and 13234 CPU seconds, with other work on the machine.
 
 Without chgtol=1e-16 the function run at tt took 12.1 minutes against 16.7 with it and gave the same gain to six digits, so the charge tolerance costs about a third of each transistor-sequencer run. It is kept, because the sequencer once miscounted without it.
+
+Earlier changes brought the CI time from 56 minutes to 20, before the pair: gain, hr and psrr co-simulate the sequencer's logic (hr at tt, 94 s against 495 s with the transistor sequencer), the input units of the drawn core are two fingers of 40 um instead of eight of 10 um (the extracted core costs 1.18 times the schematic's run time), the startup bench co-simulates the logic, and the function bench holds the +1 envelope for 0.5 ms instead of 1 ms.
 
 Agreement of the two forms
 --------------------------

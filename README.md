@@ -17,50 +17,60 @@ arowana-demod is a harmonic-rejection synchronous demodulator for one resolver w
 
 ## Results
 
-Figures from the latest whole run of `signoff run` on both configurations, made by .ci/run in a fresh clone of commit d228bfa with ../shared beside it, which took 1165 s on 8 cores and ended in SIGNOFF PASS for both signoff/hrd.toml and signoff/hrd_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for every channel row, because part of the netlist is schematic, and its notes list the blocks that were not extracted, which leave out hrd_core. Rows with samples give the worst of ten fixed-seed mismatch samples. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot. doc/datasheet.rst gives the least, typical and greatest value of every row.
+Figures from the latest whole run of .ci/run in a fresh clone of commit ec7590e with ../shared beside it and an empty HOME, which took 1531 s and 10182 CPU seconds on 8 cores and ended in SIGNOFF PASS for all four configurations: signoff/hrd.toml, signoff/hrd_pair.toml, signoff/hrd_core.toml and signoff/hrd_pair_core.toml. In every channel row the core is Magic's extraction of layout/hrd_core.tcl with its capacitances, in every pair row the two cores are the extraction of the pair cell, and hrd_bias, hrd_tia, hrd_decap, hrd_iref and the sequencer are schematics. signoff's own table therefore says "met on the schematic" for those rows, because part of the netlist is schematic. Rows with samples run ten fixed-seed mismatch draws, each draw at every corner that the row names, and the table gives the worst of them. The tt column is the worst at tt, and the last column the worst over tt, ss_cold and ff_hot. doc/datasheet.rst gives the least, typical and greatest value of every row of the channel.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, demodulated gain | 1.679 to 2.371 V/V | 1.980 | tt only | met |
-| function, demodulated gain | 1.679 to 2.371 V/V | 1.980 | 1.917 (ff_hot) | met |
-| settling | at most 1 % | 5.1e-8 % | 2.6e-5 % (ff_hot) | met |
-| hr3, under mismatch | at least 34 dB | 52.5 dB | 52.2 dB (ff_hot) | met |
-| hr5, under mismatch | at least 34 dB | 57.0 dB | 56.5 dB (ff_hot) | met |
-| gain | 4.5 to 7.5 dB | 5.93 dB | 5.66 dB (ff_hot) | met |
-| psrr, under mismatch | at least 45 dB | 72.8 dB | 67.9 dB (ss_cold) | met |
-| cmfb_pm, by double injection | at least 50 deg | 71.6 deg | 66.9 deg (ff_hot) | met |
+| function_tt, demodulated gain | 1.679 to 2.371 V/V | 2.003 | tt only | met |
+| function, demodulated gain | 1.679 to 2.371 V/V | 2.003 | 1.952 (ff_hot) | met |
+| settling | at most 1 % | 2.5e-6 % | 1.0e-3 % (ss_cold) | met |
+| hr3, under mismatch | at least 34 dB | 53.5 dB | 53.0 dB (ff_hot) | met |
+| hr5, under mismatch | at least 34 dB | 57.3 dB | 57.2 dB (ff_hot) | met |
+| gain | 4.5 to 7.5 dB | 6.03 dB | 5.81 dB (ff_hot) | met |
+| psrr, under mismatch | at least 45 dB | 74.9 dB | 72.3 dB (ss_cold) | met |
+| cmfb_pm, by double injection | at least 50 deg | 72.1 deg | 68.1 deg (ff_hot) | met |
 | test_ratio (both outer paths) | 1.38572 to 1.44228 | 1.3976 | tt only | met |
-| vocm | 0.88 to 0.92 V | 0.9007 V | 0.8993 V (ss_cold) | met |
-| power | at most 1.2 mW | 0.368 mW | tt only | met |
-| loops_pm (differential loop at 5 and 0 pF, servo) | at least 50 deg | 75.8 deg | 75.8 deg (ss_cold) | met |
-| startup | at most 1 % | 1.6e-3 % | 1.6e-3 % (tt) | met |
-| model_agreement (model against transistors) | at most 0.3 dB | 0.0002 dB | 0.011 dB (ss_cold) | met |
-| seq_bench, seq_reset | 0 | 0, 0 | logic, no corners | met |
-| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns, at most 0 | 0.79 ns, 0.27 ns, 0 | the flow's own corners | met |
-| hr3_stretch, hr5_stretch | at least 45 dB | 52.5, 57.0 dB | 52.2, 56.5 dB (ff_hot) | met (stretch) |
-| noise_stretch | at most 80 nV/rtHz | 604 nV/rtHz | 617 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
-| model_hr3 (project, model) | at least 34 dB | 54.1 dB | 53.4 dB (ff_hot) | met |
-| gm_outer_pair (project) | 0.9 to 1.1 | 1.020 | 1.026 (ss_cold) | met |
-| vsum_window (project) | 0.15 to 0.45 V | 0.282 to 0.309 V | 0.265 V (ff_hot), 0.334 V (ss_cold) | met |
-| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.211 V, 0.591 V | 1.216 V, 0.591 V (ff_hot) | met |
-| offset (project) | at most 2.0 mV | 0.65 mV | 0.68 mV (ff_hot) | met |
-| test_ratio_samples (project, 10 samples at tt) | 1.38572 to 1.44228 | 1.3932 to 1.4030 | tt only | met |
-| test_polarity (project) | above 0 | 1.250 V/V | tt only | met |
-| saturation (project) | at least 50 mV | 97 mV | 70 mV (ss_cold) | met |
+| vocm | 0.88 to 0.92 V | 0.9007 V | 0.8994 V (ss_cold) | met |
+| power | at most 1.2 mW | 0.367 mW | tt only | met |
+| loops_pm (differential loop at 5 and 0 pF, servo) | at least 50 deg | 76.2 deg | 75.8 deg (ss_cold) | met |
+| startup | at most 1 % | 1.8e-3 % | 2.8e-3 % (ss_cold) | met |
+| model_agreement (model against transistors, channel and both channels of the pair) | at most 0.3 dB | 0.0024 dB | 0.011 dB (ss_cold) | met |
+| seq_bench, seq_reset (both sequencers) | 0 | 0, 0 | logic, no corners | met |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns, at most 0 | 0.82 ns, 0.27 ns, 0 | the flow's own corners | met |
+| hr3_stretch, hr5_stretch | at least 45 dB | 53.5, 57.3 dB | 53.0, 57.2 dB (ff_hot) | met (stretch) |
+| noise_stretch | at most 80 nV/rtHz | 577 nV/rtHz | 587 nV/rtHz (ss_cold) | missed (stretch, an estimate) |
+| model_hr3 (project, model) | at least 34 dB | 54.0 dB | 53.7 dB (ff_hot) | met |
+| gm_outer_pair (project) | 0.9 to 1.1 | 1.033 | 1.036 (ss_cold) | met |
+| vsum_window (project) | 0.15 to 0.45 V | 0.277 to 0.321 V | 0.261 V (ff_hot), 0.343 V (ss_cold) | met |
+| out_high, out_low (project) | at most 1.25 V, at least 0.55 V | 1.208 V, 0.592 V | 1.214 V, 0.587 V (ff_hot) | met |
+| offset (project) | at most 2.0 mV | 1.16 mV | 1.20 mV (ff_hot) | met |
+| test_ratio_samples (project, 10 draws at tt) | 1.38572 to 1.44228 | 1.3950 to 1.4013 | tt only | met |
+| test_polarity (project) | above 0 | 1.264 V/V | tt only | met |
+| saturation (project) | at least 50 mV | 97 mV | 66 mV (ss_cold) | met |
 | saturation_hot_low_supply (project) | at least 50 mV | 75 mV at 125 C and 1.62 V | tt only | met |
-| cmfb_pm_unloaded (project, outputs at 0 pF) | at least 50 deg | 65.0 deg | 59.0 deg (ff_hot) | met |
-| core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3966 (ff_hot) | met, core alone |
+| cmfb_pm_unloaded (project, outputs at 0 pF) | at least 50 deg | 65.4 deg | 60.0 deg (ff_hot) | met |
+| flow_pair_slack_slow, flow_pair_slack_fast, flow_pair_violations (project) | at least 0 ns, 0 ns, at most 0 | 0.79 ns, 0.27 ns, 0 | the flow's own corners | met |
+| pair_gain_match (signoff/hrd_pair.toml, 10 draws at tt) | at most 0.3 % | 0.153 % | tt only | met |
+| pair_gain_match_corners (nominal) | at most 0.3 % | | 0.013 % (ss_cold) | met |
+| pair_angle (10 draws at tt) | at most 30 arcmin | 10.3 arcmin | tt only | met |
+| pair_angle_corners (nominal) | at most 30 arcmin | | 2.7 arcmin (ss_cold) | met |
+| pair_crosstalk (10 draws at tt) | at least 60 dB | 126.4 dB | tt only | met |
+| pair_crosstalk_corners (nominal) | at least 60 dB | | 160.6 dB (ss_cold) | met |
+| pair_test_ratio (both channels) | 1.38572 to 1.44228 | 1.3976 | tt only | met |
+| pair_iref_margin | at least 50 mV | 94 mV | 72 mV (ss_cold) | met |
+| core_ratio (signoff/hrd_core.toml) | 1.38572 to 1.44228 | 1.3978 | 1.3959 (ff_hot) | met, core alone |
 | centroid (signoff/hrd_core.toml) | at most 0 pitch beyond the layout's claim | 0 | 0 | met, drawn layout |
+| pair_core_ratio (signoff/hrd_pair_core.toml) | 0.9995 to 1.0005 | 1.00000 | 1.00000 | met, pair cell alone, with wire resistance |
 
-gm_outer_pair runs hrd_gm's schematic alone, core_ratio runs the extracted core alone, and centroid reads the drawn core's own extraction. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched its schematic in LVS, and it measures 184.5 by 110.3 um (20347 um2). All five planted faults were caught in that run: the servo's integrating capacitor with its array range left out (one 1.8 pF unit for eleven) fails loops_pm at 32.7 degrees, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.50 to 25.56 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench with 146 failures, a unit's gate left unconnected in the layout fails LVS, and two units of different paths swapped in the layout's order table, which LVS passes, fail centroid by 0.2 pitch.
+gm_outer_pair runs hrd_gm's schematic alone, core_ratio runs the extracted core alone, and centroid reads the drawn core's own extraction. The model rows come from the real-number model with its parameters from block decks of the same corner. In the same run the drawn core and the pair cell passed the kit's KLayout DRC deck and Magic's full rules with no error and matched their schematics in LVS. The core measures 241.5 by 147.6 um (35641 um2) and the pair cell 497.4 by 154.2 um (76700 um2). All seven planted faults were caught in that run: the servo's integrating capacitor with its array range left out fails loops_pm at 33.5 degrees, the middle path's degeneration string drawn with the outer paths' seven units (in schematic and layout alike) fails model_hr3 at 25.66 to 25.70 dB (model, over the three corners), the Johnson feedback taken without its inversion fails seq_bench with 370 failures over both sequencers, the pair's cos drivers taken one phase off fail pair_test_ratio at 0.716, a unit's gate left unconnected in the core's layout fails LVS, two units of different paths swapped in the core's order table, which LVS passes, fail centroid by 0.2 pitch, and the pair cell's cos lo lines drawn without the mirror fail LVS.
 
-The output offset is the zero-input mean of the hr bench. Over the 30 samples it lies between -0.68 and +0.31 mV, 0.17 % of the 0.396 V full scale at worst, against -12.6 to +9.1 mV in the zero-input segments of the sign-off's hr runs on the design before the summing-node sinks were commutated (schematic blocks, extracted core; doc/datasheet.rst, Output offset).
+The output offset is the zero-input mean of the hr bench. Over its ten draws at three corners it lies between -1.20 and +0.60 mV, 0.30 % of the 0.40 V full scale at worst. The draws differ from those of earlier runs because the core's devices changed. The pair's two channels differ in gain by -0.120 to +0.153 % over ten draws at tt (sigma 0.084 %), against 0.118 % sigma for one channel's gain before the core's strings and tails were enlarged, and their angle error, offsets included, is at most 10.3 arcmin (doc/datasheet.rst, Quadrature pair).
 
 The noise row is an estimate from .noise with each switch state frozen, in which the commutated sources, ahead of the quads and behind the sink commutator, are taken at the carrier's odd harmonics (doc/benches.rst). The summing-node sinks' thermal noise sets it, and it stays far above the stretch row, which gates nothing.
 
-The weight ratio is held to its window at typical by the specification, and over ten mismatch samples at tt by the project's row test_ratio_samples, which the quads' switches of W 1.68 and L 7 and the 0.69 um degeneration resistors brought inside the window (doc/datasheet.rst, Test mode).
+The weight ratio is held to its window at typical by the specification, and over ten mismatch draws at tt by the project's row test_ratio_samples, which the quads' switches of W 1.68 and L 7 brought inside the window (doc/datasheet.rst, Test mode).
 
-signoff/pending was empty for that run. It now holds one row, the pair sequencer's flow violations, which came after it (Sequencer). The ten crossed corners, run once outside CI after these changes, are in doc/corners.rst.
+signoff/pending is empty. The ten crossed corners of doc/corners.rst were run once outside CI before the core's strings and tails, the lo drivers and the pair were changed, and were not run again since.
 
 ## Blocks
 
