@@ -114,11 +114,12 @@ records: all
 # of the pair bench; after a whole sign-off run, PAIR_RUNS=build/signoff/hrd/spec/pair reuses its
 # samples, and otherwise the pair bench runs here first
 PAIR_RUNS ?=
+PAIR_RUN_NAME ?= $(or $(PAIR_RUNS),build/records/pair/spec/pair)
 pair-records: all
 	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
 	$(if $(PAIR_RUNS),,signoff sim signoff/hrd.toml pair --corner tt --out build/records/pair)
 	$(PYTHON) scripts/pair_records.py build/records/model/spec/model/tt/model_pair_params.txt \
-	    $(or $(PAIR_RUNS),build/records/pair/spec/pair) $(RECORDS) build/records/pair_work
+	    $(or $(PAIR_RUNS),build/records/pair/spec/pair) $(RECORDS) build/records/pair_work "$(PAIR_RUN_NAME)"
 
 # datasheet plots from the records and from the spec values of a whole signoff run, which
 # `make plots VALUES=build/signoff/hrd/spec/values.csv` copies into doc/records first

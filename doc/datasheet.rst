@@ -265,7 +265,7 @@ The nominal figures are mostly the method's own error. With two identical channe
 
 .. image:: plots/pair_angle.png
 
-The records in doc/records (`make pair-records`) take the pair's model, each channel's transconductances from the drawn pair cell and its summing stage from the channel's deck, scale each channel's gain and set its offset to those of each of the ten draws above, and turn the rotor through a whole electrical turn at 50 Hz and at 1 kHz with 5 % third and 3 % fifth harmonic in both windings. pair_records.txt gives, for each draw and rate, the worst angle error of the carrier-period means, the mean error (the lag that the summing stage's pole gives a rotating angle) and the worst error about that lag, each against the 30 arcmin row.
+The records in doc/records (`make pair-records`) take the pair's model, each channel's transconductances from the drawn pair cell and its summing stage from the channel's deck, scale each channel's gain and set its offset to those of each of the ten draws above, and turn the rotor through a whole electrical turn at 50 Hz and at 1 kHz with 5 % third and 3 % fifth harmonic in both windings. pair_records.txt gives, for each draw and rate, the worst angle error of the carrier-period means, the mean error (the lag that the summing stage's pole gives a rotating angle) and the worst error about that lag, each against the 30 arcmin row, and the plot above draws the 50 Hz turns about their lag with the transistor pair's static angles. At 50 Hz the worst error over the ten draws is 24.5 arcmin, of which 13.1 arcmin is the lag, and 11.4 arcmin about the lag. At 1 kHz the lag is 4.25 degrees and the period means scatter by up to 54 arcmin about it, so the records list that rate as missed against the row, which holds for static angles. A carrier period then spans 36 degrees of rotation, and a system that tracks such a rate must take out the lag and filter the output more finely than a period mean.
 
 Layout
 ------

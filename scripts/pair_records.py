@@ -2,9 +2,9 @@
 """Angle records of the pair's model: a full electrical turn at each rotation rate, with the
 winding's odd harmonics, for the gains and offsets of each sample of the pair bench at tt.
 
-Usage: pair_records.py PAIR_PARAMS RUNS OUTDIR WORK, where PAIR_PARAMS is the
-model_pair_params.txt that the model bench wrote at tt and RUNS the pair bench's folder
-of one sign-off run (its tt_sample_N/post.log files).  Writes CSV files and a summary
+Usage: pair_records.py PAIR_PARAMS RUNS OUTDIR WORK [RUN], where PAIR_PARAMS is the
+model_pair_params.txt that the model bench wrote at tt, RUNS the pair bench's folder
+of one sign-off run (its tt_sample_N/post.log files) and RUN words that name that run.  Writes CSV files and a summary
 to OUTDIR, with the transistor pair's error at each of its bench's angles, and the
 model's runs to WORK.
 """
@@ -114,10 +114,11 @@ def write_csv(path, header, rows):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: pair_records.py PAIR_PARAMS RUNS OUTDIR WORK", file=sys.stderr)
+    if len(argv) not in (5, 6):
+        print("usage: pair_records.py PAIR_PARAMS RUNS OUTDIR WORK [RUN]", file=sys.stderr)
         return 2
-    params_path, runs, outdir, work = argv[1:]
+    params_path, runs, outdir, work = argv[1:5]
+    run_name = argv[5] if len(argv) == 6 else runs
     os.makedirs(outdir, exist_ok=True)
     os.makedirs(work, exist_ok=True)
     try:
@@ -143,8 +144,8 @@ def main(argv):
         return 1
 
     lines = [GENERATED.strip(),
-             "pair model at tt (%s), each channel's gain and offset from the pair bench's samples in %s"
-             % (params_path, runs),
+             "pair model at tt (%s), each channel's gain and offset from the pair bench's samples of %s"
+             % (params_path, run_name),
              "turns with %.0f %% 3rd and %.0f %% 5th harmonic in both windings; angle error of each carrier"
              " period against the angle at its middle" % (100 * WINDING_H3, 100 * WINDING_H5)]
     rows = []
