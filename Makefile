@@ -111,13 +111,13 @@ records: all
 	$(PYTHON) scripts/model_records.py build/records/model/spec/model/tt/model_params.txt $(RECORDS) build/records/work
 
 # angle records of the pair's model over whole turns, with the gains and offsets of each tt sample
-# of the pair bench; after a whole sign-off run, PAIR_RUNS=build/signoff/hrd/spec/pair reuses its
+# of the pair bench; after a whole sign-off run, PAIR_RUNS=build/signoff/hrd_pair/spec/pair reuses its
 # samples, and otherwise the pair bench runs here first
 PAIR_RUNS ?=
 PAIR_RUN_NAME ?= $(or $(PAIR_RUNS),build/records/pair/spec/pair)
 pair-records: all
 	signoff sim signoff/hrd.toml model --corner tt --out build/records/model
-	$(if $(PAIR_RUNS),,signoff sim signoff/hrd.toml pair --corner tt --out build/records/pair)
+	$(if $(PAIR_RUNS),,signoff sim signoff/hrd_pair.toml pair --corner tt --out build/records/pair)
 	$(PYTHON) scripts/pair_records.py build/records/model/spec/model/tt/model_pair_params.txt \
 	    $(or $(PAIR_RUNS),build/records/pair/spec/pair) $(RECORDS) build/records/pair_work "$(PAIR_RUN_NAME)"
 
