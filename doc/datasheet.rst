@@ -76,7 +76,7 @@ The characteristics below hold at the three corners of the sign-off, typical (tt
 Electrical characteristics
 --------------------------
 
-The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit ec7590e (1531 s and 10182 CPU seconds on 8 cores, SIGNOFF PASS on all four configurations), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each corner. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
+The table below is written from the spec values of `signoff run signoff/hrd.toml` in .ci/run on a fresh clone of commit ec7590e (1531 s and 10182 CPU seconds on 8 cores, SIGNOFF PASS on all four configurations), kept in doc/records/signoff_values.csv. In every channel row the core is Magic's extraction of its layout with its capacitances, and hrd_bias, hrd_tia, hrd_decap and the sequencer are schematics with estimated wire loads. Least and greatest are taken over the three corners and, where a row has samples, over ten fixed-seed mismatch draws, each at every corner of the row. Typical is the value at tt without mismatch, where the row has one. Figures from the model say so in the last column.
 
 .. include:: characteristics.rst
 
@@ -87,7 +87,7 @@ Conversion gain is the differential DC output over the input's peak amplitude. R
 Rejection against harmonic order
 --------------------------------
 
-The staircase passes the 7th, 9th and 15th harmonics with the gain of a square wave at that order (about 1/7, 1/9 and 1/15 of the fundamental) and rejects the 3rd, 5th, 11th and 13th. Even harmonics are rejected by the quads' symmetry. The bars come from the real-number model at tt, with its transconductances, transimpedance and pole taken from the block decks of the model bench (`make records`). The points are the transistor channel's 3rd and 5th harmonic rejection over the corners and mismatch samples of the sign-off run.
+The staircase passes the 7th, 9th and 15th harmonics with the gain of a square wave at that order (about 1/7, 1/9 and 1/15 of the fundamental) and rejects the 3rd, 5th, 11th and 13th. Even harmonics are rejected by the quads' symmetry. The bars come from the real-number model at tt, with its transconductances, transimpedance and pole taken from the block decks of the model bench (`make records`). The points are the transistor channel's 3rd and 5th harmonic rejection over the corners and mismatch draws of the sign-off run.
 
 .. image:: plots/rejection_orders.png
 
