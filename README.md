@@ -95,7 +95,7 @@ The layout of hrd_core places the 34 transconductor units of 2 fingers in one co
 
 ![hrd_core layout](doc/hrd_core_layout.png)
 
-The pair's two channels set their gains by the ratio of each core's degeneration strings to its feedback resistors, so the two cores are drawn as one cell, hrd_pair_core, mirrored about its centre line. The two cores are then drawn and routed alike, and a gradient along the centre line moves both alike. A gradient across it still moves the two cores' strings apart by its slope times the 190 um between the cores' centres, which only the placement of each channel's feedback resistors beside its own strings can cancel. layout/hrd_pair_core.tcl reads the drawn core from build/layout/hrd_core.gds, takes its outline and its ports from its labels when it runs, and places the sin core left of the centre line and the cos core mirrored right of it. Every route is drawn once for the sin core and mirrored for the cos core. The lo lines drop straight from each core's lower edge to the pair's ports on metal 3, all of the same length, the inputs and ibgm leave on metal 2 at the outer sides, and the summing nodes run into the gap between the cores and down to the lower edge. vdd is joined across the top on metal 3 and vss across the bottom on metal 4. The cell measures 383.4 by 116.9 um (44821 um2), and its extraction holds 306 devices, exactly twice the core's 153. In `signoff run signoff/hrd_pair_core.toml -j 2` of commit 45ab5fc it passed the kit's KLayout DRC deck and Magic's full rules and matched its schematic in LVS (218 devices once fingers are merged and dummies dropped, and 24 ports). The sin over cos transconductance ratio, extracted with wire resistance and every quad passing straight, was 1 to six digits at tt, ss_cold and ff_hot, with 13.991, 12.938 and 14.943 uS in each core. That row sees only what the drawn cell adds, because no gradient is simulated. The planted fault, the cos core's lo drops drawn without the mirror, failed LVS. The run took 192 s.
+The pair's two channels set their gains by the ratio of each core's degeneration strings to its feedback resistors, so the two cores are drawn as one cell, hrd_pair_core, mirrored about its centre line. The two cores are then drawn and routed alike, and a gradient along the centre line moves both alike. A gradient across it still moves the two cores' strings apart by its slope times the 256 um between the cores' centres, which only the placement of each channel's feedback resistors beside its own strings can cancel. layout/hrd_pair_core.tcl reads the drawn core from build/layout/hrd_core.gds, takes its outline and its ports from its labels when it runs, and places the sin core left of the centre line and the cos core mirrored right of it. Every route is drawn once for the sin core and mirrored for the cos core. The lo lines drop straight from each core's lower edge to the pair's ports on metal 3, all of the same length, the inputs and ibgm leave on metal 2 at the outer sides, and the summing nodes run into the gap between the cores and down to the lower edge. vdd is joined across the top on metal 3 and vss across the bottom on metal 4. The cell measures 497.4 by 154.2 um (76700 um2), and its extraction holds 310 devices, exactly twice the core's 155. In `signoff run signoff/hrd_pair_core.toml` of the CI run of commit ec7590e it passed the kit's KLayout DRC deck and Magic's full rules and matched its schematic in LVS (218 devices once fingers are merged and dummies dropped, and 24 ports). The sin over cos transconductance ratio, extracted with wire resistance and every quad passing straight, was 1 to six digits at tt, ss_cold and ff_hot, with 14.161, 12.967 and 15.217 uS in each core. That row sees only what the drawn cell adds, because no gradient is simulated. The planted fault, the cos core's lo drops drawn without the mirror, failed LVS.
 
 ![hrd_pair_core layout](doc/hrd_pair_core_layout.png)
 
