@@ -121,7 +121,7 @@ Several choices pay for the pair's benches, which add twelve runs of two channel
 - The pair's planted fault is caught by its test-mode row, from operating points, instead of by rerunning the pair bench.
 - The pair's rows are a configuration of their own, which `make test` runs beside the channel's, so that its long runs start at once instead of after every row of the channel.
 
-A whole CI run before the last four of these, on commit dc37b3e, took 2110 s and 13234 CPU seconds, with other work on the machine.
+A second whole run, on commit b6e3e67, which differs from ec7590e in documents, records and the pair-records target only, took 1516 s and 9940 CPU seconds and ended the same way. A whole CI run before the last four of these, on commit dc37b3e, took 2110 s and 13234 CPU seconds, with other work on the machine.
 
 Without chgtol=1e-16 the function run at tt took 12.1 minutes against 16.7 with it and gave the same gain to six digits, so the charge tolerance costs about a third of each transistor-sequencer run. It is kept, because the sequencer once miscounted without it.
 
