@@ -65,7 +65,7 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - The same flow on hrd_seq_pair (scripts/flow_seq.sh hrd_seq_pair, in build/flow/hrd_seq_pair), with its own constraints (flow/hrd_seq_pair.sdc). Each lo and lob line is loaded with 0.233 pF, two quad switch gates of 92 fF each when on and 50 fF of wire, and each chop line with 85 fF. chop's skew is taken to its own channel's lo1, and channel_skew_slow_ns and channel_skew_fast_ns give the largest difference in arrival between a cos line and its sin line.
    * - pair
      - gain_match_pct, angle_err_arcmin, crosstalk_db, each channel's gain and offset, the error at each angle
-     - The quadrature pair (spice/hrd_pair_cosim.spice) with the drawn pair cell extracted and the co-simulated sequencer. benches/stimulus.spice serves the sin winding and outputs, and the cos winding and outputs get the same leg models and loads. From lo1's first rise the sin winding carries 200 mV times sin(theta) and the cos winding 200 mV times cos(theta) on one carrier, in 0.2 ms segments at theta = 0, 180, 45, 90, 315, 270, 135 and 225 degrees, each boundary at a carrier zero crossing. The order puts 90 and 270 after angles of equal cosine, and 0 and 180 after the zero-input start and each other, so that what is left of the previous segment's settling drops out of the crosstalk. Each segment's last carrier-period mean gives the angle atan2(sin, cos), offsets included, and angle_err_arcmin is the worst error over the eight angles. Each channel's gain is fitted over all eight angles, in which the sines and cosines sum to zero and the offsets drop out, and gain_match_pct is the sin gain over the cos gain less one, with its sign in gain_match_signed_pct. crosstalk_db is the worse of the two channels' output for the other winding at full scale (90 against 270 degrees for the cos output, 0 against 180 for the sin output) below its own. With two identical channels the model reads 0.003 % and 0.56 arcmin, the method's own error from the settling left at each segment's end.
+     - The quadrature pair (spice/hrd_pair_cosim.spice) with the drawn pair cell extracted and the co-simulated sequencer. benches/stimulus.spice serves the sin winding and outputs, and the cos winding and outputs get the same leg models and loads. From lo1's first rise the sin winding carries 200 mV times sin(theta) and the cos winding 200 mV times cos(theta) on one carrier, in 0.2 ms segments at theta = 0, 180, 45, 90, 315, 270, 135 and 225 degrees, each boundary at a carrier zero crossing. The order puts 90 and 270 after angles of equal cosine, and 0 and 180 after the zero-input start and each other, so that what is left of the previous segment's settling drops out of the crosstalk. Each segment's last carrier-period mean gives the angle atan2(sin, cos), offsets included, and angle_err_arcmin is the worst error over the eight angles. Each channel's gain is fitted over all eight angles, in which the sines and cosines sum to zero and the offsets drop out, and gain_match_pct is the sin gain over the cos gain less one, with its sign in gain_match_signed_pct. crosstalk_db is the worse of the two channels' output for the other winding at full scale (90 against 270 degrees for the cos output, 0 against 180 for the sin output) below its own. With two identical channels the pair's model reads 0.003 % and 0.56 arcmin under the same stimulus (model/hrd_pair_run.sv with nominal parameters, run once outside CI), the method's own error from the settling left at each segment's end.
    * - pair_testmode
      - ratio (four times), each channel's path gains, match_a_pct, match_b_pct, match_c_pct
      - As testmode, on the whole pair with its sequencer as transistors held in reset and test mode applied to both channels, the same DC input on both windings. The ratio is printed for both outer paths of both channels, and each path's sin gain over its cos gain less one in %.

@@ -261,7 +261,7 @@ The pair bench drives the sin winding with 200 mV times sin(theta) and the cos w
      - 1.3976 at tt
      - 1.38572 to 1.44228
 
-The nominal figures are mostly the method's own error. With two identical channels the period mean that ends each segment still holds a little of the settling from the segment before: the pair's model with two identical channels reads 0.56 arcmin and 0.003 % of gain match at tt, and the transistor pair 2.7 arcmin at ss_cold, where the summing stage's pole lies lower. The crosstalk comes from what the channels share in the simulation, the supply through its bond, vcm, iref and the sequencer, and from the capacitance between the two cores' wires in the drawn cell. Coupling through the substrate is not modelled. hrd_iref keeps at least 72 mV of headroom over its devices' saturation at ss_cold and sources 9.7 to 10.0 uA into each channel over the corners (pair_iref bench, row pair_iref_margin).
+The nominal figures are mostly the method's own error. With two identical channels the period mean that ends each segment still holds a little of the settling from the segment before: the pair's model with two identical channels reads 0.56 arcmin and 0.003 % of gain match at tt (model/hrd_pair_run.sv with nominal parameters under the pair bench's stimulus, run once outside CI), and the transistor pair 2.7 arcmin at ss_cold, where the summing stage's pole lies lower. The crosstalk comes from what the channels share in the simulation, the supply through its bond, vcm, iref and the sequencer, and from the capacitance between the two cores' wires in the drawn cell. Coupling through the substrate is not modelled. hrd_iref keeps at least 72 mV of headroom over its devices' saturation at ss_cold and sources 9.7 to 10.0 uA into each channel over the corners (pair_iref bench, row pair_iref_margin).
 
 .. image:: plots/pair_angle.png
 

@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Supply ripple commutated by the quads lands at 90, 110, 30 and 170 kHz, which the 100 kHz bin misses.
      - serious
      - The same sample is run with and without 50 mV at 100 kHz, and the rejection comes from the rms of the output difference over 200 us.
-     - benches/psrr.sp (row psrr, 10 samples), tests/test_measure.py (a 90 kHz-only difference)
+     - benches/psrr.sp (row psrr, ten draws, each at every corner), tests/test_measure.py (a 90 kHz-only difference)
    * - R8
      - With offset and vocm tolerance the output reached 1.27 V at ss_cold.
      - moderate
@@ -146,12 +146,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The output offset was set by the unchopped summing-node sinks and the feedback resistors: -12.6 to +9.1 mV over the 30 hr runs of the sign-off, up to 3.2 % of the 0.39 V full scale, or 1.8 degrees of a resolver's angle.
      - serious
      - The sinks and trim units are commutated between sump and sumn by four switches at lo1's timing, driven by chop and chopb from two buf_2 drivers of their own, static in test mode. Rf and the OTA are sized for matching (R22). The hr bench prints the zero-input offset.
-     - benches/hr.sp (row offset, at most 2 mV, 10 samples at every corner), tests/test_measure.py (offset of either sign), tb/hrd_seq_tb.sv (chop against lo1)
+     - benches/hr.sp (row offset, at most 2 mV, ten draws, each at every corner), tests/test_measure.py (offset of either sign), tb/hrd_seq_tb.sv (chop against lo1)
    * - R16
      - The test-mode ratio spread from 1.3833 to 1.4121 over 10 samples at tt, with 2 of 20 below 1.38572, because the unselected quads' switches (W 0.42, L 1.5) mismatch by about 0.4 %.
      - serious for production
      - The switches are W 1.68 and L 7, about 4.3 times the matching and the same Ron of 21 kOhm, and the degeneration resistors are 0.69 um wide for half the weights' own spread. Ten samples at tt now give 1.3932 to 1.4030 (testmode bench, `signoff sim` at tt, schematic blocks and extracted core).
-     - benches/testmode.sp (row test_ratio_samples, 10 samples at tt)
+     - benches/testmode.sp (row test_ratio_samples, ten draws at tt)
    * - R17
      - Nothing checked the core's common centroid: a placement with a path's units at one end of the row passes DRC, LVS, core_ratio and the gate fault.
      - moderate
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Two channels each at the 2 mV offset row move atan2 by 2.83 mV / 390 mV, 25 arcmin at the worst angle, over the 20 arcmin first planned for the pair before any gain mismatch.
      - moderate
      - The pair's angle row is 30 arcmin, 25 from the offsets and 5 from a gain match of 0.3 %, with an aim of 10.
-     - benches/pair.sp (rows pair_angle, 10 samples at tt, and pair_angle_corners), tests/test_pair.py (offsets and gain mismatch against the known angle error)
+     - benches/pair.sp (rows pair_angle, ten draws at tt, and pair_angle_corners), tests/test_pair.py (offsets and gain mismatch against the known angle error)
    * - R24
      - A pair run simulates two channels, so pair rows with samples at all three corners would add about as much CPU time as the channel's whole sign-off and pass 30 minutes.
      - moderate
@@ -200,5 +200,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R35
      - The gain bench with 30 draws at tt gave a conversion gain sigma of 0.118 %, so two channels differ by about 0.17 % sigma and the worst of ten draws lies near the 0.3 % row.
      - serious
-     - The degeneration string units are 1.41 by 225.45 um and the tails and reference diodes W 10 and L 8, four to five times their old areas, and the core is redrawn for them. The same 30 draws now give 0.061 % (Design failures, Gain spread of the core).
-     - benches/pair.sp (row pair_gain_match, 10 samples at tt, and pair_gain_match_corners), signoff/hrd_core.toml (core_ratio, centroid and its faults on the redrawn core)
+     - The degeneration string units are 1.41 by 225.45 um and the tails and reference diodes W 10 and L 8, four to five times their old areas, and the core is redrawn for them. The same 30 draws now give 0.061 % (gain bench, `signoff sim` at tt, schematic blocks and extracted core; Design failures, Gain spread of the core), and the pair's ten draws at tt differ by -0.120 to +0.153 % (CI run of commit ec7590e).
+     - benches/pair.sp (row pair_gain_match, ten draws at tt, and pair_gain_match_corners), signoff/hrd_core.toml (core_ratio, centroid and its faults on the redrawn core)

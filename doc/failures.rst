@@ -137,7 +137,7 @@ Pair sequencer's lines past the drivers' limits
 The pair's flow (scripts/flow_seq.sh hrd_seq_pair) gives each lo and lob line two quad switch gates and 50 fF of wire. Each gate holds 92 fF with its gate at vdd and its channel at the summing node's 0.3 V, at tt, ss_cold and ff_hot alike, so a line carries 0.233 pF (scratch AC deck). The kit's buf_2 is rated for 0.149 pF and a 1.5 ns transition at ss_n40C_1v60.
 
 - The first run reported no violation, because repair_design had put a buf_16 between each of the twelve lo and lob drivers and its line. The routed block then drove the lines with buf_16, unlike the netlists that the benches simulate. The do-not-touch hook (flow/keep_drivers.tcl) now marks the buf_2 drivers' output nets too, so the flow leaves them as drawn in the RTL.
-- With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run by hand). A buf_4 is rated for 0.259 pF at that corner.
+- With the lines kept, the flow reports 12 capacitance and 12 slew violations at the slow corner (2.34 ns transitions), with positive slack at both corners (flow_pair bench, `signoff sim`). hrd_seq timed with the same 0.233 pF on its lo lines, instead of the 62 fF of its constraints, gives 6 and 6 and the same slacks (a copy of flow/hrd_seq.sdc, flow run outside signoff). A buf_4 is rated for 0.259 pF at that corner.
 
 Every lo and lob line of both sequencers was then driven by a sky130_fd_sc_hd__buf_6, rated for 0.363 pF at ss_n40C_1v60, and flow/hrd_seq.sdc took the same 0.233 pF per line. Both flows reported no violation. The sharper edges cost every co-simulated bench run time, though: the hr bench at tt without mismatch took 117 s with buf_2, 131 s with buf_4 and 144 s with buf_6 (`signoff sim`, three copies run side by side), and the first whole CI run with the pair took 41 minutes. The drawn lo wires inside the core and the pair cell hold 8.1 to 8.6 fF of capacitance per line in the extraction, well inside the 50 fF that the constraints allow, so the lines are now driven by buf_4, rated for 0.259 pF. The channel and each channel of the pair keep the same drive as each other, and chop and chopb keep their buf_2 drivers (85 fF). Both flows report no violation, with slacks of 0.82 and 0.27 ns (hrd_seq) and 0.79 and 0.27 ns (hrd_seq_pair) at the slow and fast corners, 3.49 and 3.70 ns from the clock to lo at ss_n40C_1v60, and at most 1.7 ps between a cos line and its sin line (flow and flow_pair benches, `signoff sim`).
 
@@ -201,3 +201,10 @@ hrd_iref takes the pair's 10 uA into an NMOS diode and sources 10 uA into each c
 - A separate cascode-bias leg, a diode of W 2 and L 20 at 5 uA, needed more than 1.6 V of Vsg, and its sink fell into triode too. W 4 and W 8 at L 8 left that sink 50 and 24 mV short.
 
 The mirror devices are now W 160 and L 10 (W/L 16, in weak inversion, so their Vdsat is about 0.11 V at ss_cold) and the bias diode W 12 and L 8, which puts its Vsg between the cascodes' Vsg plus the mirror's Vdsat and vdd less its sink's Vdsat. The pair_iref bench gives a least margin of 72 mV at ss_cold, 94 mV at tt and 118 mV at ff_hot, with 9.71, 9.89 and 10.03 uA into each channel (`signoff sim signoff/hrd.toml pair_iref`, schematic blocks and extracted pair cell).
+
+Pair benches' first cuts
+------------------------
+
+- The first pair_iref deck left the reset, test and select inputs of stimulus.spice undriven, because it held no sequencer. Its operating point failed gmin and source stepping and fell back to a transient one, which the tool notes warn leaves latches unsettled. The deck now drives those pins, and its operating point converges by gmin stepping.
+- The first pair_testmode deck chose the path with `if $path eq b` in the control block, which ngspice reads as a vector named b, and the run printed no figure. The six operating points are now written out one by one, as in the testmode bench.
+- The whole CI run with the pair's rows in signoff/hrd.toml took 41 minutes, because signoff starts rows in their order and the pair's twelve runs started only after every row of the channel (Run times).

@@ -16,7 +16,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 1 {name=MN1 L=4 W=10 nf=1 mult=1 model=nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {10 uA diode, L 4 keeps its copies close at any Vds} -200 330 0 0 0.2 0.2 {}
+T {10 uA diode; at L 4 its copy at the reference leg's lower Vds gives 9.7 to 10.0 uA over the corners} -200 330 0 0 0.2 0.2 {}
 N -20 180 -20 220 {}
 N -20 280 -20 300 {}
 N -20 250 -50 250 {}
