@@ -251,8 +251,8 @@ def testmode_figures(values):
 
 
 def pair_testmode_figures(values):
-    """Both channels' test-mode ratios, each channel's path gains, and the sin over cos match of
-    each path's gain, less one, in %."""
+    """Both channels' test-mode ratios, each channel's test-mode path gains, and the sin over cos
+    match of each path's test-mode gain, less one, in %."""
     figures = []
     gains = {}
     for side in ("sin", "cos"):

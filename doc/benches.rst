@@ -29,7 +29,7 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - .ac in reset. The differential loop is broken at the OTA's input gates, the common-mode loop between the CMFB amplifier's output and the gates that it controls, and the servo at its sense gates, one at a time with the others closed. Each break holds a 0 V source from the driving side to the gates and a current source into the gates, which take turns in two .ac runs. With Tv = -v(driving side)/v(gates) from the first and Ti = -i(from the driving side)/i(into the gates) from the second, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection), which keeps the loading of both sides. The margin is read where abs(T) first falls through 1, folded into -180 to 180 degrees. The differential and common-mode loops are then run again with both 5 pF output loads set to 0 pF, the lightest load that the datasheet allows, and the differential margin there is a third pm.
    * - testmode
      - ratio (twice), gain_a, gain_b, gain_c
-     - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
+     - Operating points in reset with test_en high, +200 mV and -200 mV DC on each selected path. Each path's test-mode gain is the difference of its two outputs over 0.4 V, and the ratio is printed for both outer paths.
    * - startup
      - settle_err_pct
      - Two runs of one deck as two ngspice processes (benches/startup_pair.py): a reference from a converged operating point, and a power-up from every node at zero with a 20 us supply ramp and reset held to 50 us, both with the full-scale resolver. The error is the power-up's period mean at 1 ms against the reference's last period, which ends at 0.4 ms, when the reference has long settled. No figure is printed when the reference gain lies outside the function limits, when vocm or V(sum) lies outside its window at 1 ms, or when an operating point fell back to a transient.
@@ -67,8 +67,8 @@ The testmode and loops benches, and the function bench at tt, run the whole synt
      - gain_match_pct, angle_err_arcmin, crosstalk_db, each channel's gain and offset, the error at each angle
      - The quadrature pair (spice/hrd_pair_cosim.spice) with the drawn pair cell extracted and the co-simulated sequencer. benches/stimulus.spice serves the sin winding and outputs, and the cos winding and outputs get the same leg models and loads. From lo1's first rise the sin winding carries 200 mV times sin(theta) and the cos winding 200 mV times cos(theta) on one carrier, in 0.2 ms segments at theta = 0, 180, 45, 90, 315, 270, 135 and 225 degrees, each boundary at a carrier zero crossing. The order puts 90 and 270 after angles of equal cosine, and 0 and 180 after the zero-input start and each other, so that what is left of the previous segment's settling drops out of the crosstalk. Each segment's last carrier-period mean gives the angle atan2(sin, cos), offsets included, and angle_err_arcmin is the worst error over the eight angles. Each channel's gain is fitted over all eight angles, in which the sines and cosines sum to zero and the offsets drop out, and gain_match_pct is the sin gain over the cos gain less one, with its sign in gain_match_signed_pct. crosstalk_db is the worse of the two channels' output for the other winding at full scale (90 against 270 degrees for the cos output, 0 against 180 for the sin output) below its own. With two identical channels the pair's model reads 0.003 % and 0.56 arcmin under the same stimulus (model/hrd_pair_run.sv with nominal parameters, run once outside CI), the method's own error from the settling left at each segment's end.
    * - pair_testmode
-     - ratio (four times), each channel's path gains, match_a_pct, match_b_pct, match_c_pct
-     - As testmode, on the whole pair with its sequencer as transistors held in reset and test mode applied to both channels, the same DC input on both windings. The ratio is printed for both outer paths of both channels, and each path's sin gain over its cos gain less one in %.
+     - ratio (four times), each channel's test-mode path gains, match_a_pct, match_b_pct, match_c_pct
+     - As testmode, on the whole pair with its sequencer as transistors held in reset and test mode applied to both channels, the same DC input on both windings. The ratio is printed for both outer paths of both channels, and each path's sin test-mode gain over its cos test-mode gain less one in %.
    * - pair_iref
      - vds_margin, sin_ua, cos_ua, match_pct
      - Operating point of the whole pair with its sequencer as transistors held in reset, windings at their common mode. The margin is the least abs(Vds) - Vdsat over hrd_iref's devices, and the currents are its two outputs into the channels' iref pins.

@@ -1,7 +1,7 @@
 arowana-demod datasheet
 =======================
 
-arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 53.0 and 57.2 dB over the corners and mismatch draws of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Its output offset stays below 1.2 mV, 0.3 % of the full-scale output, over the same corners and draws. Two such channels form the quadrature pair hrd_pair, whose gains match within 0.16 % and whose angle error, offsets included, stays below 11 arcmin over ten draws at tt. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads each path's gain from a DC input.
+arowana-demod is a harmonic-rejection synchronous demodulator for one winding of a resolver, built on SKY130 at 1.8 V. It turns the winding's 10 kHz carrier into a differential baseband voltage with a conversion gain of 6 dB, and rejects the carrier's third and fifth harmonics by more than 50 dB without trim (at least 53.0 and 57.2 dB over the corners and mismatch draws of the sign-off run named under Electrical characteristics, schematic blocks and extracted core). Its output offset stays below 1.2 mV, 0.3 % of the full-scale output, over the same corners and draws. Two such channels form the quadrature pair hrd_pair, whose gains match within 0.16 % and whose angle error, offsets included, stays below 11 arcmin over ten draws at tt. Three current-commutating sub-mixers are switched by square waves at 0, 45 and 90 degrees of the carrier, and their currents are summed with weights of 5, 7 and 5 unit devices. The weighted local oscillator is then a three-level staircase, whose (8n-5)th and (8n-3)th harmonics cancel, so winding distortion and inverter noise at those harmonics do not fold into the angle. A sequencer in synthesised logic derives the three phases from an 80 kHz clock and holds them static in a test mode, in which a production tester reads the ratio of the path gains from DC inputs.
 
 Block diagram
 -------------
@@ -127,16 +127,18 @@ With test_en high the counter's phases are replaced by static levels. Every lo l
      - Output for a DC input
    * - 0, 0
      - a (0 degrees, 5 units)
-     - outer path's gain
+     - outer path's test-mode gain
    * - 0, 1
      - b (45 degrees, 7 units)
-     - middle path's gain, 7/5 of the outer one by design
+     - middle path's test-mode gain, 7/5 of the outer one by design
    * - 1, 0
      - c (90 degrees, 5 units)
-     - outer path's gain
+     - outer path's test-mode gain
    * - 1, 1
      - none
      - output offset only
+
+The two quads that conduct both ways also connect sump to sumn through their switches, so each path's test-mode gain is lower than its gain in operation by the same factor, and only the ratio stands for the weights.
 
 In test mode chop is held low, so the sinks stay on fixed summing nodes and their offset is cancelled by the two inputs below. A tester applies two opposite DC inputs (0.4 V +- 0.1 V) to each path and takes the middle-to-outer ratio of the output differences, which the specification holds to 1.414 within 2 % at typical (1.38572 to 1.44228). The weights are 7 : 5 by construction, so the ratio is 1.3976 at tt without mismatch (testmode bench, sign-off run named above, schematic blocks and extracted core).
 

@@ -139,7 +139,7 @@ hrd_pair (spice/hrd_pair.spice) holds a sin and a cos channel for the resolver's
 | rst_n | in | active low, asynchronous | sequencer reset |
 | test_en, test_sel0, test_sel1 | in | CMOS levels | test mode and selected path (0, 1, 2 for 0, 45, 90 degrees) |
 
-The output is positive for an input in phase with lo1, which first rises on the second rising clock edge after rst_n is released. In test mode the selected quad passes its currents straight and the two others conduct both ways, so their currents cancel and a DC input gives that path's gain.
+The output is positive for an input in phase with lo1, which first rises on the second rising clock edge after rst_n is released. In test mode the selected quad passes its currents straight and the two others conduct both ways, so their currents cancel. The output for a DC input is then the selected path's test-mode gain. The two conducting quads also load the summing nodes, so each test-mode gain reads below that path's gain in operation, by the same factor for every path, and only the ratio of two paths' test-mode gains stands for the ratio of their weights.
 
 ## Use
 
